@@ -1,0 +1,125 @@
+cmfb1_loop testbench
+* ---------------------------------------------------------------------------
+* cmfb1_loop.sp  OTA1 common-mode loop gain in the integrating phase
+* ---------------------------------------------------------------------------
+* The SC CMFB acts as a continuous-time loop within each phase: Cc always,
+* and Cs in parallel with Cc during phi2, when the integrator also carries its
+* heaviest load. The loop is measured in that phi2 state with every switch
+* held in place, and broken between the CMFB output and the tail gate, which
+* ota1 brings out on separate pins. Middlebrook's double injection on two
+* identical copies gives T = (Tv Ti - 1)/(Tv + Ti + 2). The summing nodes and
+* the tail hold no DC path. Large inductors give them their settled levels
+* and are open at AC.
+
+.include $ROOT/circuits/ota1.sp
+.include $ROOT/circuits/bias.sp
+.include $ROOT/circuits/dac31.sp
+
+* ---------------------------------------------------------------------------
+* Integrator in phi2
+* ---------------------------------------------------------------------------
+.subckt phase2 cmf tl outp outn vcmo vbp vcp vcn vbn vdda vssa vddd
+Xota    sn sp outp outn cmf tl vcmo vbp vcp vcn vbn vssa vdda vdda vssa vssa vdda vdda vssa ota1
+
+* Cint1 and its series switch
+XCip    outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6
+XCin    outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6
+XSipn   cip   vdda  sp    vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSipp   cip   vssa  sp    vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSinn   cin   vdda  sn    vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSinp   cin   vssa  sn    vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* open CDS short
+XScpn   outp  vssa  sp    vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XScpp   outp  vdda  sp    vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XScnn   outn  vssa  sn    vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XScnp   outn  vdda  sn    vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* DAC in phi2, 16 units on vrefp
+Xdac    inp inn vrp vrn sp sn
++ vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd
++ vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa
++ vssa vddd vdda vssa vddd vssa dac31
+Vrp     vrps  0     1.3
+Vrn     vrns  0     0.5
+Rrp     vrps  vrp   100
+Rrn     vrns  vrn   100
+Vin     ins   0     0.9
+Rinp    ins   inp   1k
+Rinn    ins   inn   1k
+
+* int2 load: Csam2 tracking, Cadd2 on OTA2's summing node
+XCsam2p outp  vssa  sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCsam2n outn  vssa  sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCadd2p outp  vssa  sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCadd2n outn  vssa  sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* comparator and wiring, estimate
+Cwp     outp  vssa  20f
+Cwn     outn  vssa  20f
+
+* settled DC levels
+Ldp     outp  sp    1e9
+Ldn     outn  sn    1e9
+Ecm     tset  vssa  vol='v(vbn) + 10*((v(outp)+v(outn))/2 - v(vcmo))'
+Lcm     tset  tl    1e9
+.ends phase2
+
+* ---------------------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------------------
+* one bias block for each copy, so that the copies share no node but the supplies
+Vdda    vdda  0     {vdd}
+Vddd    vddd  0     {vddd}
+Ibiasv  0     ibiasv 1u
+Ibiasi  0     ibiasi 1u
+Vib2    ib2s  0     0.9
+Rib2v   ib2s  ib2v  10k
+Rib2i   ib2s  ib2i  10k
+Xbiasv  ibiasv vcmov ib2v vbpv vcpv vcnv vbnv vdda 0 bias
+Xbiasi  ibiasi vcmoi ib2i vbpi vcpi vcni vbni vdda 0 bias
+
+* ---------------------------------------------------------------------------
+* Voltage injection
+* ---------------------------------------------------------------------------
+Xv      vcmf vtail voutp voutn vcmov vbpv vcpv vcnv vbnv vdda 0 vddd phase2
+Vz      vtail vcmf  dc 0 ac 1
+
+* ---------------------------------------------------------------------------
+* Current injection
+* ---------------------------------------------------------------------------
+Xi      icmf itail ioutp ioutn vcmoi vbpi vcpi vcni vbni vdda 0 vddd phase2
+Vmc     j     icmf  0
+Vmt     j     itail 0
+Iz      0     j     dc 0 ac 1
+
+.control
+set num_threads=1
+ac dec 40 1k 1g
+
+let tv = -v(vcmf)/v(vtail)
+let ti = i(vmc)/i(vmt)
+let t  = (tv*ti - 1)/(tv + ti + 2)
+let mag = abs(t)
+let ph  = 180/pi*cph(t)
+
+* phase at unity loop gain
+let k = 1
+let found = 0
+while k < length(mag)
+  if mag[k] < 1
+    let found = 1
+    let x = (log10(mag[k-1]))/(log10(mag[k-1]) - log10(mag[k]))
+    let phc = ph[k-1] + x*(ph[k] - ph[k-1])
+    let fc = real(frequency[k-1]) * (real(frequency[k])/real(frequency[k-1]))^x
+    break
+  end
+  let k = k + 1
+end
+if found = 1
+  let pm_deg = 180 + phc
+  let fc_mhz = fc/1e6
+  echo "pm_deg = $&pm_deg"
+  echo "unity_mhz = $&fc_mhz"
+end
+.endc
+.end

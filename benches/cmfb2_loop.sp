@@ -1,0 +1,184 @@
+cmfb2_loop
+* ---------------------------------------------------------------------------
+* cmfb2_loop.sp  OTA2 common-mode loop gain in the int2 feedback
+* ---------------------------------------------------------------------------
+* The int2 network is rebuilt around ota2 with the same capacitors, switches
+* and comparator load. The loop is broken between the CMFB output and the
+* tail gate, which ota2 brings out as separate pins.
+
+* ---------------------------------------------------------------------------
+* Supplies, references and bias
+* ---------------------------------------------------------------------------
+vdda  vdda 0 {vdd}
+vssa  vssa 0 0
+vddd  vddd 0 {vddd}
+vssd  vssd 0 0
+vvcm  vcmsrc 0 {vcm}
+rvcm  vcmsrc vcm 1k
+cvcm  vcm 0 1p
+* vcmo as the bias block's replica gives it, decoupled there
+vvcmo vcmosrc 0 0.75
+rvcmo vcmosrc vcmo 1k
+cvcmo vcmo 0 1p
+iib2  ib2 0 1u
+
+* ---------------------------------------------------------------------------
+* OTA1 outputs at rest
+* ---------------------------------------------------------------------------
+vin1  in1src 0 0.75
+rin1p in1src in1p 1k
+rin1n in1src in1n 1k
+
+* ---------------------------------------------------------------------------
+* Held phase levels
+* ---------------------------------------------------------------------------
+vp1   p1src  0 {vddd}
+vp1b  p1bsrc 0 0
+vp2   p2src  0 0
+vp2b  p2bsrc 0 {vddd}
+rp1   p1src  phi1  1k
+rp1b  p1bsrc phi1b 1k
+rp2   p2src  phi2  1k
+rp2b  p2bsrc phi2b 1k
+vrst  rst  0 0
+vrstb rstb 0 {vddd}
+
+* ---------------------------------------------------------------------------
+* OTA2 and loop probes
+* ---------------------------------------------------------------------------
+xota  sa sb outp outn cm ctl vcm ib2 phi1 phi1b phi2 phi2b rst rstb vdda vssa ota2
+vprc  ctl cm dc 0 ac 0
+iprc  0 ctl dc 0 ac 0
+
+* ---------------------------------------------------------------------------
+* int2 network as in int2.sp
+* ---------------------------------------------------------------------------
+xcip  sa    outn  sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
+xcin  sb    outp  sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
+xcap  in1p  sa    sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcan  in1n  sb    sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcsp  lp    rp    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+xcsn  ln    rn    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+
+xslpn lp   phi2  in1p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslpp lp   phi2b in1p vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrpn rp   phi2  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrpp rp   phi2b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslnn ln   phi2  in1n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslnp ln   phi2b in1n vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrnn rn   phi2  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrnp rn   phi2b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlpn lp   phi1  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlpp lp   phi1b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrpn rp   phi1  sb   vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrpp rp   phi1b sb   vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlnn ln   phi1  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlnp ln   phi1b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrnn rn   phi1  sa   vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrnp rn   phi1b sa   vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xrsan sa   rst   vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsap sa   rstb  vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsbn sb   rst   vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrsbp sb   rstb  vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xropn outp rst   vcm  vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xropp outp rstb  vcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xronn outn rst   vcm  vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xronp outn rstb  vcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+cwop  outp 0 5f
+cwon  outn 0 5f
+cwsa  sa   0 3f
+cwsb  sb   0 3f
+
+* ---------------------------------------------------------------------------
+* comp_fine on the outputs, in reset
+* ---------------------------------------------------------------------------
+vckf  ckf 0 0
+xfine outp outn ckf fop fon frdy vddd vssd strongarm
+cfop  fop  0 20f
+cfon  fon  0 20f
+cfrdy frdy 0 20f
+
+* ---------------------------------------------------------------------------
+* DC anchors
+* ---------------------------------------------------------------------------
+* The summing nodes and the CMFB node hold only capacitors. 1 GOhm ties set
+* their operating point and vanish above a few kHz. vset is searched so that
+* the output common mode sits at vcm, as the switched CMFB leaves it.
+rsa   sa vcmo 1G
+rsb   sb vcmo 1G
+vset  cmset 0 0.6
+rset  cmset cm 1G
+
+.control
+set num_threads=1
+setplot const
+let vdl = 0
+let vx1 = 0
+let iv1 = 0
+let pm0 = 0
+let pm1 = 0
+let ph = 0
+op
+let const.vdl = v(vddd)
+setplot const
+
+* phi1 held (Csam2 on the summing node), then phi2 held
+while ph < 2
+  if ph eq 1
+    alter vp1  dc = 0
+    alter vp1b dc = $&const.vdl
+    alter vp2  dc = $&const.vdl
+    alter vp2b dc = 0
+  end
+  * operating point with the output common mode at vcm
+  let lo = 0.2
+  let hi = 1.4
+  let k = 0
+  while k < 36
+    let mid = (lo + hi)/2
+    alter vset dc = $&mid
+    op
+    if (v(outp) + v(outn))/2 > v(vcm)
+      let const.lo = const.mid
+    else
+      let const.hi = const.mid
+    end
+    setplot const
+    let k = k + 1
+  end
+
+  * Tian's double injection at the tail gate
+  alter vprc acmag = 1
+  alter iprc acmag = 0
+  ac dec 20 1 10g
+  let const.vx1 = v(ctl)
+  let const.iv1 = i(vprc)
+
+  alter vprc acmag = 0
+  alter iprc acmag = 1
+  ac dec 20 1 10g
+  let vx2 = v(ctl)
+  let iv2 = i(vprc)
+  let loop = -1/(1 - 1/(2*(const.iv1*vx2 - const.vx1*iv2) + const.vx1 + iv2))
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac fu when loopdb=0 fall=1 > /dev/null
+  meas ac phu find loopph at=fu > /dev/null
+  let dc0 = loopdb[0]
+  echo "phase $&const.ph: loop gain $&dc0 dB at 1 Hz, crossover $&fu Hz, phase $&phu deg"
+  if const.ph eq 0
+    let const.pm0 = 180 + phu
+  else
+    let const.pm1 = 180 + phu
+  end
+  alter iprc acmag = 0
+  setplot const
+  let ph = ph + 1
+end
+
+let pm_deg = min(pm0, pm1)
+echo "pm_deg = $&pm_deg"
+.endc
+.end

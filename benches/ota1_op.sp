@@ -1,0 +1,61 @@
+ota1_op testbench
+* ---------------------------------------------------------------------------
+* ota1_op.sp  OTA1 stack headroom at +-150 mV output
+* ---------------------------------------------------------------------------
+* The SC CMFB holds no DC path, so its steady state (output common mode equal
+* to vcmo) is stood in for by a bench amplifier reaching the tail through a
+* large inductor. Each half is closed on itself through an inductor with a
+* 150 mV offset source, which puts its output 150 mV from vcmo.
+
+.include $ROOT/circuits/ota1.sp
+.include $ROOT/circuits/bias.sp
+
+* ---------------------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------------------
+Vdda    vdda  0     {vdd}
+Ibias   0     ibias 1u
+Vib2    ib2s  0     0.9
+Rib2    ib2s  ib2   10k
+Xbias   ibias vcmo ib2 vbp vcp vcn vbn vdda 0 bias
+
+* ---------------------------------------------------------------------------
+* OTA1 in phi2, held at +-150 mV
+* ---------------------------------------------------------------------------
+Xdut    gn gp outp outn tail tail vcmo vbp vcp vcn vbn 0 vdda vdda 0 0 vdda vdda 0 ota1
+Lfn     outn  fn    1e6
+Vxn     gn    fn    0.15
+Lfp     outp  fp    1e6
+Vxp     gp    fp    -0.15
+Ecm     tset  0     vol='v(vbn) + 10*((v(outp)+v(outn))/2 - v(vcmo))'
+Lcm     tset  tail  1e6
+
+* int2 input load and wiring
+Csp     outp  0     0.62p
+Csn     outn  0     0.62p
+
+.control
+set num_threads=1
+op
+
+* stacked devices, both halves
+let hhead = v(vdda) - v(xdut.top) - @m.xdut.xmhead0.msky130_fd_pr__pfet_01v8[vdsat]
+let hpa   = v(xdut.top) - v(xdut.pa) - @m.xdut.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let hpb   = v(xdut.top) - v(xdut.pb) - @m.xdut.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let hpca  = v(xdut.pa) - v(outn) - @m.xdut.xmpca.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let hpcb  = v(xdut.pb) - v(outp) - @m.xdut.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let hnca  = v(outn) - v(xdut.na) - @m.xdut.xmnca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let hncb  = v(outp) - v(xdut.nb) - @m.xdut.xmncb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let hna   = v(xdut.na) - v(xdut.bot) - @m.xdut.xmna.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let hnb   = v(xdut.nb) - v(xdut.bot) - @m.xdut.xmnb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let htail = v(xdut.bot) - @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+let least = vecmin(hhead)
+foreach h hpa hpb hpca hpcb hnca hncb hna hnb htail
+  if $h < least
+    let least = $h
+  end
+end
+let headroom_mv = 1000*least
+echo "headroom_mv = $&headroom_mv"
+.endc
+.end

@@ -1,0 +1,38 @@
+* zoom_dc: whole converter converting a DC input
+* ---------------------------------------------------------------------------
+* zoom_dc.sp  Whole converter on a DC input
+* ---------------------------------------------------------------------------
+.include $ROOT/circuits/dac31.sp
+.include $ROOT/circuits/int1.sp
+.include $ROOT/circuits/int2.sp
+.include $ROOT/circuits/sar.sp
+.include $ROOT/circuits/ctrl.sp
+.include $ROOT/circuits/zoom_adc.sp
+.include $ROOT/benches/converter.inc
+
+* ---------------------------------------------------------------------------
+* Input
+* ---------------------------------------------------------------------------
+* Differential DC about vcm, each side through 100 ohm. vset carries the
+* intended input to the post-processing.
+vip     inp_b   vcm_b  {vin/2}
+rip     inp_b   inp    100
+vin     inn_b   vcm_b  {-vin/2}
+rin     inn_b   inn    100
+vset    vset    0      {vin}
+rset    vset    0      1meg
+
+* Absolute tolerances of 100 pA, 10 uV and 0.1 fC halve the time points of
+* these long runs, and lie far below the 5 mV (0.1 LSB) that they resolve.
+.options klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.tran 0.5n 24u 0 20n
+.save v(clk) v(vset) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(late) v(xdut.y1p) v(xdut.y1n) i(vsa) i(vsd)
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata zoom_dc.txt v(clk) v(vset) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(late) v(xdut.y1p) v(xdut.y1n)
+.endc
+.end

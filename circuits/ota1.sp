@@ -1,0 +1,97 @@
+* ---------------------------------------------------------------------------
+* ota1.sp  Current-starved inverter OTA with SC CMFB
+* ---------------------------------------------------------------------------
+* Each half is an inverter, so inp drives outn and inn drives outp. The CMFB
+* output (cmfb) and the tail gate (tail) are separate pins so that a testbench
+* can break the common-mode loop. The parent ties them together.
+
+.subckt ota1 inp inn outp outn cmfb tail vcmo vbp vcp vcn vbn
++ phi1 phi1b phi2 phi2b rst rstb vdda vssa
+
+* ---------------------------------------------------------------------------
+* Core
+* ---------------------------------------------------------------------------
+* head source, 40 units of the vbp diode's 0.5 uA unit in ten groups.
+* Wide for a small Vdsat at ss_cold.
+XMhead0  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMhead1  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMhead2  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMhead3  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMhead4  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMhead5  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMhead6  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMhead7  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMhead8  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMhead9  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* P pair, well on vdda: the reverse body bias raises Vsg at ff_hot for headroom.
+* At equal Vsg at ss_cold, L = 1 leaves more Vsg - Vdsat at ff_hot than L = 0.5.
+XMpa    pa    inp  top  vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1        ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMpb    pb    inn  top  vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1        ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* P cascodes, same density as the pair so vcp tracks it
+XMpca   outn  vcp  pa   vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1        ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMpcb   outp  vcp  pb   vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1        ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* N cascodes, same density as the pair so vcn tracks it
+XMnca   outn  vcn  na   vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5      ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMncb   outp  vcn  nb   vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5      ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* N pair, weak inversion at 10 uA, wide to keep vcmo low at ss_cold
+XMna    na    inp  bot  vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5      ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMnb    nb    inn  bot  vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5      ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* tail source, 20 units of the vbn diode. L = 0.5 keeps the gate capacitance
+* small beside the CMFB capacitors, so the CMFB converges fast.
+XMtail  bot   tail vssa vssa sky130_fd_pr__nfet_01v8     w=4  l=0.5 m=20 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* ---------------------------------------------------------------------------
+* Switched-capacitor CMFB
+* ---------------------------------------------------------------------------
+* sense capacitors, 200 fF each, Cc = 4 x Cs
+XCcp    ccp   cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCcn    ccn   cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Cc series switches, open only in reset. A few kOhm against 200 fF puts
+* their pole far above the common-mode crossover.
+XKpn    ccp   rstb  outp vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKpp    ccp   rst   outp vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKnn    ccn   rstb  outn vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKnp    ccn   rst   outn vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switched capacitors, 50 fF each: about 13 % of the common-mode error is
+* removed per period, with the tail gate on the same node
+XCsp    sp    sb   sky130_fd_pr__cap_mim_m3_1 w=5   l=5
+XCsn    sn    sb   sky130_fd_pr__cap_mim_m3_1 w=5   l=5
+
+* phi1 refresh to vcmo and vbn, minimum LVT gates (small capacitors)
+XS1pn   sp    phi1  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS1pp   sp    phi1b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XS1nn   sn    phi1  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS1np   sn    phi1b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XS1bn   sb    phi1  vbn  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS1bp   sb    phi1b vbn  vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* phi2 connection across the sense capacitors. They join Cc on its own
+* plate, so in reset they are preset with it instead of sampling the output.
+XS2pn   sp    phi2  ccp  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS2pp   sp    phi2b ccp  vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XS2nn   sn    phi2  ccn  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS2np   sn    phi2b ccn  vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XS2bn   sb    phi2  cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XS2bp   sb    phi2b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* ---------------------------------------------------------------------------
+* Reset preset
+* ---------------------------------------------------------------------------
+* Cc is lifted off the outputs and charged to vcmo - vbn, with the tail on
+* vbn. Forcing the outputs to vcmo instead would pour the head and tail
+* mismatch into the weak vcmo replica.
+XRpn    ccp   rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRpp    ccp   rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XRnn    ccn   rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRnp    ccn   rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XRbn    cmfb  rst  vbn  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRbp    cmfb  rstb vbn  vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+.ends ota1

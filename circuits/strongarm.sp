@@ -1,0 +1,41 @@
+* ---------------------------------------------------------------------------
+* strongarm.sp  StrongARM latch with buffered outputs and ready
+* ---------------------------------------------------------------------------
+.subckt strongarm inp inn clk outp outn ready vdd vss
+
+* ---------------------------------------------------------------------------
+* Input pair and tail
+* ---------------------------------------------------------------------------
+* Low-threshold inputs keep the pair in saturation at 0.7 to 0.9 V common
+* mode with 1.62 V at -40 C.
+xmin1 dp    inp   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 12 um2, 3-sigma offset under 8.6 mV
+xmin2 dn    inn   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 12 um2, 3-sigma offset under 8.6 mV
+xmtl  tail  clk   vss   vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ strong tail, fast decision
+
+* ---------------------------------------------------------------------------
+* Cross-coupled latch
+* ---------------------------------------------------------------------------
+xmn1  xp    xn    dp    vss  sky130_fd_pr__nfet_01v8     w=4  l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ long L for matching
+xmn2  xn    xp    dn    vss  sky130_fd_pr__nfet_01v8     w=4  l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ long L for matching
+xmp1  xp    xn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ long L for matching
+xmp2  xn    xp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4  l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ long L for matching
+
+* ---------------------------------------------------------------------------
+* Reset to vdd while clk is low
+* ---------------------------------------------------------------------------
+xmr1  xp    clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ small, off while deciding
+xmr2  xn    clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ small, off while deciding
+xmr3  dp    clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ clears pair drains, no memory
+xmr4  dn    clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ clears pair drains, no memory
+
+* ---------------------------------------------------------------------------
+* Output buffers and ready
+* ---------------------------------------------------------------------------
+* ready is taken from the output pins, so it always follows the data by the
+* OR gate.
+xbp   xp    vss vss vdd vdd  ap    sky130_fd_sc_hd__inv_1      $ equal light load on xp, xn
+xbn   xn    vss vss vdd vdd  an    sky130_fd_sc_hd__inv_1      $ equal light load on xp, xn
+xop   ap    vss vss vdd vdd  outp  sky130_fd_sc_hd__buf_2      $ drives SAR register and wire
+xon   an    vss vss vdd vdd  outn  sky130_fd_sc_hd__buf_2      $ drives SAR register and wire
+xrdy  outp  outn vss vss vdd vdd ready sky130_fd_sc_hd__or2_2  $ clocks the SAR register
+.ends strongarm

@@ -1,0 +1,142 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  Design failures met and their fixes
+.. ---------------------------------------------------------------------------
+
+=============
+Design notes
+=============
+
+1 Failures and fixes
+====================
+
+Each failure met during design is kept below with its cause and fix, in the
+order met. Figures name the run that showed them and come from the schematic.
+
+1.1 Converter benches
+---------------------
+
+**A coarse-path run of 105 periods had not finished after 9 CPU minutes.**
+The command bench included the whole standard-cell library for the few cells
+that only the parent netlists use, which cost 57 s of parsing, and a 4-period
+run then took 26 CPU seconds a period. The bench now copies only the cells that
+it needs into its run folder. The 100 straddle periods run as four runs of 25
+periods side by side.
+
+**ngspice refused m = 31 on a dac_unit instance** ("0 formal but 1 actual
+params"), so the coarse path cannot stand in for the DAC with one scaled unit.
+It instantiates dac31 as the converter does.
+
+**The whole converter took 60 CPU seconds a period** (4-period run at tt,
+4,861 time points, 22,096 iterations). Device bypass saved 16 %, and absolute
+tolerances of 100 pA, 10 uV and 0.1 fC halved the time points again (2-period
+coarse-path run: 47.8 s against 100.3 s). These tolerances lie far below the
+0.1 LSB (5 mV) that the converter rows resolve, so the converter benches use
+them, and the block benches keep the defaults.
+
+1.2 OTA1, int1 and bias
+-----------------------
+
+**Two current sources in series in the vcmo replica.** With the head and tail
+sources both setting the replica current, 5 % mismatch moved vcmo by about
+110 mV. The replica tail is now a res_high_po that drops about 0.14 V, so that
+5 % of replica current moves vcmo by about 10 mV at ss_cold.
+
+**P-side headroom at ff_hot.** With each well tied to its source, the
+pfet_01v8_lvt source-gate voltage was only 0.19 to 0.24 V. The P pair and
+cascodes now have their wells on vdda (reverse body bias) at 80/1 um.
+
+**The reset preset pulled vcmo.** Forcing OTA1's outputs to vcmo during reset
+poured the head and tail mismatch into the replica and moved vcmo by about
+80 mV. Cc is now lifted off the outputs by a series switch and preset on its
+own plate.
+
+**Wrong CMFB charge at reset release.** The CMFB sampling capacitor took the
+reset-time output common mode, which gave a 75 mV step at release. It now
+connects to the Cc plate and is preset with it, and the step is about 23 mV,
+settling within a few periods.
+
+**Slow CMFB convergence.** The tail gate capacitance at L = 1 um let the CM
+error fall by only about 5 % a period. The tail is now L = 0.5 um and Cc/Cs are
+200/50 fF (ratio 4), for about 13 % a period.
+
+**Copies made with m share one mismatch draw.** Mirrors built with m
+overstated the vcmo spread (sigma 17 mV) and cut the headroom to 47.8 mV. One
+wide device instead set the mirror ratio 15 % off through the narrow-width
+effect. The mirrors are now separate unit instances.
+
+**Loop-gain copies sharing bias nodes.** The two injection copies of the
+double-injection bench coupled through vcn, vcp and vbp and gave a CM loop
+gain near -1. Each copy now has its own bias block.
+
+**Rerunning a deck by hand.** A run.sp rerun without signoff's .spiceinit
+(ngbehavior=hsa) gives different mismatch results. With it, cds_offset agrees
+within 3 uV at 1, 0.5 and 0.2 ns steps.
+
+1.3 OTA2, int2, comparators and clock phases
+--------------------------------------------
+
+**Gate-chain delays spread too far.** Chains of dlygate4sd3 cells gave only
+0.25 to 0.4 ns a cell and a large spread over corners (4.45 ns of non-overlap
+at ff_hot from six cells). The non-overlap, early-edge and clkf delays are now
+res_high_po and MIM RC delays between kit inverters, which vary far less.
+
+**clkf at the wrong edge.** clkf first went through two inversions and rose
+at the wrong clock edge. It now comes from one RC tap and one buffer, so it
+rises between phi2 falling and phi1 rising.
+
+**Comparator offset over budget.** A 12/0.5 um pair with a 3/0.3 um latch
+gave sigma 3.16 mV (9.5 mV at 3 sigma). A 24/0.5 um pair and L = 0.5 um in the
+latch brought sigma to 2.1 to 2.4 mV.
+
+**Floating nodes lost to gmin.** 1 TOhm ties on the floating summing and CMFB
+nodes of the OTA2 loop benches lost to gmin, and the summing nodes settled at
+1.48 V. The benches use 1 GOhm ties and search the CMFB node so the output
+common mode sits at vcm.
+
+**Unequal widths in mirrors.** The kit models are binned by width, so a
+12/1 um PMOS gave 2.2 uA where its 4/1 um diode implied 3 uA, and OTA2's
+output common mode sat about 30 mV low. The mirrors use equal unit devices and
+the vbn replica copies a core half with its cascode, leaving 2 to 6 mV.
+
+**ib2 pin too low with standard PMOS.** Standard PMOS left the ib2 pin at
+0.24 V at ss_cold, too little for the bias block's sink. Low-threshold PMOS
+raise it to 0.69 V, at a cost of about 10 dB of OTA2 gain (57 dB remain).
+
+**OTA2 input pair out of saturation at high vcmo.** A fixed cascode bias left
+the input pair 35 mV of drain-source voltage at ff_hot with vcmo at 0.85 V.
+The cascode gate is now built up from the tail node through a poly resistor.
+
+**Coarse time steps in the converter.** A transient of clkgen, int2 and
+comp_fine with a 0.5 ns maximum step once decided a +37.5 mV input the wrong
+way right after reset, where a 0.1 ns step decided it correctly. The clkf edge
+kicks int2's outputs by about 140 mV, mostly common mode. The converter benches
+leave the step to the truncation-error control and were checked against the
+codes expected (zoom_dc at tt, vin = 0.45 V, 0.006 LSB).
+
+1.4 DAC, SAR and conversion control
+-----------------------------------
+
+**Icarus hung on a 51-bit output vector.** Under d_cosim any vector wider than
+32 bits stalled the run, so zoom_ctrl has two output vectors (sel alone, and
+the rest).
+
+**17 wrong SAR codes at tt, one LSB off at both ends of the range.** When the
+comparator clock rises, its input pair pulls both SAR top plates down by about
+0.12 V. The vrefp side switched through a PMOS about six times weaker than the
+vrefn NMOS, so the two plates answered the pull differently and left up to
+50 mV of differential error. Each vrefp PMOS is now 5.5 times the width of its
+vrefn NMOS (about 600 Ohm each at tt), and sar_codes finds no wrong code at any
+corner. The first zoom_tone run at tt (-1.18 LSB straddle margin) used the
+array from before this fix.
+
+**meas results were judged as figures.** Every ngspice meas prints a
+'name = value' line, which signoff takes as a figure. sar_codes finds its edges
+and bits with vector operations instead.
+
+**'>' in a .control let or if is output redirection.** The decks use gt.
+
+**A 0.1 ns tstep became the maximum step.** Without an explicit tmax it gave
+18,000 time points per 1.6 us. The bench gives tmax (tran 1n T 0 10n).
+
+**sar_delay was 14 ns at ss_cold.** Shorter long-channel devices and smaller
+MIM loads brought it to 5.07 ns.

@@ -1,0 +1,142 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Findings of the plan's reviews and their tests
+.. ---------------------------------------------------------------------------
+
+==========================
+Design review of the plan
+==========================
+
+1 Findings
+==========
+
+The plan was broken by working concrete cases through it before any circuit
+existed. Each finding below was fixed in the plan before design work started,
+and no limit of the specification was eased. The table gives the failing case,
+its severity, the fix and the bench, row or make target that covers it. Rows
+named in the last column are rows of ``signoff/zoom_adc.toml``; a row that is
+not met or not built yet stands in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, -40 C, 1.62 V a pfet_01v8 input pair needs up to 1.19 V of
+       source-gate voltage, so the OTA1 stack has no headroom and the CMFB
+       starves the tail
+     - high
+     - nfet_01v8_lvt and pfet_01v8_lvt input pairs in weak inversion, vcmo
+       from a replica of one OTA1 half
+     - row ``ota1_headroom`` (bench ota1_op, at least 50 mV at every corner);
+       make target ``crossed`` at sf, -40 C, 1.62 V and ss, 85 C, cap high
+   * - R2
+     - Standard transmission gates are cut off around 0.9 V at ss_cold
+     - high
+     - LVT switches on every 0.5 to 1.3 V node, DAC unit switch under
+       300 kOhm
+     - row ``switch_ron`` (bench switch_ron)
+   * - R3
+     - Resetting Cadd2 in phi1 leaves its charge on Cint2 and the loop is
+       unstable for every comparator gain
+     - high
+     - Cadd2 has no switches, comp_fine decides while int2 still holds
+       b x y1
+     - rows ``convert`` and ``convert_range`` (bench zoom_dc); model swing
+       figures (pending)
+   * - R4
+     - A ready taken from the latch's internal nodes can clock the SAR
+       register before the data arrive
+     - high
+     - ready formed from the buffered outputs, register takes data at ready's
+       rising edge, comparator reset after capture
+     - row ``sar_codes`` (bench sar_codes, all 32 codes at every corner);
+       row ``straddle``
+   * - R5
+     - An unfinished conversion or a mid-period reset overloads the modulator
+     - medium
+     - late flag with the previous code repeated, synchronised reset,
+       integrators held until one complete conversion
+     - logic bench (pending); row ``startup``
+   * - R6
+     - The noise margin at ff_hot was 0.3 dB, not 0.9 dB
+     - medium
+     - 5.6 x 5.6 um units, Cint1 of 21 equal units
+     - row ``sndr`` (model, pending)
+   * - R7
+     - CI time was underestimated
+     - medium
+     - dac31 under 800 transistors, lumped Cs in the offset bench, CPU time
+       recorded
+     - CPU seconds per period printed by zoom_tone and recorded in the README
+   * - R8
+     - Residue and swing were understated (2.8 LSB, 214 mV per phi2 step)
+     - low
+     - OTA1 gain held over +-300 mV, OTA2 over +-600 mV
+     - row ``ota1_gain`` (bench ota1_dc sweeps +-300 mV); row
+       ``model_agreement`` (pending)
+   * - R9
+     - The coarse comparator's offset is not attenuated with the signal
+     - low
+     - 8.6 mV at 3 sigma at the comparator
+     - row ``comp_offset`` (bench comp_offset, 30 samples)
+   * - R10
+     - Clamp region and overload were not stated
+     - low
+     - usable range stated as -0.6 dBFS, model cases at 0.79 V and 0 dBFS
+     - model cases (pending)
+   * - R11
+     - The settling load left out CMFB, drains and wiring, and the slow-hot
+       combination is in no locked corner
+     - low
+     - 1.6 pF settling budget
+     - make target ``crossed`` (operating point and loop benches at ss,
+       85 C, cap high)
+   * - R12
+     - Timing-table edges preceded their causes
+     - low
+     - table ordered by cause, sel registered
+     - row ``sel_lead`` (zoom_tone, least time from a sel change to phi2
+       rising)
+   * - R13
+     - Switch resistance inside OTA1's loops makes the integrator ring, and
+       the CDS phase had no stability row
+     - high
+     - switches inside OTA1's loops under 10 kOhm at ss_cold
+     - row ``ota1_cds_pm`` (bench ota1_cds_pm); row ``ota1_pm`` (bench
+       ota1_loop with the real Cint1 switch)
+   * - R14
+     - A 100-period whole-converter run takes over an hour
+     - high
+     - coarse path for the 100 straddle periods, whole converter for 40,
+       KLU
+     - CPU seconds per period printed by zoom_tone and recorded in the README
+   * - R15
+     - The quantization line assumed ideal integrators
+     - low
+     - model uses the gain measured at each corner
+     - row ``sndr`` (model, pending)
+   * - R16
+     - The SAR's self-timed loop is timed by nothing
+     - low
+     - flow reports ready-to-register and K-to-sel delays
+     - logic flow (pending)
+   * - S1
+     - Two current sources in series in the vcmo replica: 5 % mirror
+       mismatch at ss_cold moves vcmo to 0.64 V or 0.86 V, outside OTA1's
+       common-mode window, and no mismatch row sees it
+     - high
+     - the replica's tail source is a kit resistor, so one source sets the
+       current
+     - row ``vcmo_headroom`` (bench vcmo_mc, 30 samples at ss_cold)
+   * - S2
+     - comp_fine regenerating at the clk edge kicks charge into Cint1 while
+       phi2e freezes it, an unshaped error with the sign of bs
+     - high
+     - comp_fine is clocked by clkf, after phi2e and phi2 have fallen and
+       before phi1 rises
+     - bench clkgen_timing (clkf margins); rows ``convert`` and ``sndr``

@@ -1,0 +1,126 @@
+// ---------------------------------------------------------------------------
+// zoom_ctrl.sv  Coarse SAR sequencer and DAC unit selection
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// Pins are packed into vectors for d_cosim, which connects them in order of
+// declaration, top bit first. Icarus hangs in d_cosim on a vector wider than
+// 32 bits, so sel has a vector of its own.
+module zoom_ctrl (
+    input  logic [5:0]  pins_in,     // fine cmp ready phi2 rst_n clk
+    output logic [30:0] sel,
+    output logic [19:0] pins_out     // rstb rst late dout bs k go trial
+);
+
+    localparam int UNITS = 31;
+
+    // -----------------------------------------------------------------------
+    // Pin names
+    // -----------------------------------------------------------------------
+    logic clk, rst_n, phi2, ready, cmp, fine;
+
+    assign clk   = pins_in[0];
+    assign rst_n = pins_in[1];
+    assign phi2  = pins_in[2];
+    assign ready = pins_in[3];
+    assign cmp   = pins_in[4];
+    assign fine  = pins_in[5];
+
+    logic [4:0]         trial;
+    logic               go;
+    logic [4:0]         k;
+    logic               bs;
+    logic [4:0]         dout;
+    logic               late;
+    logic               rst;
+
+    assign pins_out = {~rst, rst, late, dout, bs, k, go, trial};
+
+    // -----------------------------------------------------------------------
+    // Reset synchroniser
+    // -----------------------------------------------------------------------
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // -----------------------------------------------------------------------
+    // SAR register
+    // -----------------------------------------------------------------------
+    // Clocked by the comparator's ready and held clear while clk is low, so
+    // every conversion starts from code 16 at the rising edge, and a late
+    // conversion is abandoned at the falling edge with its ready ignored.
+    logic [4:0] pending;
+    logic       finished;
+
+    always_ff @(posedge ready or negedge clk)
+        if (!clk) begin
+            trial   <= 5'b10000;
+            pending <= 5'b10000;
+        end else begin
+            trial   <= (trial & ~pending) | (cmp ? pending : 5'b0) | (pending >> 1);
+            pending <= pending >> 1;
+        end
+
+    assign finished = (pending == 5'b0);
+
+    // The comparator clock is requested after phi2 has opened the sampling
+    // switches, and dropped as soon as ready has clocked the register, so
+    // the comparator resets only after its data has been taken.
+    assign go = clk & ~phi2 & ~ready & ~finished;
+
+    // -----------------------------------------------------------------------
+    // Unit selection
+    // -----------------------------------------------------------------------
+    logic [4:0]         code, clamped, count;
+    logic [UNITS-1:0]   thermometer;
+    logic [2*UNITS-1:0] rotated;
+    logic [4:0]         pointer, pointer_next;
+    logic [5:0]         pointer_sum;
+
+    // Final code as the fifth decision lands
+    assign code    = {trial[4:1], cmp};
+    assign clamped = (code < 5'd1) ? 5'd1 : (code > 5'd29) ? 5'd29 : code;
+    assign count   = clamped - 5'd1 + (fine ? 5'd3 : 5'd0);
+
+    assign thermometer  = (count == 5'd31) ? {UNITS{1'b1}}
+                                           : UNITS'((32'd1 << count) - 32'd1);
+    assign rotated      = {{UNITS{1'b0}}, thermometer} << pointer;
+    assign pointer_sum  = {1'b0, pointer} + {1'b0, count};
+    assign pointer_next = (pointer_sum >= 6'd31) ? 5'(pointer_sum - 6'd31)
+                                                 : pointer_sum[4:0];
+
+    always_ff @(posedge ready or negedge reset_n)
+        if (!reset_n) begin
+            sel     <= '0;
+            k       <= '0;
+            bs      <= 1'b0;
+            dout    <= '0;
+            pointer <= '0;
+        end else if (clk && pending == 5'b00001) begin
+            sel     <= rotated[UNITS-1:0] | rotated[2*UNITS-1:UNITS];
+            k       <= clamped;
+            bs      <= fine;
+            dout    <= count;
+            pointer <= pointer_next;
+        end
+
+    // -----------------------------------------------------------------------
+    // Late flag and integrator reset
+    // -----------------------------------------------------------------------
+    // Both sample the SAR state at the falling edge, the same edge that
+    // clears it, and so rely on the clear-to-output delay for hold.
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) begin
+            late <= 1'b0;
+            rst  <= 1'b1;
+        end else begin
+            late <= ~finished;
+            if (finished) rst <= 1'b0;
+        end
+
+endmodule

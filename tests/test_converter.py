@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------
+# test_converter.py  Known-answer tests of period reading and ngspice runs
+# ---------------------------------------------------------------------------
+import shutil
+
+import numpy as np
+import pytest
+
+from zoomadc import converter, spice
+from zoomadc.measure import MeasureError
+
+SUPPLY = 1.8
+
+
+def clock_waves(periods, codes=None, step=1e-9):
+    time = np.arange(0.0, periods * converter.PERIOD, step)
+    phase = np.mod(time, converter.PERIOD)
+    waves = {"time": time, "v(clk)": np.where((phase > 1e-9) & (phase < 251e-9), SUPPLY, 0.0)}
+    codes = codes if codes is not None else [0] * periods
+    index = np.minimum((time // converter.PERIOD).astype(int), periods - 1)
+    value = np.array(codes)[index]
+    # a code appears 100 ns after its rising edge
+    value = np.where(phase >= 100e-9, value, np.roll(value, int(converter.PERIOD / step)))
+    for bit in range(5):
+        waves[f"v(dout{bit})"] = SUPPLY * ((value >> bit) & 1).astype(float)
+    return waves
+
+
+def test_rising_edges_are_one_period_apart():
+    edges = converter.rising_edges(clock_waves(6), SUPPLY)
+    assert edges.size == 6
+    assert edges[0] == pytest.approx(1.9e-9, abs=1e-9)
+    assert np.allclose(np.diff(edges), converter.PERIOD)
+
+
+def test_rising_edges_refuse_a_wrong_clock():
+    waves = clock_waves(6)
+    fast = np.mod(waves["time"], 400e-9) < 200e-9
+    waves["v(clk)"] = np.where(fast, SUPPLY, 0.0)
+    with pytest.raises(MeasureError):
+        converter.rising_edges(waves, SUPPLY)
+    waves["v(clk)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        converter.rising_edges(waves, SUPPLY)
+
+
+def test_period_codes_read_each_period_after_its_edge():
+    codes = [3, 17, 30, 1, 12, 25]
+    waves = clock_waves(6, codes)
+    edges = converter.rising_edges(waves, SUPPLY)
+    read = converter.period_codes(waves, converter.dout_names(), SUPPLY, edges)
+    assert list(read) == codes
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
+def test_spice_run_gives_a_known_rc_answer(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc\nv1 a 0 pulse(0 1 0 1n)\nr1 a b 1k\nc1 b 0 1n\n.tran 10n 5u\n.control\nset num_threads=1\nrun\n"
+                    "meas tran tau when v(b)=0.6321 rise=1\n.endc\n.end\n")
+    text, cpu = spice.run(deck)
+    assert spice.measured(text, "tau") == pytest.approx(1e-6, rel=0.02)
+    assert cpu >= 0.0
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
+def test_spice_run_fails_on_a_broken_deck(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\nv1 a 0 1\nr1 a b nomodel_value\nx1 a b missing\n.tran 10n 1u\n.end\n")
+    with pytest.raises(MeasureError):
+        spice.run(deck)
+
+
+def test_measured_needs_exactly_one_line():
+    assert spice.measured("tau = 1.5e-06 targ= 1\n", "tau") == pytest.approx(1.5e-6)
+    with pytest.raises(MeasureError):
+        spice.measured("no measure here\n", "tau")
+    with pytest.raises(MeasureError):
+        spice.measured("tau = 1\ntau = 2\n", "tau")
+
+
+def test_kit_cells_are_found_and_taken_once(tmp_path):
+    library = tmp_path / "lib.spice"
+    library.write_text(".subckt cell_a a y\nr1 a y 1\n.ends\n.subckt cell_b a y\nr1 a y 2\n.ends\n"
+                       ".subckt cell_a a y\nr1 a y 3\n.ends\n")
+    text = spice.subcircuits(library, ["CELL_A"])
+    assert text.count(".subckt") == 1 and "r1 a y 1" in text and "cell_b" not in text
+    with pytest.raises(MeasureError):
+        spice.subcircuits(library, ["cell_c"])
+
+
+def test_cells_used_lists_kit_cells():
+    texts = ["x1 a vssd vssd vddd vddd y sky130_fd_sc_hd__inv_1\n", "x2 a b SKY130_FD_SC_HD__BUF_2 $ note\n"]
+    assert spice.cells_used(texts) == ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
+def test_run_many_keeps_order_and_fails_on_any(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("* good\nv1 a 0 pulse(0 2 0 1n)\nr1 a b 1k\nc1 b 0 1n\n.tran 10n 5u\n.control\nset num_threads=1\nrun\n"
+                    "meas tran tau when v(b)=1.2642 rise=1\n.endc\n.end\n")
+    other = tmp_path / "other.sp"
+    other.write_text(good.read_text().replace("r1 a b 1k", "r1 a b 2k"))
+    texts, cpu = spice.run_many([other, good])
+    assert spice.measured(texts[0], "tau") == pytest.approx(2e-6, rel=0.02)
+    assert spice.measured(texts[1], "tau") == pytest.approx(1e-6, rel=0.02)
+    assert len(cpu) == 2
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* bad\nx1 a b missing\n.tran 10n 1u\n.end\n")
+    with pytest.raises(MeasureError):
+        spice.run_many([good, bad])

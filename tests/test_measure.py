@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  Known-answer tests of the converter measurements
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from zoomadc import measure
+from zoomadc.measure import MeasureError
+
+VREF = 0.8
+LSB = 1.6 / 31
+
+
+# ---------------------------------------------------------------------------
+# Waveform files
+# ---------------------------------------------------------------------------
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_reads_columns_by_name(tmp_path):
+    path = write(tmp_path, " time  v(a)  V(B)\n0 1 2\n1e-9 3 4\n")
+    waves = measure.read_wrdata(path)
+    assert list(waves["v(b)"]) == [2, 4]
+    assert list(measure.column(waves, "V(A)")) == [1, 3]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "v(a) time\n0 1\n1 2\n",
+    "time v(a)\n0 1\n1 x\n",
+    "time v(a)\n0 1\n1 2 3\n",
+    "time v(a)\n0 1\n0 2\n",
+    "time v(a)\n0 1\n1 nan\n",
+    "time v(a)\n0 1\n",
+])
+def test_refuses_garbled_files(tmp_path, text):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(write(tmp_path, text))
+
+
+def test_refuses_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt")
+    with pytest.raises(MeasureError):
+        measure.column({"time": np.zeros(2)}, "v(x)")
+
+
+# ---------------------------------------------------------------------------
+# Edges and sampling
+# ---------------------------------------------------------------------------
+def test_crossings_tell_edges_apart():
+    time = np.arange(0.0, 10.0, 1.0)
+    value = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0, 0], dtype=float)
+    assert list(measure.crossings(time, value, 0.5, "rise")) == [1.5, 5.5]
+    assert list(measure.crossings(time, value, 0.5, "fall")) == [3.5, 7.5]
+    with pytest.raises(MeasureError):
+        measure.crossings(time, value, 0.5, "both")
+
+
+def test_decode_bus_msb_first_and_refuses_midlevels():
+    time = np.array([0.0, 1.0, 2.0])
+    high, low = np.full(3, 1.8), np.zeros(3)
+    assert list(measure.decode_bus(time, [high, low, low], [0.5], 1.8)) == [4]
+    assert list(measure.decode_bus(time, [low, low, high], [0.5], 1.8)) == [1]
+    with pytest.raises(MeasureError):
+        measure.decode_bus(time, [np.full(3, 0.9)], [0.5], 1.8)
+    with pytest.raises(MeasureError):
+        measure.decode_bus(time, [high], [3.0], 1.8)
+
+
+# ---------------------------------------------------------------------------
+# Zoom levels and straddle
+# ---------------------------------------------------------------------------
+def test_levels_span_full_scale():
+    assert measure.level(0, VREF) == pytest.approx(-0.8)
+    assert measure.level(31, VREF) == pytest.approx(0.8)
+    assert measure.lsb(VREF) == pytest.approx(LSB)
+
+
+def test_straddle_margin_of_centred_input_is_one_and_a_half():
+    k = 20
+    vin = measure.level(k, VREF) + 0.5 * LSB
+    assert measure.straddle_margins([vin], [k], VREF)[0] == pytest.approx(1.5)
+
+
+def test_straddle_margin_takes_the_nearer_reference_from_either_side():
+    k = 10
+    low = measure.level(k - 1, VREF) + 0.25 * LSB
+    high = measure.level(k + 2, VREF) - 0.25 * LSB
+    margins = measure.straddle_margins([low, high], [k, k], VREF)
+    assert list(margins) == pytest.approx([0.25, 0.25])
+    assert list(measure.straddle_margins([high, low], [k, k], VREF)) == pytest.approx([0.25, 0.25])
+
+
+def test_straddle_margin_goes_negative_outside():
+    k = 5
+    vin = measure.level(k + 2, VREF) + 0.5 * LSB
+    assert measure.straddle_margins([vin], [k], VREF)[0] == pytest.approx(-0.5)
+    with pytest.raises(MeasureError):
+        measure.straddle_margins([vin, vin], [k], VREF)
+
+
+# ---------------------------------------------------------------------------
+# Decimation
+# ---------------------------------------------------------------------------
+def test_sinc2_window_is_triangular_with_unit_sum():
+    weights = measure.sinc2_weights(32)
+    assert weights.size == 32
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[0] == pytest.approx(weights[-1])
+    assert weights[15] == pytest.approx(16 * weights[0])
+
+
+def test_dc_error_of_alternating_codes():
+    vin = measure.level(24.5, VREF)
+    dout = [23, 26] * 24
+    error = measure.dc_error_lsb(vin, dout, VREF)
+    assert error == pytest.approx(0.0, abs=1e-12)
+    assert measure.dc_error_lsb(vin + 0.1 * LSB, dout, VREF) == pytest.approx(0.1)
+    assert measure.dc_error_lsb(vin - 0.1 * LSB, dout, VREF) == pytest.approx(-0.1)
+
+
+def test_dc_error_uses_only_the_last_window():
+    vin = measure.level(10, VREF)
+    dout = [31] * 16 + [10] * 32
+    assert measure.dc_error_lsb(vin, dout, VREF) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        measure.dc_error_lsb(vin, [10] * 31, VREF)
+    with pytest.raises(MeasureError):
+        measure.dc_error_lsb(vin, [32] * 32, VREF)
+
+
+# ---------------------------------------------------------------------------
+# Power and margins
+# ---------------------------------------------------------------------------
+def test_mean_power_of_a_square_current():
+    time = np.linspace(0.0, 4.0, 4001)
+    current = np.where(time < 2.0, 1e-6, 3e-6)
+    voltage = np.full_like(time, 1.8)
+    assert measure.mean_power(time, current, voltage, 0.0, 4.0) == pytest.approx(3.6e-6, rel=1e-3)
+    assert measure.mean_power(time, current, voltage, 2.5, 4.0) == pytest.approx(5.4e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, current, voltage, 1.0, 5.0)
+
+
+def test_least_lead_in_both_orders():
+    assert measure.least_lead([1.0, 5.0], [3.0, 6.0]) == pytest.approx(1.0)
+    assert measure.least_lead([5.0, 1.0], [6.0, 3.0]) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        measure.least_lead([7.0], [3.0, 6.0])
+
+
+def test_dbfs_amplitude():
+    assert measure.dbfs_amplitude(0.0, VREF) == pytest.approx(0.8)
+    assert measure.dbfs_amplitude(-6.0206, VREF) == pytest.approx(0.4, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+def test_settle_count_finds_the_last_excursion():
+    values = [0.5, 0.71, 0.69, 0.75, 0.71, 0.70, 0.72]
+    assert measure.settle_count(values, 0.71, 0.02) == 4
+    assert measure.settle_count([0.70, 0.72, 0.71], 0.71, 0.02) == 0
+
+
+def test_settle_count_refuses_an_unsettled_or_empty_run():
+    with pytest.raises(MeasureError):
+        measure.settle_count([0.71, 0.71, 0.9], 0.71, 0.02)
+    with pytest.raises(MeasureError):
+        measure.settle_count([], 0.71, 0.02)

@@ -1,0 +1,179 @@
+# ---------------------------------------------------------------------------
+# measure.py  Figures taken from converter transients
+# ---------------------------------------------------------------------------
+"""Measurements on waveforms written by the converter benches.
+
+Every function raises MeasureError rather than return a figure that it
+could not take, so a bench never prints a number from a bad run.
+"""
+
+import math
+
+import numpy as np
+
+UNITS = 31
+FILTER_TAPS = 32
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Waveform files
+# ---------------------------------------------------------------------------
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(header) < 2 or header[0] != "time":
+        raise MeasureError(f"{path} has no 'time ...' header")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has {data.shape} values for {len(header)} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} has time that does not rise")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no column {name}; have {', '.join(sorted(waves))}") from None
+
+
+# ---------------------------------------------------------------------------
+# Edges and sampling
+# ---------------------------------------------------------------------------
+def crossings(time, value, level, edge):
+    """Times where value crosses level on a 'rise' or 'fall', by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge}")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("a sampling instant lies outside the run")
+    return np.interp(instants, time, value)
+
+
+def decode_bus(time, bits, instants, supply):
+    """Integer codes from logic outputs, most significant bit first, sampled at instants.
+
+    A bit that sits between 20 % and 80 % of the supply at a sampling
+    instant is not a logic level, and the code is refused.
+    """
+    codes = np.zeros(len(instants), dtype=int)
+    for bit in bits:
+        level = sample(time, bit, instants) / supply
+        if np.any((level > 0.2) & (level < 0.8)):
+            raise MeasureError("a logic output is between levels at a sampling instant")
+        codes = 2 * codes + (level >= 0.5).astype(int)
+    return codes
+
+
+# ---------------------------------------------------------------------------
+# Zoom levels
+# ---------------------------------------------------------------------------
+def lsb(vref):
+    """Coarse LSB, differential volts, for vref = VREFP - VREFN."""
+    return 2.0 * vref / UNITS
+
+
+def level(units, vref):
+    """Differential level of the main DAC with `units` of its 31 units on VREFP."""
+    return (2.0 * np.asarray(units, dtype=float) - UNITS) / UNITS * vref
+
+
+def straddle_margins(vin, k, vref):
+    """Margin in LSB of each sampled input inside its fine references V(K-1), V(K+2)."""
+    vin, k = np.asarray(vin, dtype=float), np.asarray(k)
+    if vin.shape != k.shape or vin.size == 0:
+        raise MeasureError("inputs and codes differ in count, or there are none")
+    below = vin - level(k - 1, vref)
+    above = level(k + 2, vref) - vin
+    return np.minimum(below, above) / lsb(vref)
+
+
+# ---------------------------------------------------------------------------
+# Decimation
+# ---------------------------------------------------------------------------
+def sinc2_weights(taps=FILTER_TAPS):
+    """Triangular window of two boxcars (taps/2 and taps/2 + 1), unit sum."""
+    if taps < 4 or taps % 2:
+        raise MeasureError("the window needs an even count of at least 4")
+    weights = np.convolve(np.ones(taps // 2), np.ones(taps // 2 + 1))
+    return weights / weights.sum()
+
+
+def dc_error_lsb(vin, dout, vref, taps=FILTER_TAPS):
+    """Input less its decimated output, in coarse LSB, over the last `taps` periods."""
+    dout = np.asarray(dout, dtype=float)
+    if dout.size < taps:
+        raise MeasureError(f"{dout.size} periods, the window needs {taps}")
+    if np.any((dout < 0) | (dout > UNITS)):
+        raise MeasureError("a code lies outside 0..31")
+    units = float(np.dot(sinc2_weights(taps), dout[-taps:]))
+    return (vin - level(units, vref)) / lsb(vref)
+
+
+# ---------------------------------------------------------------------------
+# Power and timing margins
+# ---------------------------------------------------------------------------
+def mean_power(time, current, voltage, start, stop):
+    """Average power delivered by a supply over [start, stop]; current flows out of its + node."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the power window lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.interp(t, time, current)
+    v = np.interp(t, time, voltage)
+    return float(np.trapezoid(i * v, t) / (stop - start))
+
+
+def least_lead(changes, deadlines):
+    """Least time from each change to the first deadline after it; changes with none after are dropped."""
+    changes, deadlines = np.sort(np.asarray(changes)), np.sort(np.asarray(deadlines))
+    leads = []
+    for change in changes:
+        later = deadlines[deadlines > change]
+        if later.size:
+            leads.append(later[0] - change)
+    if not leads:
+        raise MeasureError("no change is followed by a deadline")
+    return float(min(leads))
+
+
+def dbfs_amplitude(dbfs, vref):
+    """Differential peak amplitude of a sine at dbfs, full scale being 2 vref peak to peak."""
+    return vref * math.pow(10.0, dbfs / 20.0)
+
+
+def settle_count(values, target, tolerance):
+    """Samples before the last one outside target +- tolerance, that is, the first index from which all stay inside."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no samples")
+    outside = np.nonzero(np.abs(values - target) > tolerance)[0]
+    if outside.size and outside[-1] == values.size - 1:
+        raise MeasureError("the last sample is still outside the tolerance")
+    return int(outside[-1] + 1) if outside.size else 0
