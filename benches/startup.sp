@@ -47,9 +47,9 @@ rin     vcm_b   inn 100
 xdut    vdda 0 vddd 0 inp inn vrefp vrefn vcm ibias clk rst_n
 +       k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late zoom_adc
 
-* Absolute tolerances of 100 pA, 10 uV and 0.1 fC halve the time points of
-* these long runs, and lie far below the 5 mV (0.1 LSB) that they resolve.
-.options klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* Default tolerances: a charge tolerance of 0.1 fC halved the time points but
+* let the SAR comparator resolve 13 mV inputs the wrong way.
+.options klu bypass=1
 .tran 0.5n 14u 0 20n
 .save v(clk) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(vcm)
 

@@ -22,9 +22,9 @@ rin     inn_b   inn    100
 vset    vset    0      {vin}
 rset    vset    0      1meg
 
-* Absolute tolerances of 100 pA, 10 uV and 0.1 fC halve the time points of
-* these long runs, and lie far below the 5 mV (0.1 LSB) that they resolve.
-.options klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* Default tolerances: a charge tolerance of 0.1 fC halved the time points but
+* let the SAR comparator resolve 13 mV inputs the wrong way.
+.options klu bypass=1
 .tran 0.5n 24u 0 20n
 .save v(clk) v(vset) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(late) v(xdut.y1p) v(xdut.y1n) i(vsa) i(vsd)
 

@@ -20,11 +20,11 @@ WHOLE_PARENTS = ["dac31", "int1", "int2", "sar", "ctrl", "zoom_adc"]
 # Run lengths
 # ---------------------------------------------------------------------------
 # The 100 straddle periods are four runs of 25 consecutive periods of the
-# tone, side by side, each after the four periods that K needs from reset.
+# tone, side by side, each after the two periods that K needs from reset.
 # The SAR restarts from a known state every period, so a run boundary
 # changes no code. The whole converter runs 40 periods with the tone's
 # rising zero crossing at period 25, and is judged from period 10 on.
-CHUNKS, CHUNK_JUDGED, CHUNK_START = 4, 25, 4
+CHUNKS, CHUNK_JUDGED, CHUNK_START = 4, 25, 2
 WHOLE_PERIODS, WHOLE_START, WHOLE_CROSSING = 40, 10, 25
 TONE_CROSSING = 50
 
@@ -74,7 +74,7 @@ COARSE_VECTORS = ["v(clk)", "v(phi1)", "v(phi2)", "v(inp)", "v(inn)", *converter
 def coarse_decks(folder, header, netlist, corner):
     decks = []
     for chunk in range(CHUNKS):
-        # run time t is tone time t + (chunk x 25 - 4) periods
+        # run time t is tone time t + (chunk x 25 - 2) periods
         crossing = TONE_CROSSING - (chunk * CHUNK_JUDGED - CHUNK_START)
         decks.append(write_deck(folder, "zoom_tone_coarse", f"coarse{chunk}", COARSE_PARENTS, header, netlist,
                                 corner, CHUNK_START + CHUNK_JUDGED + 1, crossing, COARSE_VECTORS))
@@ -105,8 +105,8 @@ def coarse_figures(deck, corner):
     changes = np.concatenate([measure.crossings(time, measure.column(waves, name), supply / 2, edge)
                               for name in SEL for edge in ("rise", "fall")])
     rises = measure.crossings(time, measure.column(waves, "v(phi2)"), supply / 2, "rise")
-    lead = measure.least_lead(changes[changes >= edges[0]], rises)
-    return margins, k, int(late.sum()), lead
+    setup = measure.least_setup(changes[changes >= edges[0]], rises)
+    return margins, k, int(late.sum()), setup
 
 
 # ---------------------------------------------------------------------------
@@ -142,18 +142,18 @@ def main():
     whole = whole_deck(folder, header, netlist, corner)
     logs, cpu = spice.run_many(coarse + [whole])
 
-    margins, codes, late, leads = [], [], 0, []
+    margins, codes, late, setups = [], [], 0, []
     for deck in coarse:
-        chunk_margins, k, chunk_late, lead = coarse_figures(deck, corner)
+        chunk_margins, k, chunk_late, setup = coarse_figures(deck, corner)
         margins.append(chunk_margins)
         codes.extend(int(code) for code in k)
         late += chunk_late
-        leads.append(lead)
+        setups.append(setup)
     margins = np.concatenate(margins)
     print("k: " + " ".join(str(code) for code in codes))
 
     figures = {"straddle_margin_lsb": float(margins.min()), "cycles": int(margins.size),
-               "late_periods": late, "sel_lead_ns": 1e9 * min(leads)}
+               "late_periods": late, "sel_setup_ns": 1e9 * min(setups)}
     figures.update(whole_figures(whole, logs[-1], corner))
     coarse_periods = CHUNKS * (CHUNK_START + CHUNK_JUDGED + 1)
     figures["coarse_cpu_s_per_period"] = sum(cpu[:-1]) / coarse_periods

@@ -24,10 +24,11 @@ vtop    vtop_b  0  0.75
 rtopp   vtop_b  topp 200
 rtopn   vtop_b  topn 200
 
-* Clock with 1 ns edges, reset for two periods, fine comparator output low
+* Clock with 1 ns edges, reset released early in the first period, fine
+* comparator output low
 vck     clk_b   0  pulse(0 {vddd} 0 1n 1n 249n 500n)
 rck     clk_b   clk 50
-vrs     rst_b   0  pulse(0 {vddd} 1.1u 1n 1n 1 2)
+vrs     rst_b   0  pulse(0 {vddd} 0.1u 1n 1n 1 2)
 rrs     rst_b   rst_n 50
 rfine   finep   0  1k
 
@@ -101,9 +102,9 @@ ck2 k2 0 5f
 ck1 k1 0 5f
 ck0 k0 0 5f
 
-* Absolute tolerances of 100 pA, 10 uV and 0.1 fC halve the time points of
-* these long runs, and lie far below the 5 mV (0.1 LSB) that they resolve.
-.options klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* Default tolerances: a charge tolerance of 0.1 fC halved the time points but
+* let the SAR comparator resolve 13 mV inputs the wrong way.
+.options klu bypass=1
 .tran 0.5n {periods*500n} 0 20n
 @SAVE@
 

@@ -10,9 +10,9 @@ rip     inp_b   inp    100
 vin     inn_b   vcm_b  sin(0 {-amp/2} {fin_hz} 0 0 {phase})
 rin     inn_b   inn    100
 
-* Absolute tolerances of 100 pA, 10 uV and 0.1 fC halve the time points of
-* these long runs, and lie far below the 5 mV (0.1 LSB) that they resolve.
-.options klu bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* Default tolerances: a charge tolerance of 0.1 fC halved the time points but
+* let the SAR comparator resolve 13 mV inputs the wrong way.
+.options klu bypass=1
 .tran 0.5n {periods*500n} 0 20n
 @SAVE@
 

@@ -20,18 +20,31 @@ The command bench included the whole standard-cell library for the few cells
 that only the parent netlists use, which cost 57 s of parsing, and a 4-period
 run then took 26 CPU seconds a period. The bench now copies only the cells that
 it needs into its run folder. The 100 straddle periods run as four runs of 25
-periods side by side.
+periods side by side, each after two periods of reset.
 
 **ngspice refused m = 31 on a dac_unit instance** ("0 formal but 1 actual
 params"), so the coarse path cannot stand in for the DAC with one scaled unit.
 It instantiates dac31 as the converter does.
 
 **The whole converter took 60 CPU seconds a period** (4-period run at tt,
-4,861 time points, 22,096 iterations). Device bypass saved 16 %, and absolute
-tolerances of 100 pA, 10 uV and 0.1 fC halved the time points again (2-period
-coarse-path run: 47.8 s against 100.3 s). These tolerances lie far below the
-0.1 LSB (5 mV) that the converter rows resolve, so the converter benches use
-them, and the block benches keep the defaults.
+4,861 time points, 22,096 iterations). Device bypass saved 16 %. Looser
+absolute tolerances (100 pA, 10 uV, 0.1 fC) halved the time points again, but
+the first zoom_tone runs with them missed the straddle row by up to 1.5 LSB at
+tt and ff_hot. The SAR returned codes one or two LSB low. An 8-period run of
+the coarse path at ff_hot with a static input 0.25 LSB above a code edge
+(12.25 LSB) gave K = 12, 10, 10, 12 with the 0.1 fC charge tolerance and
+12, 12, 12, 12 with the default, while the 100 pA and 10 uV settings alone
+changed nothing. The charge tolerance let the StrongARM latch resolve a 13 mV
+input the wrong way. The converter benches keep the default tolerances and
+bypass, at about twice the CPU time.
+
+**The Icarus shim reported time reversals at ss_cold.** When ngspice rejects
+an analog step after the logic has advanced, the d_cosim shim prints an error
+for any step back of more than one tick, and signoff voids the run. The steps
+back were 0.14 to 0.25 ns. zoom_ctrl has no delays of its own, so it now runs
+with a 1 ns time precision, and such steps fall inside one tick. The start-up
+bench also starts the board clock with the supplies up, because a clock that
+toggled the logic inputs during the supply ramp caused the same report.
 
 1.2 OTA1, int1 and bias
 -----------------------
@@ -110,8 +123,8 @@ The cascode gate is now built up from the tail node through a poly resistor.
 comp_fine with a 0.5 ns maximum step once decided a +37.5 mV input the wrong
 way right after reset, where a 0.1 ns step decided it correctly. The clkf edge
 kicks int2's outputs by about 140 mV, mostly common mode. The converter benches
-leave the step to the truncation-error control and were checked against the
-codes expected (zoom_dc at tt, vin = 0.45 V, 0.006 LSB).
+leave the step to the truncation-error control with the default tolerances
+(section 1.1).
 
 1.4 DAC, SAR and conversion control
 -----------------------------------

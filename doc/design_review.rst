@@ -100,7 +100,7 @@ not met or not built yet stands in ``signoff/pending`` with its reason.
      - Timing-table edges preceded their causes
      - low
      - table ordered by cause, sel registered
-     - row ``sel_lead`` (zoom_tone, least time from a sel change to phi2
+     - row ``sel_setup`` (zoom_tone, least time from a sel change to phi2
        rising)
    * - R13
      - Switch resistance inside OTA1's loops makes the integrator ring, and

@@ -1,7 +1,12 @@
 // ---------------------------------------------------------------------------
 // zoom_ctrl.sv  Coarse SAR sequencer and DAC unit selection
 // ---------------------------------------------------------------------------
-`timescale 1ns / 1ps
+// One-nanosecond precision: ngspice can reject an analog step after the
+// logic has moved on, and Icarus reports every such step back by more than
+// one tick as a time reversal. The logic has no delays of its own, so whole
+// nanosecond ticks lose nothing, and the sub-nanosecond steps back seen at
+// ss_cold (0.14 to 0.25 ns) stay inside one tick.
+`timescale 1ns / 1ns
 
 // Pins are packed into vectors for d_cosim, which connects them in order of
 // declaration, top bit first. Icarus hangs in d_cosim on a vector wider than

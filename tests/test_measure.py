@@ -146,11 +146,11 @@ def test_mean_power_of_a_square_current():
         measure.mean_power(time, current, voltage, 1.0, 5.0)
 
 
-def test_least_lead_in_both_orders():
-    assert measure.least_lead([1.0, 5.0], [3.0, 6.0]) == pytest.approx(1.0)
-    assert measure.least_lead([5.0, 1.0], [6.0, 3.0]) == pytest.approx(1.0)
+def test_least_setup_in_both_orders():
+    assert measure.least_setup([1.0, 5.0], [3.0, 6.0]) == pytest.approx(1.0)
+    assert measure.least_setup([5.0, 1.0], [6.0, 3.0]) == pytest.approx(1.0)
     with pytest.raises(MeasureError):
-        measure.least_lead([7.0], [3.0, 6.0])
+        measure.least_setup([7.0], [3.0, 6.0])
 
 
 def test_dbfs_amplitude():

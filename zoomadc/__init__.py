@@ -1,3 +1,3 @@
 # ---------------------------------------------------------------------------
-# __init__.py  Dynamic zoom ADC measurement and run helpers
+# __init__.py  Dynamic zoom ADC measurement and run code
 # ---------------------------------------------------------------------------

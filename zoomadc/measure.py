@@ -150,17 +150,17 @@ def mean_power(time, current, voltage, start, stop):
     return float(np.trapezoid(i * v, t) / (stop - start))
 
 
-def least_lead(changes, deadlines):
+def least_setup(changes, deadlines):
     """Least time from each change to the first deadline after it; changes with none after are dropped."""
     changes, deadlines = np.sort(np.asarray(changes)), np.sort(np.asarray(deadlines))
-    leads = []
+    setups = []
     for change in changes:
         later = deadlines[deadlines > change]
         if later.size:
-            leads.append(later[0] - change)
-    if not leads:
+            setups.append(later[0] - change)
+    if not setups:
         raise MeasureError("no change is followed by a deadline")
-    return float(min(leads))
+    return float(min(setups))
 
 
 def dbfs_amplitude(dbfs, vref):
