@@ -2,6 +2,7 @@ sar_codes: coarse SAR converting one input per code
 * ---------------------------------------------------------------------------
 * sar_codes.sp  Coarse SAR codes over the whole input range
 * ---------------------------------------------------------------------------
+* Written by benches/sar_codes_gen.py: change the generator, not this deck.
 .include $ROOT/circuits/sar.sp
 .include $ROOT/circuits/ctrl.sp
 

@@ -50,7 +50,7 @@ xdut    vdda 0 vddd 0 inp inn vrefp vrefn vcm ibias clk rst_n
 * Default tolerances: a charge tolerance of 0.1 fC halved the time points but
 * let the SAR comparator resolve 13 mV inputs the wrong way.
 .options klu bypass=1
-.tran 0.5n 14u 0 20n
+.tran 0.5n 12u 0 20n
 .save v(clk) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(vcm)
 
 .control

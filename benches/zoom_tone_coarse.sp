@@ -42,10 +42,14 @@ rin     inn_b   inn    100
 * Coarse path
 * ---------------------------------------------------------------------------
 xclk   clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkf vddd 0 clkgen
+* The units track the input in phi1 as in the converter. Their reference
+* switches stay open (phi2 tied low), because with the summing nodes held by
+* a source the plates in phi2 change no code, and 31 idle gating copies cost
+* far less time than 31 switching ones.
 xdac   inp inn vrefp vrefn topp topn
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +      sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
-+      phi1 phi2 vdda 0 vddd 0 dac31
++      phi1 0 vdda 0 vddd 0 dac31
 xsar   inp inn vrefp vrefn vcm d4 d3 d2 d1 d0 go phi2 phi2b phi2e phi2eb
 +      coutp coutn cready vdda 0 vddd 0 sar
 xctrl  clk rst_n phi2 cready coutp finep go d4 d3 d2 d1 d0

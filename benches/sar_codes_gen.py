@@ -1,0 +1,157 @@
+# ---------------------------------------------------------------------------
+# sar_codes_gen.py  Writes the sar_codes bench deck
+# ---------------------------------------------------------------------------
+# Usage: python3 benches/sar_codes_gen.py benches/sar_codes.sp [codes ...]
+import sys
+
+out = sys.argv[1]
+codes = [int(a) for a in sys.argv[2:]] if len(sys.argv) > 2 else list(range(32))
+T0 = 10e-9; P = 500e-9
+def vin(c): return (2*c - 30) / 31 * 0.8
+pp, pn = [], []
+def add(t, v):
+    pp.append((t, v/2)); pn.append((t, -v/2))
+add(0, vin(codes[0]))
+for i in range(1, len(codes)):
+    t = T0 + i*P + 150e-9
+    add(t, vin(codes[i-1])); add(t + 2e-9, vin(codes[i]))
+def pwl(pts):
+    s = [f"{t*1e9:.0f}n {v:+.5f}" for t, v in pts]
+    return "\n".join("+ " + "  ".join(s[i:i+6]) for i in range(0, len(s), 6))
+tstop = T0 + (len(codes) + 1)*P + 1e-9
+cl = " ".join(str(c) for c in codes)
+sel = " ".join(f"sel{i}" for i in range(31))
+deck = f"""sar_codes: coarse SAR converting one input per code
+* ---------------------------------------------------------------------------
+* sar_codes.sp  Coarse SAR codes over the whole input range
+* ---------------------------------------------------------------------------
+* Written by benches/sar_codes_gen.py: change the generator, not this deck.
+.include $ROOT/circuits/sar.sp
+.include $ROOT/circuits/ctrl.sp
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+vdda  vdda  0 {{vdd}}
+vssa  vssa  0 0
+vddd  vddd  0 {{vddd}}
+vssd  vssd  0 0
+vrp   vrps  0 {{vrefp}}
+rrp   vrps  vrefp 10
+vrn   vrns  0 {{vrefn}}
+rrn   vrns  vrefn 10
+vcm   vcms  0 {{vcm}}
+rcm   vcms  vcm   10
+
+* ---------------------------------------------------------------------------
+* Clock and reset
+* ---------------------------------------------------------------------------
+vclk  clks  0 pulse(0 {{vddd}} 9.5n 1n 1n 249n 500n)
+rclk  clks  clk 1k
+vrst  rsts  0 pulse(0 {{vddd}} 100n 1n 1n 1 2)
+rrst  rsts  rst_n 1k
+vfine fines 0 pulse(0 {{vddd}} 509.5n 1n 1n 499n 1000n)
+rfine fines fine 1k
+xclk clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkf vddd vssd clkgen
+
+* ---------------------------------------------------------------------------
+* Input steps
+* ---------------------------------------------------------------------------
+* One input per code, centred in its bin. Each is applied 150 ns after a
+* rising edge and converted in the next period.
+vinp  inps  vcms pwl(
+{pwl(pp)})
+rinp  inps  inp 1k
+vinn  inns  vcms pwl(
+{pwl(pn)})
+rinn  inns  inn 1k
+
+* ---------------------------------------------------------------------------
+* SAR and logic
+* ---------------------------------------------------------------------------
+xsar  inp inn vrefp vrefn vcm d4 d3 d2 d1 d0 go phi2 phi2b phi2e phi2eb
++     outp outn ready vdda vssa vddd vssd sar
+xctrl clk rst_n phi2 ready outp fine go d4 d3 d2 d1 d0
++     sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
++     sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
++     sel28 sel29 sel30 k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb
++     vddd vssd ctrl
+
+* ---------------------------------------------------------------------------
+* Loads
+* ---------------------------------------------------------------------------
+* phase loads of the other blocks on clkgen
+cph1  phi1   0 300f
+cph1b phi1b  0 300f
+cph1e phi1e  0 300f
+cp1eb phi1eb 0 300f
+cph2  phi2   0 300f
+cph2b phi2b  0 300f
+cph2e phi2e  0 300f
+cp2eb phi2eb 0 300f
+cclkf clkf   0 20f
+* one unit's gating per sel line, logic inputs elsewhere
+"""
+deck += "".join(f"csel{i:<2} sel{i:<2} 0 5f\n" for i in range(31))
+deck += "".join(f"c{o:<5} {o:<5} 0 5f\n" for o in ["k4","k3","k2","k1","k0","bs","dout4","dout3","dout2","dout1","dout0","late","outn"])
+deck += f"""crst  rst   0 100f
+crstb rstb  0 100f
+
+.options klu
+.control
+set num_threads=1
+save vddd clk ready d4 d3 d2 d1 d0
+tran 1n {tstop*1e9:.0f}n 0 10n
+
+* Edges as 0/1 vectors on the steps after each crossing
+let half  = v(vddd)[0] / 2
+let last  = length(time) - 1
+let prior = last - 1
+let after = time[1,$&last]
+let high  = v(ready) gt half
+let ready_up = high[1,$&last] * (1 - high[0,$&prior])
+let high  = v(clk) gt half
+let clk_up = high[1,$&last] * (1 - high[0,$&prior])
+let bit4 = v(d4)[1,$&last]
+let bit3 = v(d3)[1,$&last]
+let bit2 = v(d2)[1,$&last]
+let bit1 = v(d1)[1,$&last]
+let bit0 = v(d0)[1,$&last]
+
+* Period k + 1 converts entry k. Its code is read between 200 and 245 ns
+* after the rising edge, before the falling edge clears the SAR register.
+compose expected values {cl}
+let count = length(expected)
+let wrong = 0
+let done_max = 0
+let entry = 0
+while entry < count
+  let start  = 10n + (entry + 1) * 500n - 5n
+  let period = (after gt start) * (after lt start + 250n)
+  let rise   = vecmax(clk_up * period * after)
+  let fifth  = vecmax(ready_up * period * after)
+  let pulses = mean(ready_up * period) * length(period)
+  let window = (after gt rise + 200n) * (after lt rise + 245n)
+  let found  = 16 * (vecmax(bit4 * window) gt half) + 8 * (vecmax(bit3 * window) gt half)
+  let found  = found + 4 * (vecmax(bit2 * window) gt half) + 2 * (vecmax(bit1 * window) gt half)
+  let found  = found + (vecmax(bit0 * window) gt half)
+  let code   = expected[entry]
+  let done   = (fifth - rise) * 1e9
+  if pulses ne 5
+    let done = 1000
+  end
+  echo "entry $&entry code $&code found $&found pulses $&pulses done_ns $&done"
+  if found ne code
+    let wrong = wrong + 1
+  end
+  if done gt done_max
+    let done_max = done
+  end
+  let entry = entry + 1
+end
+echo "wrong_codes = $&wrong"
+echo "sar_done_ns = $&done_max"
+.endc
+.end
+"""
+open(out, "w").write(deck)

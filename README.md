@@ -47,4 +47,28 @@ CI (`bash .ci/run`) builds the logic image, runs these tests, runs
 `signoff/pending`. One bench at one corner runs with
 `make BENCH CORNER=ss_cold`, for example `make ota1_dc CORNER=ff_hot`.
 
-@VERIFICATION@
+## 4 Verification
+
+Every row of the specification is a row of `signoff/zoom_adc.toml`, which
+includes the locked limits, and is judged by `signoff run` at tt, ss_cold and
+ff_hot. The benches are plain ngspice decks in `benches/`, with the stimulus
+through a real source impedance and each block loaded by its next stage. The
+leaf blocks are the cells of the configuration, and the decks include the
+parents (int1, dac31, int2, sar, ctrl, zoom_adc). The logic runs inside the
+transients through d_cosim and Icarus.
+
+The converter rows rest on three benches. zoom_tone converts the -1.5 dBFS
+20 kHz tone on the coarse path (input network with the DAC units, SAR,
+clkgen and logic) for 100 periods, as four runs of 25 periods side by side,
+and with the whole converter for 40 periods about the tone's zero crossing.
+zoom_dc converts a DC input for 16 start-up and 32 judged periods and decimates
+dout with a triangular (sinc2) window. startup ramps both supplies from 0 V.
+The project's own measurement code is in `zoomadc/`, with its tests in
+`tests/`.
+
+@CPU@
+
+The design review of the plan and the tests that cover each finding are in
+`doc/design_review.rst`; the failures met during design are in
+`doc/design_notes.rst`.
+
