@@ -24,7 +24,10 @@ periods side by side, each after two periods of reset.
 
 **ngspice refused m = 31 on a dac_unit instance** ("0 formal but 1 actual
 params"), so the coarse path cannot stand in for the DAC with one scaled unit.
-It instantiates dac31 as the converter does.
+It instantiates dac31 as the converter does, with the reference switches held
+open. The units load the input in phi1 as in the converter. With the idle
+gating and device bypass, a 4-period run at tt took 42 CPU seconds a
+period, against 58 without either.
 
 **The whole converter took 60 CPU seconds a period** (4-period run at tt,
 4,861 time points, 22,096 iterations). Device bypass saved 16 %. Looser
@@ -153,3 +156,23 @@ and bits with vector operations instead.
 
 **sar_delay was 14 ns at ss_cold.** Shorter long-channel devices and smaller
 MIM loads brought it to 5.07 ns.
+
+1.5 Open failures
+-----------------
+
+**The SAR's last decision is lost.** In the CI run of the revision with
+1 ns logic precision, the coarse path returned an even K in 289 of 300
+periods at the three corners, so odd codes came out one LSB low and the
+straddle margin fell to -0.372 LSB at tt, -0.350 at ss_cold and -0.398 at
+ff_hot. Runs with 1 ps precision gave odd codes. The most likely cause is that
+the Icarus shim now delivers the fifth ready and the comparator's reset within
+one tick, so the register takes cmp after it has fallen. The fix to try first
+is 1 ps precision with the cmp level registered before ready can clear it, and
+then a remedy for the time reversals at ss_cold that does not coarsen the
+logic's time.
+
+**Start-up at ff_hot takes 21 periods.** With the board clock started at the
+end of the supply ramp, int2's output common mode settles slowly at ff_hot
+and is still 18.7 mV below vcm at the end of the run (tt 9 periods, ss_cold
+6). OTA2's CMFB preset and its Cc/Cs ratio of 2 are the first things to
+look at.

@@ -22,7 +22,39 @@ file in `circuits/`, and the conversion control in `rtl/`.
 
 ## 2 Results
 
-@RESULTS@
+The table below gives the figures on the schematic. The block rows come from
+the CI run of this revision (`signoff run signoff/zoom_adc.toml`, in a clean
+clone). The converter rows are marked with the run that made them, because
+that CI run had not finished them when this page was written.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| OTA1 DC gain over +-300 mV | >= 46 dB | 62.7 | 66.2 | 54.9 | CI |
+| OTA1 phase margin, integrating | >= 60 deg | 87.5 | 87.7 | 86.9 | CI |
+| OTA1 CMFB phase margin | >= 50 deg | 86.4 | 86.4 | 86.8 | CI |
+| Offset after CDS, 3 sigma of 30 | <= 300 uV | 83 | 26 | 194 | CI |
+| OTA2 phase margin, integrating | >= 60 deg | 89.8 | 90.8 | 89.4 | CI |
+| OTA2 CMFB phase margin | >= 50 deg | 89.0 | 88.4 | 89.0 | CI |
+| Start-up, periods to 20 mV | <= 20 | 9 | 6 | 21 (unmet) | CI |
+| Straddle margin over 100 periods | >= 0 LSB | -0.372 | -0.350 | -0.398 | CI (coarse path, read from its waveforms) |
+| Least sel setup before phi2 | >= 20 ns | 216.5 | 201.0 | 221.0 | CI (as above) |
+| Power at tt | <= 500 uW | 84.1 | | | design (a) |
+| DC error, 0.45 V | <= 0.1 LSB | 0.0055 | 0.0055 | 0.0129 | design (a) |
+| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0162 | | | design (a) |
+| OTA1 headroom (Vds - Vdsat) | >= 50 mV | 86.3 | 94.6 | 66.4 | design |
+| OTA1 headroom, 30 replica samples | >= 50 mV | | 67.1 | | design |
+| OTA1 CDS-phase margin | >= 60 deg | 93.3 | 96.2 | 91.3 | design |
+| DAC input switch resistance | <= 300 kOhm | 4.0 | 15.6 | 2.5 | design |
+| SAR wrong codes of 32 | 0 | 0 | 0 | 0 | design |
+| Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.8 | 6.4 | 7.1 | design |
+
+Rows marked "design" come from `signoff sim` runs of the same decks during
+design, one bench at one corner. Rows marked (a) come from an earlier revision
+of the converter benches that used a 0.1 fC charge tolerance, which made the
+SAR comparator decide wrongly (design notes, section 1.1). The straddle row
+fails because the SAR's last decision is lost (design notes, section 1.5). The model rows (SNDR, model agreement, the
+interferer stretch row) and the logic rows are not built yet and stand in
+`signoff/pending`.
 
 ## 3 Set-up
 
@@ -66,7 +98,14 @@ dout with a triangular (sinc2) window. startup ramps both supplies from 0 V.
 The project's own measurement code is in `zoomadc/`, with its tests in
 `tests/`.
 
-@CPU@
+The CPU time was measured before the long benches were set. The whole
+converter costs about 25 CPU seconds a period with a 0.1 fC charge tolerance,
+and about 50 with the default tolerances that the benches now use, so a
+zoom_dc run (48 periods) takes about 40 CPU minutes and a zoom_tone run about
+20 CPU minutes of coarse path for each of its four runs plus 33 for the whole
+converter (tt, this revision's CI run, 8 runs side by side on 8 cores). The
+whole of CI takes about 12 CPU hours and about 105 minutes on 8 cores, far
+above the 200 CPU minutes targeted for a 2-core machine.
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`; the failures met during design are in
