@@ -164,12 +164,11 @@ MIM loads brought it to 5.07 ns.
 1 ns logic precision, the coarse path returned an even K in 289 of 300
 periods at the three corners, so odd codes came out one LSB low and the
 straddle margin fell to -0.372 LSB at tt, -0.350 at ss_cold and -0.398 at
-ff_hot. Runs with 1 ps precision gave odd codes. The most likely cause is that
-the Icarus shim now delivers the fifth ready and the comparator's reset within
-one tick, so the register takes cmp after it has fallen. The fix to try first
-is 1 ps precision with the cmp level registered before ready can clear it, and
-then a remedy for the time reversals at ss_cold that does not coarsen the
-logic's time.
+ff_hot. In the same run sar_codes read every odd code correctly from the SAR
+register at tt and ff_hot, so the decision is lost between that register and
+the k register, which both take cmp at the fifth ready. The cause is not found
+yet. The 1 ns precision is the first suspect, because runs with 1 ps
+precision gave odd codes.
 
 **Start-up at ff_hot takes 21 periods.** With the board clock started at the
 end of the supply ramp, int2's output common mode settles slowly at ff_hot

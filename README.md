@@ -38,21 +38,22 @@ that CI run had not finished them when this page was written.
 | Start-up, periods to 20 mV | <= 20 | 9 | 6 | 21 (unmet) | CI |
 | Straddle margin over 100 periods | >= 0 LSB | -0.372 | -0.350 | -0.398 | CI (coarse path, read from its waveforms) |
 | Least sel setup before phi2 | >= 20 ns | 216.5 | 201.0 | 221.0 | CI (as above) |
-| Power at tt | <= 500 uW | 84.1 | | | design (a) |
-| DC error, 0.45 V | <= 0.1 LSB | 0.0055 | 0.0055 | 0.0129 | design (a) |
+| Power at tt | <= 500 uW | 87.1 | | | CI |
+| DC error, 0.45 V | <= 0.1 LSB | 0.0055 | 0.0055 | 0.0129 | CI at tt and ss_cold, design (a) at ff_hot |
 | DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0162 | | | design (a) |
 | OTA1 headroom (Vds - Vdsat) | >= 50 mV | 86.3 | 94.6 | 66.4 | design |
 | OTA1 headroom, 30 replica samples | >= 50 mV | | 67.1 | | design |
 | OTA1 CDS-phase margin | >= 60 deg | 93.3 | 96.2 | 91.3 | design |
 | DAC input switch resistance | <= 300 kOhm | 4.0 | 15.6 | 2.5 | design |
-| SAR wrong codes of 32 | 0 | 0 | 0 | 0 | design |
+| SAR wrong codes of 32 | 0 | 0 | 0 | 0 | CI |
 | Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.8 | 6.4 | 7.1 | design |
 
 Rows marked "design" come from `signoff sim` runs of the same decks during
 design, one bench at one corner. Rows marked (a) come from an earlier revision
 of the converter benches that used a 0.1 fC charge tolerance, which made the
 SAR comparator decide wrongly (design notes, section 1.1). The straddle row
-fails because the SAR's last decision is lost (design notes, section 1.5). The model rows (SNDR, model agreement, the
+fails because the last SAR decision is lost before K is registered (design
+notes, section 1.5). The model rows (SNDR, model agreement, the
 interferer stretch row) and the logic rows are not built yet and stand in
 `signoff/pending`.
 
@@ -98,14 +99,14 @@ dout with a triangular (sinc2) window. startup ramps both supplies from 0 V.
 The project's own measurement code is in `zoomadc/`, with its tests in
 `tests/`.
 
-The CPU time was measured before the long benches were set. The whole
-converter costs about 25 CPU seconds a period with a 0.1 fC charge tolerance,
-and about 50 with the default tolerances that the benches now use, so a
-zoom_dc run (48 periods) takes about 40 CPU minutes and a zoom_tone run about
-20 CPU minutes of coarse path for each of its four runs plus 33 for the whole
-converter (tt, this revision's CI run, 8 runs side by side on 8 cores). The
-whole of CI takes about 12 CPU hours and about 105 minutes on 8 cores, far
-above the 200 CPU minutes targeted for a 2-core machine.
+The CPU time was measured before the long benches were set, and again in
+this revision's CI run, where zoom_tone printed 48 CPU seconds a period for
+the coarse path and 58 for the whole converter at tt (runs sharing 8 cores).
+A zoom_dc run (48 periods) therefore takes about 45 CPU minutes, and a
+zoom_tone run about 22 CPU minutes for each of its four coarse runs plus 39 for
+the whole converter. The whole of CI takes about 12 CPU hours and about
+105 minutes on 8 cores, far above the 200 CPU minutes targeted for a 2-core
+machine.
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`; the failures met during design are in
