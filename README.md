@@ -39,8 +39,8 @@ that CI run had not finished them when this page was written.
 | Straddle margin over 100 periods | >= 0 LSB | -0.372 | -0.350 | -0.398 | CI (coarse path, read from its waveforms) |
 | Least sel setup before phi2 | >= 20 ns | 216.5 | 201.0 | 221.0 | CI (as above) |
 | Power at tt | <= 500 uW | 87.1 | | | CI |
-| DC error, 0.45 V | <= 0.1 LSB | 0.0055 | 0.0055 | 0.0129 | CI at tt and ss_cold, design (a) at ff_hot |
-| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0162 | | | design (a) |
+| DC error, 0.45 V | <= 0.1 LSB | 0.0055 | 0.0055 | 0.0055 | CI |
+| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0169 | | | CI |
 | OTA1 headroom (Vds - Vdsat) | >= 50 mV | 86.3 | 94.6 | 66.4 | design |
 | OTA1 headroom, 30 replica samples | >= 50 mV | | 67.1 | | design |
 | OTA1 CDS-phase margin | >= 60 deg | 93.3 | 96.2 | 91.3 | design |
