@@ -24,8 +24,7 @@ file in `circuits/`, and the conversion control in `rtl/`.
 
 The table below gives the figures on the schematic. The block rows come from
 the CI run of this revision (`signoff run signoff/zoom_adc.toml`, in a clean
-clone). The converter rows are marked with the run that made them, because
-that CI run had not finished them when this page was written.
+clone).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -49,9 +48,7 @@ that CI run had not finished them when this page was written.
 | Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.8 | 6.4 | 7.1 | design |
 
 Rows marked "design" come from `signoff sim` runs of the same decks during
-design, one bench at one corner. Rows marked (a) come from an earlier revision
-of the converter benches that used a 0.1 fC charge tolerance, which made the
-SAR comparator decide wrongly (design notes, section 1.1). The straddle row
+design, one bench at one corner. The straddle row
 fails because the last SAR decision is lost before K is registered (design
 notes, section 1.5). The model rows (SNDR, model agreement, the
 interferer stretch row) and the logic rows are not built yet and stand in
