@@ -8,6 +8,8 @@ clkgen_timing
 * ---------------------------------------------------------------------------
 vdd   vddd 0 {vddd}
 vss   vssd 0 0
+* comp_fine runs from the analog supply, as in zoom_adc
+vdda  vdda 0 {vdd}
 vclk  clksrc 0 pulse(0 {vddd} 10n 1n 1n 249n 500n)
 rclk  clksrc clk 1k
 
@@ -41,7 +43,7 @@ vfp   fpsrc 0 {vcm+0.0005}
 vfn   fnsrc 0 {vcm-0.0005}
 rfp   fpsrc fp 1k
 rfn   fnsrc fn 1k
-xfine fp fn clkf fop fon frdy vddd vssd strongarm
+xfine fp fn clkf fop fon frdy vdda vssd strongarm
 cfop  fop  0 20f
 cfon  fon  0 20f
 cfrdy frdy 0 20f

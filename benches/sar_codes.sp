@@ -25,7 +25,9 @@ rcm   vcms  vcm   10
 * ---------------------------------------------------------------------------
 vclk  clks  0 pulse(0 {vddd} 9.5n 1n 1n 249n 500n)
 rclk  clks  clk 1k
-vrst  rsts  0 pulse(0 {vddd} 100n 1n 1n 1 2)
+* Reset released before the first rising edge, so the synchroniser lets the
+* unit selection go at the second edge, in the period of the first entry.
+vrst  rsts  0 pulse(0 {vddd} 2n 1n 1n 1 2)
 rrst  rsts  rst_n 1k
 vfine fines 0 pulse(0 {vddd} 509.5n 1n 1n 499n 1000n)
 rfine fines fine 1k
@@ -138,7 +140,7 @@ crstb rstb  0 100f
 .options klu
 .control
 set num_threads=1
-save vddd clk ready d4 d3 d2 d1 d0
+save vddd clk ready d4 d3 d2 d1 d0 k4 k3 k2 k1 k0
 tran 1n 16511n 0 10n
 
 * Edges as 0/1 vectors on the steps after each crossing
@@ -155,9 +157,18 @@ let bit3 = v(d3)[1,$&last]
 let bit2 = v(d2)[1,$&last]
 let bit1 = v(d1)[1,$&last]
 let bit0 = v(d0)[1,$&last]
+let kbit4 = v(k4)[1,$&last]
+let kbit3 = v(k3)[1,$&last]
+let kbit2 = v(k2)[1,$&last]
+let kbit1 = v(k1)[1,$&last]
+let kbit0 = v(k0)[1,$&last]
 
 * Period k + 1 converts entry k. Its code is read between 200 and 245 ns
-* after the rising edge, before the falling edge clears the SAR register.
+* after the rising edge, before the falling edge clears the SAR register,
+* from the SAR register (d) and from the unit selection's K register, which
+* clamps it to 1..29. A conversion takes six ready pulses: five decisions
+* and the cycle that clocks the unit selection. A wrong code in either
+* register counts.
 compose expected values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
 let count = length(expected)
 let wrong = 0
@@ -167,19 +178,32 @@ while entry < count
   let start  = 10n + (entry + 1) * 500n - 5n
   let period = (after gt start) * (after lt start + 250n)
   let rise   = vecmax(clk_up * period * after)
-  let fifth  = vecmax(ready_up * period * after)
+  let final  = vecmax(ready_up * period * after)
   let pulses = mean(ready_up * period) * length(period)
   let window = (after gt rise + 200n) * (after lt rise + 245n)
   let found  = 16 * (vecmax(bit4 * window) gt half) + 8 * (vecmax(bit3 * window) gt half)
   let found  = found + 4 * (vecmax(bit2 * window) gt half) + 2 * (vecmax(bit1 * window) gt half)
   let found  = found + (vecmax(bit0 * window) gt half)
+  let kfound = 16 * (vecmax(kbit4 * window) gt half) + 8 * (vecmax(kbit3 * window) gt half)
+  let kfound = kfound + 4 * (vecmax(kbit2 * window) gt half) + 2 * (vecmax(kbit1 * window) gt half)
+  let kfound = kfound + (vecmax(kbit0 * window) gt half)
   let code   = expected[entry]
-  let done   = (fifth - rise) * 1e9
-  if pulses ne 5
+  let kcode  = code
+  if code lt 1
+    let kcode = 1
+  end
+  if code gt 29
+    let kcode = 29
+  end
+  let done   = (final - rise) * 1e9
+  if pulses ne 6
     let done = 1000
   end
-  echo "entry $&entry code $&code found $&found pulses $&pulses done_ns $&done"
+  echo "entry $&entry code $&code found $&found k $&kcode found $&kfound pulses $&pulses done_ns $&done"
   if found ne code
+    let wrong = wrong + 1
+  end
+  if kfound ne kcode
     let wrong = wrong + 1
   end
   if done gt done_max

@@ -157,18 +157,27 @@ and bits with vector operations instead.
 **sar_delay was 14 ns at ss_cold.** Shorter long-channel devices and smaller
 MIM loads brought it to 5.07 ns.
 
+**The SAR's last decision was lost on its way to K.** In the CI run of the
+revision with 1 ns logic precision, the coarse path returned an even K in 289
+of 300 periods at the three corners, so odd codes came out one LSB low and the
+straddle margin fell to -0.372 LSB at tt, -0.350 at ss_cold and -0.398 at
+ff_hot, while sar_codes read every odd code correctly from the SAR register.
+The unit-selection register was clocked by the fifth ready and took its code
+as {trial[4:1], cmp} through the clamp, the adder and the rotator, so the
+comparator's own output had to pass that logic between its change and the
+ready edge that follows it by one gate. In silicon that is a setup violation;
+in the cosimulation cmp and ready reach the logic in the same tick and the
+clamp's output was still the old one. A 6-code run of sar_codes at tt with K
+read out as well gave K = 2, 28, 12, 8, 20 for codes 3, 29, 13, 9, 21.
+The sequencer now runs a sixth comparator cycle whose decision is ignored;
+its ready clocks the unit selection from the settled SAR register, one whole
+comparator cycle (about 8 ns at tt) after the last decision. sar_codes now
+reads K as well as the SAR register and counts a wrong code in either; the
+same 6-code run then gave K equal to the code (clamped to 1..29) for codes
+17, 3, 29, 13, 0 and 31, with the conversion done 48.4 ns after the edge.
+
 1.5 Open failures
 -----------------
-
-**The SAR's last decision is lost.** In the CI run of the revision with
-1 ns logic precision, the coarse path returned an even K in 289 of 300
-periods at the three corners, so odd codes came out one LSB low and the
-straddle margin fell to -0.372 LSB at tt, -0.350 at ss_cold and -0.398 at
-ff_hot. In the same run sar_codes read every odd code correctly from the SAR
-register at tt and ff_hot, so the decision is lost between that register and
-the k register, which both take cmp at the fifth ready. The cause is not found
-yet. The 1 ns precision is the first suspect, because runs with 1 ps
-precision gave odd codes.
 
 **Start-up at ff_hot takes 21 periods.** With the board clock started at the
 end of the supply ramp, int2's output common mode settles slowly at ff_hot

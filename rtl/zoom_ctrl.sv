@@ -59,19 +59,24 @@ module zoom_ctrl (
     // Clocked by the comparator's ready and held clear while clk is low, so
     // every conversion starts from code 16 at the rising edge, and a late
     // conversion is abandoned at the falling edge with its ready ignored.
-    logic [4:0] pending;
+    // step is one-hot: step[5:1] is the bit under trial, and step[0] marks
+    // a sixth comparator cycle whose decision is ignored. Its ready clocks
+    // the unit selection from the settled SAR register, one whole comparator
+    // cycle after the last decision, so the clamp, adder and rotator have
+    // that cycle to settle instead of the comparator's output-to-ready delay.
+    logic [5:0] step;
     logic       finished;
 
     always_ff @(posedge ready or negedge clk)
         if (!clk) begin
-            trial   <= 5'b10000;
-            pending <= 5'b10000;
+            trial <= 5'b10000;
+            step  <= 6'b100000;
         end else begin
-            trial   <= (trial & ~pending) | (cmp ? pending : 5'b0) | (pending >> 1);
-            pending <= pending >> 1;
+            trial <= (trial & ~step[5:1]) | (cmp ? step[5:1] : 5'b0) | (step[5:1] >> 1);
+            step  <= step >> 1;
         end
 
-    assign finished = (pending == 5'b0);
+    assign finished = (step == 6'b0);
 
     // The comparator clock is requested after phi2 has opened the sampling
     // switches, and dropped as soon as ready has clocked the register, so
@@ -81,15 +86,14 @@ module zoom_ctrl (
     // -----------------------------------------------------------------------
     // Unit selection
     // -----------------------------------------------------------------------
-    logic [4:0]         code, clamped, count;
+    logic [4:0]         clamped, count;
     logic [UNITS-1:0]   thermometer;
     logic [2*UNITS-1:0] rotated;
     logic [4:0]         pointer, pointer_next;
     logic [5:0]         pointer_sum;
 
-    // Final code as the fifth decision lands
-    assign code    = {trial[4:1], cmp};
-    assign clamped = (code < 5'd1) ? 5'd1 : (code > 5'd29) ? 5'd29 : code;
+    // The SAR register holds the final code from the fifth decision on
+    assign clamped = (trial < 5'd1) ? 5'd1 : (trial > 5'd29) ? 5'd29 : trial;
     assign count   = clamped - 5'd1 + (fine ? 5'd3 : 5'd0);
 
     assign thermometer  = (count == 5'd31) ? {UNITS{1'b1}}
@@ -106,7 +110,7 @@ module zoom_ctrl (
             bs      <= 1'b0;
             dout    <= '0;
             pointer <= '0;
-        end else if (clk && pending == 5'b00001) begin
+        end else if (clk && step == 6'b000001) begin
             sel     <= rotated[UNITS-1:0] | rotated[2*UNITS-1:UNITS];
             k       <= clamped;
             bs      <= fine;
