@@ -85,13 +85,21 @@ XS2bp   sb    phi2b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 
 * Reset preset
 * ---------------------------------------------------------------------------
 * Cc is lifted off the outputs and charged to vcmo - vbn, with the tail on
-* vbn. Forcing the outputs to vcmo instead would pour the head and tail
-* mismatch into the weak vcmo replica.
+* vbn. The outputs are held at vcmo through minimum switches: left floating,
+* the head-tail imbalance of a few percent walked their common mode 0.45 V up
+* over four reset periods at ff_hot, and its fall at release kicked int2
+* through Cadd2. Held, that imbalance flows into vcmo instead and lifts it by
+* about 70 mV at ff_hot until release; the CMFB removes the preset error that
+* this leaves in a few periods.
 XRpn    ccp   rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRpp    ccp   rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XRnn    ccn   rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRnp    ccn   rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XRbn    cmfb  rst  vbn  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRbp    cmfb  rstb vbn  vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XRopn   outp  rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRopp   outp  rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRonn   outn  rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRonp   outn  rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends ota1

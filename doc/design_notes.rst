@@ -129,6 +129,13 @@ kicks int2's outputs by about 140 mV, mostly common mode. The converter benches
 leave the step to the truncation-error control with the default tolerances
 (section 1.1).
 
+**comp_fine on the wrong supply in clkgen_timing.** The bench fed comp_fine
+from vddd, while zoom_adc feeds it from vdda, so the deck never used the
+analog supply that each corner sets and signoff refused its three rows in the
+CI run of the first converter revision. comp_fine now runs from vdda in the
+bench as in the converter; at tt the rows read 6.56 ns of non-overlap, 2.68 ns
+of early edge and 2.93 ns of clkf margin.
+
 1.4 DAC, SAR and conversion control
 -----------------------------------
 
@@ -176,11 +183,27 @@ reads K as well as the SAR register and counts a wrong code in either; the
 same 6-code run then gave K equal to the code (clamped to 1..29) for codes
 17, 3, 29, 13, 0 and 31, with the conversion done 48.4 ns after the edge.
 
+**Start-up at ff_hot took 21 periods.** In reset, OTA1's Cc was lifted off the
+outputs and preset to vcmo - vbn with the tail on vbn, and the outputs were
+left floating. A tail gate about 5 mV from the one that balances the head
+(an ota1_op operating point with zero output gave 4.1 to 5.4 mV over the three
+corners) is a few percent of current, and at ff_hot it walked the output
+common mode from 0.32 to 0.42 V above vcmo over the reset periods. At release
+that common mode fell by about 0.43 V, and through Cadd2 it pulled int2's
+summing nodes down; int2's output common mode then drifted from +158 mV to
+-25 mV and was still outside 20 mV after 21 periods (startup run at ff_hot).
+The outputs are now held at vcmo through minimum switches in reset. At ff_hot int2
+then stays within 17 mV of vcm from the release on. The imbalance now flows into vcmo
+instead and lifts it during reset (by 80, 49 and 88 mV at tt, ss_cold and
+ff_hot), so Cc is preset against the lifted vcmo and int1's common mode starts
+77 to 83 mV high at release; OTA1's CMFB removes that at about 13 % a period.
+startup now reads 14, 11 and 14 periods at tt, ss_cold and ff_hot (startup
+runs at each corner, against 9, 6 and 21 before). A preset phase that ends one
+period before the reset, so that the CMFB runs closed on the last reset
+period without loading vcmo, would recover the periods lost at tt and ss_cold.
+
 1.5 Open failures
 -----------------
 
-**Start-up at ff_hot takes 21 periods.** With the board clock started at the
-end of the supply ramp, int2's output common mode settles slowly at ff_hot
-and is still 18.7 mV below vcm at the end of the run (tt 9 periods, ss_cold
-6). OTA2's CMFB preset and its Cc/Cs ratio of 2 are the first things to
-look at.
+No built row is unmet on the schematic in the design runs named above. The
+rows not built yet stand in the pending list with their reasons.

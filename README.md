@@ -34,10 +34,10 @@ clone).
 | Offset after CDS, 3 sigma of 30 | <= 300 uV | 83 | 26 | 194 | CI |
 | OTA2 phase margin, integrating | >= 60 deg | 89.8 | 90.8 | 89.4 | CI |
 | OTA2 CMFB phase margin | >= 50 deg | 89.0 | 88.4 | 89.0 | CI |
-| Start-up, periods to 20 mV | <= 20 | 9 | 6 | 21 (unmet) | CI |
-| Straddle margin over 100 periods | >= 0 LSB | -0.372 | -0.350 | -0.398 | CI (coarse path, read from its waveforms) |
-| Least sel setup before phi2 | >= 20 ns | 216.5 | 201.0 | 221.0 | CI (as above) |
-| Power at tt | <= 500 uW | 87.1 | | | CI |
+| Start-up, periods to 20 mV | <= 20 | 14 | 11 | 14 | design |
+| Straddle margin over 100 periods | >= 0 LSB | 0.611 | 0.583 | 0.537 | design (coarse path, read from its waveforms) |
+| Least sel setup before phi2 | >= 20 ns | 208.5 | 185.9 | 214.0 | design (as above) |
+| Power at tt | <= 500 uW | 88.5 | | | design |
 | DC error, 0.45 V | <= 0.1 LSB | 0.0055 | 0.0055 | 0.0055 | CI |
 | DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0169 | | | CI |
 | OTA1 headroom (Vds - Vdsat) | >= 50 mV | 86.3 | 94.6 | 66.4 | design |
@@ -48,9 +48,10 @@ clone).
 | Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.8 | 6.4 | 7.1 | design |
 
 Rows marked "design" come from `signoff sim` runs of the same decks during
-design, one bench at one corner. The straddle row
-fails because the last SAR decision is lost before K is registered (design
-notes, section 1.5). The model rows (SNDR, model agreement, the
+design, one bench at one corner; the straddle, sel setup, power and start-up
+rows were run so on this revision, and the rows marked CI on the revision
+before it, whose logic registered K from the comparator's last decision
+directly and lost it (design notes, section 1.4). The model rows (SNDR, model agreement, the
 interferer stretch row) and the logic rows are not built yet and stand in
 `signoff/pending`.
 
