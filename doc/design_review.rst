@@ -53,9 +53,11 @@ not met or not built yet stands in ``signoff/pending`` with its reason.
        register before the data arrive
      - high
      - ready formed from the buffered outputs, register takes data at ready's
-       rising edge, comparator reset after capture
-     - row ``sar_codes`` (bench sar_codes, all 32 codes at every corner);
-       row ``straddle``
+       rising edge, comparator reset after capture; the unit selection is
+       clocked by a sixth comparator cycle from the settled SAR register, not
+       through the clamp and rotator from the comparator's output
+     - row ``sar_codes`` (bench sar_codes, all 32 codes at every corner, read
+       from the SAR register and from the K register); row ``straddle``
    * - R5
      - An unfinished conversion or a mid-period reset overloads the modulator
      - medium
