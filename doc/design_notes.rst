@@ -88,6 +88,37 @@ gain near -1. Each copy now has its own bias block.
 (ngbehavior=hsa) gives different mismatch results. With it, cds_offset agrees
 within 3 uV at 1, 0.5 and 0.2 ns steps.
 
+**Start-up at ff_hot took 21 periods.** In reset, OTA1's Cc was lifted off the
+outputs and preset to vcmo - vbn with the tail on vbn, and the outputs were
+left floating. A tail gate about 5 mV from the one that balances the head
+(an ota1_op operating point with zero output gave 4.1 to 5.4 mV over the three
+corners) is a few percent of current, and at ff_hot it walked the output
+common mode from 0.32 to 0.42 V above vcmo over the reset periods. At release
+that common mode fell by about 0.43 V, and through Cadd2 it pulled int2's
+summing nodes down; int2's output common mode then drifted from +158 mV to
+-25 mV and was still outside 20 mV after 21 periods (startup run at ff_hot).
+The outputs are now held at vcmo through minimum switches in reset. At ff_hot int2
+then stays within 17 mV of vcm from the release on. The imbalance now flows into vcmo
+instead and lifts it during reset (by 80, 49 and 88 mV at tt, ss_cold and
+ff_hot), so Cc is preset against the lifted vcmo and int1's common mode starts
+77 to 83 mV high at release; OTA1's CMFB removes that at about 13 % a period.
+startup now reads 14, 11 and 14 periods at tt, ss_cold and ff_hot (startup
+runs at each corner and the CI run of this revision, against 9, 6 and 21 in
+the CI run of the revision before). A preset phase that ends one
+period before the reset, so that the CMFB runs closed on the last reset
+period without loading vcmo, would recover the periods lost at tt and ss_cold.
+
+The lifted preset also shows in cds_offset, whose window (periods 5 to 10
+after a 2-period reset) now falls while int1's common mode is still settling.
+In signoff sim runs of cds_offset at tt with 30 samples, the common mode at the
+end of the window was -19 to +67 mV from vcmo with this revision and -5 to
++11 mV with the revision before, and the offset read 138 and 84 uV at 3 sigma.
+The CI run of this revision read 138, 33 and 253 uV at tt, ss_cold and
+ff_hot. The row is met, but
+part of that figure is common-mode settling turned differential by mismatch,
+and start-up has not been run with mismatch. The preset phase above is the
+next step for both.
+
 1.3 OTA2, int2, comparators and clock phases
 --------------------------------------------
 
@@ -182,25 +213,6 @@ comparator cycle (about 8 ns at tt) after the last decision. sar_codes now
 reads K as well as the SAR register and counts a wrong code in either; the
 same 6-code run then gave K equal to the code (clamped to 1..29) for codes
 17, 3, 29, 13, 0 and 31, with the conversion done 48.4 ns after the edge.
-
-**Start-up at ff_hot took 21 periods.** In reset, OTA1's Cc was lifted off the
-outputs and preset to vcmo - vbn with the tail on vbn, and the outputs were
-left floating. A tail gate about 5 mV from the one that balances the head
-(an ota1_op operating point with zero output gave 4.1 to 5.4 mV over the three
-corners) is a few percent of current, and at ff_hot it walked the output
-common mode from 0.32 to 0.42 V above vcmo over the reset periods. At release
-that common mode fell by about 0.43 V, and through Cadd2 it pulled int2's
-summing nodes down; int2's output common mode then drifted from +158 mV to
--25 mV and was still outside 20 mV after 21 periods (startup run at ff_hot).
-The outputs are now held at vcmo through minimum switches in reset. At ff_hot int2
-then stays within 17 mV of vcm from the release on. The imbalance now flows into vcmo
-instead and lifts it during reset (by 80, 49 and 88 mV at tt, ss_cold and
-ff_hot), so Cc is preset against the lifted vcmo and int1's common mode starts
-77 to 83 mV high at release; OTA1's CMFB removes that at about 13 % a period.
-startup now reads 14, 11 and 14 periods at tt, ss_cold and ff_hot (startup
-runs at each corner, against 9, 6 and 21 before). A preset phase that ends one
-period before the reset, so that the CMFB runs closed on the last reset
-period without loading vcmo, would recover the periods lost at tt and ss_cold.
 
 1.5 Open failures
 -----------------

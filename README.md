@@ -22,38 +22,42 @@ file in `circuits/`, and the conversion control in `rtl/`.
 
 ## 2 Results
 
-The table below gives the figures on the schematic. The block rows come from
-the CI run of this revision (`signoff run signoff/zoom_adc.toml`, in a clean
-clone).
+The table below gives the figures on the schematic, all from one CI run
+(`bash .ci/run` in a clean clone with an empty HOME, `signoff run
+signoff/zoom_adc.toml`, ending SIGNOFF OPEN) of the revision that holds OTA1's
+outputs at vcmo in reset; the revisions after it change only documents.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| OTA1 DC gain over +-300 mV | >= 46 dB | 62.7 | 66.2 | 54.9 | CI |
-| OTA1 phase margin, integrating | >= 60 deg | 87.5 | 87.7 | 86.9 | CI |
-| OTA1 CMFB phase margin | >= 50 deg | 86.4 | 86.4 | 86.8 | CI |
-| Offset after CDS, 3 sigma of 30 | <= 300 uV | 83 | 26 | 194 | CI |
-| OTA2 phase margin, integrating | >= 60 deg | 89.8 | 90.8 | 89.4 | CI |
-| OTA2 CMFB phase margin | >= 50 deg | 89.0 | 88.4 | 89.0 | CI |
-| Start-up, periods to 20 mV | <= 20 | 14 | 11 | 14 | design |
-| Straddle margin over 100 periods | >= 0 LSB | 0.611 | 0.583 | 0.537 | design (coarse path, read from its waveforms) |
-| Least sel setup before phi2 | >= 20 ns | 208.5 | 185.9 | 214.0 | design (as above) |
-| Power at tt | <= 500 uW | 88.5 | | | design |
-| DC error, 0.45 V | <= 0.1 LSB | 0.0055 | 0.0055 | 0.0055 | CI |
-| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0169 | | | CI |
-| OTA1 headroom (Vds - Vdsat) | >= 50 mV | 86.3 | 94.6 | 66.4 | design |
-| OTA1 headroom, 30 replica samples | >= 50 mV | | 67.1 | | design |
-| OTA1 CDS-phase margin | >= 60 deg | 93.3 | 96.2 | 91.3 | design |
-| DAC input switch resistance | <= 300 kOhm | 4.0 | 15.6 | 2.5 | design |
-| SAR wrong codes of 32 | 0 | 0 | 0 | 0 | CI |
-| Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.8 | 6.4 | 7.1 | design |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA1 DC gain over +-300 mV | >= 46 dB | 62.7 | 66.2 | 54.9 |
+| OTA1 phase margin, integrating | >= 60 deg | 87.5 | 87.7 | 86.9 |
+| OTA1 CMFB phase margin | >= 50 deg | 86.4 | 86.4 | 86.8 |
+| Offset after CDS, 3 sigma of 30 | <= 300 uV | 138 | 33 | 253 |
+| OTA2 phase margin, integrating | >= 60 deg | 89.8 | 90.8 | 89.4 |
+| OTA2 CMFB phase margin | >= 50 deg | 89.0 | 88.4 | 89.0 |
+| Start-up, periods to 20 mV | <= 20 | 14 | 11 | 14 |
+| Straddle margin over 100 periods | >= 0 LSB | 0.611 | 0.583 | 0.537 |
+| Least sel setup before phi2 | >= 20 ns | 208.5 | 185.9 | 214.0 |
+| Power at tt | <= 500 uW | 88.5 | | |
+| DC error, 0.45 V | <= 0.1 LSB | 0.0055 | 0.0055 | 0.0055 |
+| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0059, 0.0052 | | |
+| OTA1 headroom (Vds - Vdsat) | >= 50 mV | 86.3 | 94.6 | 66.4 |
+| OTA1 headroom, 30 replica samples | >= 50 mV | | 67.1 | |
+| OTA1 CDS-phase margin | >= 60 deg | 93.3 | 96.2 | 91.3 |
+| DAC input switch resistance | <= 300 kOhm | 4.0 | 15.6 | 2.5 |
+| SAR and K register wrong codes of 32 | 0 | 0 | 0 | 0 |
+| Coarse comparator offset, 3 sigma | <= 8.6 mV | 7.6 | 6.8 | 8.4 |
+| Phase non-overlap | >= 5 ns | 6.56 | 9.31 | 5.07 |
+| Early phases ahead of their phases | >= 2 ns | 2.68 | 3.81 | 2.07 |
+| clkf inside its window | >= 1 ns | 2.93 | 3.87 | 2.42 |
+| Comparator clock to ready, 1 mV input | <= 5 ns | 0.92 | 2.11 | 0.68 |
 
-Rows marked "design" come from `signoff sim` runs of the same decks during
-design, one bench at one corner; the straddle, sel setup, power and start-up
-rows were run so on this revision, and the rows marked CI on the revision
-before it, whose logic registered K from the comparator's last decision
-directly and lost it (design notes, section 1.4). The model rows (SNDR, model agreement, the
-interferer stretch row) and the logic rows are not built yet and stand in
-`signoff/pending`.
+The straddle and sel setup figures come from the coarse path of zoom_tone,
+power from its whole-converter run. The offset rose from 84 uV at tt in the
+revision before, because int1's common mode is still settling from reset in
+that bench's window (design notes, section 1.2). The model rows (SNDR, model
+agreement, the interferer stretch row) and the logic rows are not built yet
+and stand in `signoff/pending`.
 
 ## 3 Set-up
 
@@ -97,14 +101,14 @@ dout with a triangular (sinc2) window. startup ramps both supplies from 0 V.
 The project's own measurement code is in `zoomadc/`, with its tests in
 `tests/`.
 
-The CPU time was measured before the long benches were set, and again in
-this revision's CI run, where zoom_tone printed 48 CPU seconds a period for
-the coarse path and 58 for the whole converter at tt (runs sharing 8 cores).
-A zoom_dc run (48 periods) therefore takes about 45 CPU minutes, and a
-zoom_tone run about 22 CPU minutes for each of its four coarse runs plus 39 for
-the whole converter. The whole of CI takes about 12 CPU hours and about
-105 minutes on 8 cores, far above the 200 CPU minutes targeted for a 2-core
-machine.
+The CPU time was measured before the long benches were set, and again in the
+CI run named above, where zoom_tone printed 54 CPU seconds a period for the
+coarse path and 66 for the whole converter at tt (54 to 55 and 66 to 70 over
+the three corners, with up to 20 simulations sharing 8 cores). A zoom_dc run
+(48 periods) therefore takes about 50 CPU minutes, and a zoom_tone run about
+24 CPU minutes for each of its four coarse runs plus 44 for the whole
+converter. That CI run took 125 minutes on 8 cores, about 12 CPU hours, far
+above the 200 CPU minutes targeted for a 2-core machine.
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`; the failures met during design are in
