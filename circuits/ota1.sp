@@ -89,8 +89,8 @@ XS2bp   sb    phi2b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 
 * the head-tail imbalance of a few percent walked their common mode 0.45 V up
 * over four reset periods at ff_hot, and its fall at release kicked int2
 * through Cadd2. Held, that imbalance flows into vcmo instead and lifts it by
-* about 70 mV at ff_hot until release; the CMFB removes the preset error that
-* this leaves in a few periods.
+* 49 to 88 mV over the corners until release; the CMFB removes the preset
+* error that this leaves at about 13 % a period (start-up 11 to 14 periods).
 XRpn    ccp   rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XRpp    ccp   rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XRnn    ccn   rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

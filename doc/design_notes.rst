@@ -163,9 +163,9 @@ leave the step to the truncation-error control with the default tolerances
 **comp_fine on the wrong supply in clkgen_timing.** The bench fed comp_fine
 from vddd, while zoom_adc feeds it from vdda, so the deck never used the
 analog supply that each corner sets and signoff refused its three rows in the
-CI run of the first converter revision. comp_fine now runs from vdda in the
-bench as in the converter; at tt the rows read 6.56 ns of non-overlap, 2.68 ns
-of early edge and 2.93 ns of clkf margin.
+CI run of the revision before. comp_fine now runs from vdda in the
+bench as in the converter; in a signoff sim run at tt the rows read 6.56 ns
+of non-overlap, 2.68 ns of early edge and 2.93 ns of clkf margin.
 
 1.4 DAC, SAR and conversion control
 -----------------------------------
@@ -205,13 +205,14 @@ as {trial[4:1], cmp} through the clamp, the adder and the rotator, so the
 comparator's own output had to pass that logic between its change and the
 ready edge that follows it by one gate. In silicon that is a setup violation;
 in the cosimulation cmp and ready reach the logic in the same tick and the
-clamp's output was still the old one. A 6-code run of sar_codes at tt with K
-read out as well gave K = 2, 28, 12, 8, 20 for codes 3, 29, 13, 9, 21.
+clamp's output was still the old one. A signoff sim run at tt of a 6-code
+sar_codes deck from the generator, with K read out as well, gave K = 2, 28,
+12, 8, 20 for codes 3, 29, 13, 9, 21.
 The sequencer now runs a sixth comparator cycle whose decision is ignored;
 its ready clocks the unit selection from the settled SAR register, one whole
 comparator cycle (about 8 ns at tt) after the last decision. sar_codes now
-reads K as well as the SAR register and counts a wrong code in either; the
-same 6-code run then gave K equal to the code (clamped to 1..29) for codes
+reads K as well as the SAR register and counts a wrong code in either; a
+second 6-code run after the change gave K equal to the code (clamped to 1..29) for codes
 17, 3, 29, 13, 0 and 31, with the conversion done 48.4 ns after the edge.
 
 1.5 Open failures
