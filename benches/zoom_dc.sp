@@ -25,7 +25,7 @@ rset    vset    0      1meg
 * Default tolerances: a charge tolerance of 0.1 fC halved the time points but
 * let the SAR comparator resolve 13 mV inputs the wrong way.
 .options klu bypass=1
-.tran 0.5n 24u 0 20n
+.tran 0.5n 20u 0 20n
 .save v(clk) v(vset) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(late) v(xdut.y1p) v(xdut.y1n) i(vsa) i(vsd)
 
 .control

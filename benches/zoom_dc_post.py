@@ -11,7 +11,10 @@ import numpy as np  # noqa: E402
 
 from zoomadc import converter, measure  # noqa: E402
 
-STARTUP = 16
+# Eight start-up periods: on the five runs of the CI run of 79da143 (48
+# periods each), judging periods 8 to 39 gave the same error as 16 to 47 at
+# every corner and input, to the fourth decimal.
+STARTUP = 8
 JUDGED = 32
 
 
