@@ -215,7 +215,52 @@ reads K as well as the SAR register and counts a wrong code in either; a
 second 6-code run after the change gave K equal to the code (clamped to 1..29) for codes
 17, 3, 29, 13, 0 and 31, with the conversion done 48.4 ns after the edge.
 
-1.5 Open failures
+1.5 CI time
+-----------
+
+**CI ran past its two hours.** The CI run of 79da143 took 125 minutes on 8
+cores, about 12 CPU hours, and on the 2-core CI machine it did not finish
+within its 7,200 s. A signoff-generated zoom_dc deck at tt, cut to 12 periods
+(2 in reset) and run with rusage, took 800 s: about 80 s of parsing and
+subcircuit expansion, then 60 CPU seconds a period, with 17,784 time points
+(5,173 rejected) and 77,918 iterations, about 9 ms an iteration for 1,714
+devices. ngspice cuts the truncation-error tolerance trtol from 7 to 1 when
+XSPICE devices are present, and the SAR's six comparator cycles hold about 800
+of the 1,050 accepted time points of a period. The same cut deck ran these
+variants:
+
+- ``set xtrtol=7`` (the analog default): 24 s a period, but sar_codes found
+  47, 53 and 49 wrong codes at tt, ss_cold and ff_hot. In a 3-code run at tt
+  the comparator resolved a -22.5 mV input the wrong way, the top plates
+  agreeing with the trtol 1 run to 0.1 mV before the decision. With the
+  ready input of the logic delayed 1 ns in the bridge the count was 55, so it
+  is the latch's integration, not a race in the logic.
+- ``set xtrtol=3``: 37.7 s a period; sar_codes found no wrong code at tt and
+  ff_hot and 28 at ss_cold. ``xtrtol=2``: 1.34 times faster than trtol 1
+  on an 8-period cut of the same deck, no wrong code at tt; not run at the
+  other corners.
+- vntol 10 uV: no change. reltol 2e-3: 1.4 times faster, the same loosening of
+  the truncation control as xtrtol 2, not adopted.
+- The coarse path with only the input halves of the DAC units, 12 periods at
+  tt: 22.7 s a period against 44.6 s with the whole of dac31 and its idle
+  reference switches. Not adopted yet: it needs a cell of its own for the
+  units' input half.
+- zoom_dc's start-up: on the five zoom_dc runs of the CI run of 79da143,
+  judging periods 8 to 39 gave the same error as periods 16 to 47, to the
+  fourth decimal, at every corner and input. zoom_dc now runs 40 periods.
+
+The converter benches keep ngspice's trtol of 1. At that tolerance the locked
+whole-converter rows (straddle over 100 periods and convert at three corners,
+convert_range at two inputs, start-up at three corners, power) need about 11
+CPU hours, and with every saving above that keeps the codes right about 6;
+two cores give CI under 4. startup, zoom_dc and zoom_tone therefore run in the
+full sign-off (make signoff-full), whose table is recorded with its revision,
+and CI judges every other row; the rows on those benches are listed open in
+the CI configuration with that reason. The CI run of 5e73568, in a clean clone
+with an empty HOME and pinned to two cores, took 53 minutes (101 CPU minutes)
+and ended SIGNOFF OPEN with nothing failing outside the pending list.
+
+1.6 Open failures
 -----------------
 
 No built row is unmet on the schematic in the design runs named above. The

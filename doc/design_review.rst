@@ -13,8 +13,11 @@ The plan was broken by working concrete cases through it before any circuit
 existed. Each finding below was fixed in the plan before design work started,
 and no limit of the specification was eased. The table gives the failing case,
 its severity, the fix and the bench, row or make target that covers it. Rows
-named in the last column are rows of ``signoff/zoom_adc.toml``; a row that is
-not met or not built yet stands in ``signoff/pending`` with its reason.
+named in the last column are rows of ``signoff/zoom_adc.toml``, judged in CI,
+except those on the whole converter's transient benches (startup, zoom_dc,
+zoom_tone), which the full sign-off (make target ``signoff-full``) judges
+outside CI; a row that is not met or not built yet, or not judged in CI,
+stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +76,10 @@ not met or not built yet stands in ``signoff/pending`` with its reason.
      - CI time was underestimated
      - medium
      - dac31 under 800 transistors, lumped Cs in the offset bench, CPU time
-       recorded
-     - CPU seconds per period printed by zoom_tone and recorded in the README
+       recorded; the whole converter's transients in a full sign-off outside
+       CI
+     - CPU seconds per period printed by zoom_tone and recorded in the README;
+       make target ``signoff-full``
    * - R8
      - Residue and swing were understated (2.8 LSB, 214 mV per phi2 step)
      - low
@@ -116,7 +121,8 @@ not met or not built yet stands in ``signoff/pending`` with its reason.
      - high
      - coarse path for the 100 straddle periods, whole converter for 40,
        KLU
-     - CPU seconds per period printed by zoom_tone and recorded in the README
+     - CPU seconds per period printed by zoom_tone and recorded in the README;
+       make target ``signoff-full``
    * - R15
      - The quantization line assumed ideal integrators
      - low
