@@ -251,14 +251,19 @@ variants:
 
 The converter benches keep ngspice's trtol of 1. At that tolerance the locked
 whole-converter rows (straddle over 100 periods and convert at three corners,
-convert_range at two inputs, start-up at three corners, power) need about 11
-CPU hours, and with every saving above that keeps the codes right about 6;
-two cores give CI under 4. startup, zoom_dc and zoom_tone therefore run in the
+convert_range at two inputs, start-up at three corners, power) need about 12
+CPU hours with the 8-period start-up of zoom_dc, and about 10 with the
+coarse path's input halves as well, while two cores give CI at most 4 CPU
+hours in its two hours. startup, zoom_dc and zoom_tone therefore run in the
 full sign-off (make signoff-full), whose table is recorded with its revision,
 and CI judges every other row; the rows on those benches are listed open in
 the CI configuration with that reason. The CI run of 5e73568, in a clean clone
 with an empty HOME and pinned to two cores, took 53 minutes (101 CPU minutes)
-and ended SIGNOFF OPEN with nothing failing outside the pending list.
+and ended SIGNOFF OPEN with nothing failing outside the pending list. The
+full sign-off of 06335af (the same circuits and benches) met every built row,
+zoom_dc among them with its 8 start-up periods: 0.00551 LSB at all three
+corners, 0.00588 and 0.00515 LSB at -0.72 and 0.72 V, as in the 48-period runs
+before.
 
 1.6 Open failures
 -----------------
