@@ -220,7 +220,8 @@ second 6-code run after the change gave K equal to the code (clamped to 1..29) f
 
 **CI ran past its two hours.** The CI run of 79da143 took 125 minutes on 8
 cores, about 12 CPU hours, and on the 2-core CI machine it did not finish
-within its 7,200 s. A signoff-generated zoom_dc deck at tt, cut to 12 periods
+within its 7,200 s. All runs below are of the schematic. A signoff-generated
+zoom_dc deck at tt, cut to 12 periods
 (2 in reset) and run with rusage, took 800 s: about 80 s of parsing and
 subcircuit expansion, then 60 CPU seconds a period, with 17,784 time points
 (5,173 rejected) and 77,918 iterations, about 9 ms an iteration for 1,714

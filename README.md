@@ -25,7 +25,9 @@ file in `circuits/`, and the conversion control in `rtl/`.
 The figures below come from the schematic, from two runs. The rows marked CI
 come from the CI run of revision 5e73568 (`bash .ci/run` in a clean clone
 with an empty HOME, pinned to two cores: 53 minutes, 101 CPU minutes, ending
-SIGNOFF OPEN with nothing failing outside `signoff/pending`). The rows marked
+SIGNOFF OPEN with nothing failing outside `signoff/pending`); the CI run of
+693d27d, which keeps sel_setup as an open row of the CI configuration, gave the
+same table on 8 cores (34 minutes) and ended the same way. The rows marked
 full, on the whole converter's transients, come from the full sign-off of
 revision 06335af, whose circuits, benches and configurations are those of
 5e73568 (`make signoff-full`, 8,099 s on up to 8 cores, ending SIGNOFF OPEN
