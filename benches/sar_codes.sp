@@ -74,7 +74,7 @@ xctrl clk rst_n phi2 ready outp fine go d4 d3 d2 d1 d0
 +     sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
 +     sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
 +     sel28 sel29 sel30 k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb
-+     vddd vssd ctrl
++     pre preb vddd vssd ctrl
 
 * ---------------------------------------------------------------------------
 * Loads
@@ -136,6 +136,8 @@ clate  late  0 5f
 coutn  outn  0 5f
 crst  rst   0 100f
 crstb rstb  0 100f
+cpre  pre   0 100f
+cpreb preb  0 100f
 
 .options klu
 .control

@@ -77,7 +77,7 @@ xctrl clk rst_n phi2 ready outp fine go d4 d3 d2 d1 d0
 +     sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
 +     sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
 +     sel28 sel29 sel30 k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb
-+     vddd vssd ctrl
++     pre preb vddd vssd ctrl
 
 * ---------------------------------------------------------------------------
 * Loads
@@ -98,6 +98,8 @@ deck += "".join(f"csel{i:<2} sel{i:<2} 0 5f\n" for i in range(31))
 deck += "".join(f"c{o:<5} {o:<5} 0 5f\n" for o in ["k4","k3","k2","k1","k0","bs","dout4","dout3","dout2","dout1","dout0","late","outn"])
 deck += f"""crst  rst   0 100f
 crstb rstb  0 100f
+cpre  pre   0 100f
+cpreb preb  0 100f
 
 .options klu
 .control

@@ -36,7 +36,7 @@ xd2  phi2b vssd vssd vddd vddd phi2i sky130_fd_sc_hd__inv_2
 * its channel resistance at the swept node voltage.
 vin   inp   0 dc 0.9 ac 1
 vinn  inn   0 dc 0.9
-xdut inp inn vrefp vrefn topp topn sel phi1i phi1b phi2i phi2b vdda vssa vddd vssd dac_unit
+xdut inp inn topp topn botp botn phi1i phi1b vdda vssa dac_in
 
 .control
 set num_threads=1
@@ -46,7 +46,7 @@ while vnode < 1.3001
   alter vin dc = $&vnode
   alter vinn dc = $&vnode
   ac lin 1 1meg 1meg
-  let ron = real((v(inp) - v(xdut.botp)) / (-i(vin)))
+  let ron = real((v(inp) - v(botp)) / (-i(vin)))
   let ronk = ron / 1000
   echo "vnode $&vnode ron_kohm $&ronk"
   if ronk > ron_max

@@ -55,7 +55,7 @@ xsar   inp inn vrefp vrefn vcm d4 d3 d2 d1 d0 go phi2 phi2b phi2e phi2eb
 xctrl  clk rst_n phi2 cready coutp finep go d4 d3 d2 d1 d0
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +      sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
-+      k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb vddd 0 ctrl
++      k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb pre preb vddd 0 ctrl
 
 * Wire loads as in zoom_adc, and loads in place of the blocks left out
 cwpphi1   phi1   0 50f
@@ -95,6 +95,8 @@ cws29    sel29   0 10f
 cws30    sel30   0 10f
 crst   rst    0 100f
 crstb  rstb   0 100f
+cpre   pre    0 100f
+cpreb  preb   0 100f
 cphi1e phi1e  0 100f
 cphi1eb phi1eb 0 100f
 cphi2e phi2e  0 100f

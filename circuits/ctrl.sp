@@ -9,7 +9,7 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
 + sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
 + sel28 sel29 sel30 k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb
-+ vddd vssd
++ pre preb vddd vssd
 
 * ---------------------------------------------------------------------------
 * Input bridges
@@ -26,7 +26,7 @@ ain [fine cmp ready phi2 rst_n clk] [lfine lcmp lready lphi2 lrst_n lclk] ctrl_i
 alogic [lfine lcmp lready lphi2 lrst_n lclk]
 + [lsel30 lsel29 lsel28 lsel27 lsel26 lsel25 lsel24 lsel23 lsel22 lsel21
 + lsel20 lsel19 lsel18 lsel17 lsel16 lsel15 lsel14 lsel13 lsel12 lsel11 lsel10
-+ lsel9 lsel8 lsel7 lsel6 lsel5 lsel4 lsel3 lsel2 lsel1 lsel0 lrstb lrst llate
++ lsel9 lsel8 lsel7 lsel6 lsel5 lsel4 lsel3 lsel2 lsel1 lsel0 lpreb lpre lrstb lrst llate
 + ldout4 ldout3 ldout2 ldout1 ldout0 lbs lk4 lk3 lk2 lk1 lk0 lgo ld4 ld3 ld2
 + ld1 ld0] null zoom_ctrl
 .model zoom_ctrl d_cosim simulation="ivlng"
@@ -37,12 +37,12 @@ alogic [lfine lcmp lready lphi2 lrst_n lclk]
 * ---------------------------------------------------------------------------
 aout [lsel30 lsel29 lsel28 lsel27 lsel26 lsel25 lsel24 lsel23 lsel22 lsel21
 + lsel20 lsel19 lsel18 lsel17 lsel16 lsel15 lsel14 lsel13 lsel12 lsel11 lsel10
-+ lsel9 lsel8 lsel7 lsel6 lsel5 lsel4 lsel3 lsel2 lsel1 lsel0 lrstb lrst llate
++ lsel9 lsel8 lsel7 lsel6 lsel5 lsel4 lsel3 lsel2 lsel1 lsel0 lpreb lpre lrstb lrst llate
 + ldout4 ldout3 ldout2 ldout1 ldout0 lbs lk4 lk3 lk2 lk1 lk0 lgo ld4 ld3 ld2
 + ld1 ld0]
 + [bsel30 bsel29 bsel28 bsel27 bsel26 bsel25 bsel24 bsel23 bsel22 bsel21
 + bsel20 bsel19 bsel18 bsel17 bsel16 bsel15 bsel14 bsel13 bsel12 bsel11 bsel10
-+ bsel9 bsel8 bsel7 bsel6 bsel5 bsel4 bsel3 bsel2 bsel1 bsel0 brstb brst blate
++ bsel9 bsel8 bsel7 bsel6 bsel5 bsel4 bsel3 bsel2 bsel1 bsel0 bpreb bpre brstb brst blate
 + bdout4 bdout3 bdout2 bdout1 bdout0 bbs bk4 bk3 bk2 bk1 bk0 bgo bd4 bd3 bd2
 + bd1 bd0] ctrl_out
 .model ctrl_out dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd}
@@ -61,6 +61,9 @@ xbd0     bd0     vssd vssd vddd vddd d0     sky130_fd_sc_hd__buf_2
 * buf_4: rst and rstb fan out to every integrator and CMFB switch
 xbrst    brst    vssd vssd vddd vddd rst    sky130_fd_sc_hd__buf_4
 xbrstb   brstb   vssd vssd vddd vddd rstb   sky130_fd_sc_hd__buf_4
+* buf_2: pre and preb reach only OTA1's CMFB switches
+xbpre    bpre    vssd vssd vddd vddd pre    sky130_fd_sc_hd__buf_2
+xbpreb   bpreb   vssd vssd vddd vddd preb   sky130_fd_sc_hd__buf_2
 * buf_1: one unit's gating per sel line, and the code outputs
 xbsel0   bsel0   vssd vssd vddd vddd sel0   sky130_fd_sc_hd__buf_1
 xbsel1   bsel1   vssd vssd vddd vddd sel1   sky130_fd_sc_hd__buf_1

@@ -33,7 +33,7 @@ xsar   inp inn vrefp vrefn vcm d4 d3 d2 d1 d0 go phi2 phi2b phi2e phi2eb
 xctrl  clk rst_n phi2 cready coutp finep go d4 d3 d2 d1 d0
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +      sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
-+      k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb vddd vssd ctrl
++      k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb pre preb vddd vssd ctrl
 
 * ---------------------------------------------------------------------------
 * Wire load
@@ -55,6 +55,8 @@ cwp2eb phi2eb vssd 50f
 cwcf   clkf   vssd 20f
 cwrs   rst    vssd 50f
 cwrsb  rstb   vssd 50f
+cwpre  pre    vssd 50f
+cwpreb preb   vssd 50f
 cwcmo  vcmo   vssa 50f
 cws0    sel0    vssd 10f
 cws1    sel1    vssd 10f

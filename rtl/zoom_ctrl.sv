@@ -14,7 +14,7 @@
 module zoom_ctrl (
     input  logic [5:0]  pins_in,     // fine cmp ready phi2 rst_n clk
     output logic [30:0] sel,
-    output logic [19:0] pins_out     // rstb rst late dout bs k go trial
+    output logic [21:0] pins_out     // preb pre rstb rst late dout bs k go trial
 );
 
     localparam int UNITS = 31;
@@ -38,8 +38,9 @@ module zoom_ctrl (
     logic [4:0]         dout;
     logic               late;
     logic               rst;
+    logic               pre;
 
-    assign pins_out = {~rst, rst, late, dout, bs, k, go, trial};
+    assign pins_out = {~pre, pre, ~rst, rst, late, dout, bs, k, go, trial};
 
     // -----------------------------------------------------------------------
     // Reset synchroniser
@@ -119,17 +120,32 @@ module zoom_ctrl (
         end
 
     // -----------------------------------------------------------------------
-    // Late flag and integrator reset
+    // Late flag, CMFB preset and integrator reset
     // -----------------------------------------------------------------------
-    // Both sample the SAR state at the falling edge, the same edge that
+    // pre lifts OTA1's CMFB capacitors off its outputs and presets them. It
+    // ends at the first falling edge after the synchroniser has released the
+    // logic. rst then keeps the integrators shorted, with OTA1 in unity
+    // feedback and its CMFB closed, for SETTLE more periods, and ends at the
+    // first falling edge after that which closes a finished conversion.
+    // All three sample the SAR state at the falling edge, the same edge that
     // clears it, and so rely on the clear-to-output delay for hold.
+    localparam int SETTLE = 2;
+
+    logic [1:0] settled;
+
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
-            late <= 1'b0;
-            rst  <= 1'b1;
+            late    <= 1'b0;
+            rst     <= 1'b1;
+            pre     <= 1'b1;
+            settled <= '0;
         end else begin
             late <= ~finished;
-            if (finished) rst <= 1'b0;
+            pre  <= 1'b0;
+            if (!pre && settled != 2'(SETTLE - 1))
+                settled <= settled + 2'd1;
+            if (!pre && settled == 2'(SETTLE - 1) && finished)
+                rst <= 1'b0;
         end
 
 endmodule

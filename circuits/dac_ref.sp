@@ -1,18 +1,10 @@
 * ---------------------------------------------------------------------------
-* dac_unit.sp  One main-DAC unit with its switches and gating
+* dac_ref.sp  Reference half of one main-DAC unit
 * ---------------------------------------------------------------------------
 * sel=1 puts the P plate on vrefp and the N plate on vrefn in phi2.
-* phi1b and phi2b come from the shared drivers in dac31.
+* phi2b comes from the shared drivers in dac31.
 
-.subckt dac_unit inp inn vrefp vrefn topp topn sel phi1 phi1b phi2 phi2b
-+ vdda vssa vddd vssd
-
-* ---------------------------------------------------------------------------
-* Unit capacitors
-* ---------------------------------------------------------------------------
-* 5.6 x 5.6 um: 66 fF nominal, sized by kT/C at ff_hot
-xcp topp botp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcn topn botn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+.subckt dac_ref vrefp vrefn botp botn sel phi2 phi2b vdda vssa vddd vssd
 
 * ---------------------------------------------------------------------------
 * Reference gating, shared by both sides
@@ -27,9 +19,6 @@ xinvl lo    vssd vssd vddd vddd lob sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------------------
 * P side switches
 * ---------------------------------------------------------------------------
-* input: 1/0.15 N and 2/0.35 P stay under 16 kOhm from 0.5 to 1.3 V at ss_cold
-mip1 inp   phi1  botp vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-mip2 inp   phi1b botp vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58 ps=4.58
 * vrefp at 1.3 V: the P device carries it, the minimum N device only trims
 mpp1 vrefp hi    botp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 mpp2 vrefp hib   botp vdda sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -41,11 +30,9 @@ mpn2 vrefn lob   botp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as
 * N side switches
 * ---------------------------------------------------------------------------
 * same sizes as the P side, so both plates see equal charge injection
-min1 inn   phi1  botn vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-min2 inn   phi1b botn vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58 ps=4.58
 mnp1 vrefp lo    botn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 mnp2 vrefp lob   botn vdda sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
 mnn1 vrefn hi    botn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 mnn2 vrefn hib   botn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-.ends dac_unit
+.ends dac_ref
