@@ -4,26 +4,65 @@
 # Usage: python3 benches/sar_codes_gen.py benches/sar_codes.sp [codes ...]
 import sys
 
+# ---------------------------------------------------------------------------
+# Inputs near the thresholds
+# ---------------------------------------------------------------------------
+# Threshold n (1..31) lies at (2n - 31)/31 of 0.8 V. Each entry is placed
+# 0.2 LSB above a threshold (code n) or below it (code n - 1). By default
+# every threshold is used once, above at odd n and below at even n. A code
+# list takes each code from the threshold above or below it in turn.
+LSB    = 1.6 / 31
+OFFSET = 0.2 * LSB
+
+def threshold(n):
+    return (2*n - 31) / 31 * 0.8
+
+def near(code, index):
+    above = index % 2 == 0
+    if code == 0:
+        above = False
+    if code == 31:
+        above = True
+    return (code, +1) if above else (code + 1, -1)
+
 out = sys.argv[1]
-codes = [int(a) for a in sys.argv[2:]] if len(sys.argv) > 2 else list(range(32))
-T0 = 10e-9; P = 500e-9
-def vin(c): return (2*c - 30) / 31 * 0.8
+if len(sys.argv) > 2:
+    entries = [near(int(a), i) for i, a in enumerate(sys.argv[2:])]
+else:
+    entries = [(n, +1 if n % 2 else -1) for n in range(1, 32)]
+codes  = [n if side > 0 else n - 1 for n, side in entries]
+inputs = [threshold(n) + side*OFFSET for n, side in entries]
+
+# ---------------------------------------------------------------------------
+# Input steps
+# ---------------------------------------------------------------------------
+T0 = 10e-9
+P  = 500e-9
 pp, pn = [], []
+
 def add(t, v):
-    pp.append((t, v/2)); pn.append((t, -v/2))
-add(0, vin(codes[0]))
-for i in range(1, len(codes)):
+    pp.append((t, v/2))
+    pn.append((t, -v/2))
+
+add(0, inputs[0])
+for i in range(1, len(inputs)):
     t = T0 + i*P + 150e-9
-    add(t, vin(codes[i-1])); add(t + 2e-9, vin(codes[i]))
+    add(t, inputs[i-1])
+    add(t + 2e-9, inputs[i])
+
 def pwl(pts):
-    s = [f"{t*1e9:.0f}n {v:+.5f}" for t, v in pts]
+    s = [f"{t*1e9:.0f}n {v:+.6f}" for t, v in pts]
     return "\n".join("+ " + "  ".join(s[i:i+6]) for i in range(0, len(s), 6))
-tstop = T0 + (len(codes) + 1)*P + 1e-9
+
+tstop = T0 + (len(inputs) + 1)*P + 1e-9
 cl = " ".join(str(c) for c in codes)
-sel = " ".join(f"sel{i}" for i in range(31))
-deck = f"""sar_codes: coarse SAR converting one input per code
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+deck = f"""sar_codes: coarse SAR converting inputs next to every code threshold
 * ---------------------------------------------------------------------------
-* sar_codes.sp  Coarse SAR codes over the whole input range
+* sar_codes.sp  Coarse SAR codes next to every code threshold
 * ---------------------------------------------------------------------------
 * Written by benches/sar_codes_gen.py: change the generator, not this deck.
 .include $ROOT/circuits/sar.sp
@@ -59,8 +98,9 @@ xclk clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkf vddd vssd clkgen
 * ---------------------------------------------------------------------------
 * Input steps
 * ---------------------------------------------------------------------------
-* One input per code, centred in its bin. Each is applied 150 ns after a
-* rising edge and converted in the next period.
+* One input 0.2 LSB (about 9 mV at the comparator) from a code threshold
+* per entry. Each is applied 150 ns after a rising edge and converted in
+* the next period.
 vinp  inps  vcms pwl(
 {pwl(pp)})
 rinp  inps  inp 1k
@@ -101,9 +141,13 @@ crstb rstb  0 100f
 cpre  pre   0 100f
 cpreb preb  0 100f
 
-.options klu
+* Gear integration at xtrtol 7, the analog default. With the trapezoidal
+* rule at that tolerance one 0.8 ns step spanned the comparator's clock edge
+* and regeneration, and the decision followed the step, not the input.
+.options klu method=gear maxord=2
 .control
 set num_threads=1
+set xtrtol=7
 save vddd clk ready d4 d3 d2 d1 d0 k4 k3 k2 k1 k0
 tran 1n {tstop*1e9:.0f}n 0 10n
 
@@ -143,7 +187,7 @@ while entry < count
   let period = (after gt start) * (after lt start + 250n)
   let rise   = vecmax(clk_up * period * after)
   let final  = vecmax(ready_up * period * after)
-  let pulses = mean(ready_up * period) * length(period)
+  let pulses = floor(mean(ready_up * period) * length(period) + 0.5)
   let window = (after gt rise + 200n) * (after lt rise + 245n)
   let found  = 16 * (vecmax(bit4 * window) gt half) + 8 * (vecmax(bit3 * window) gt half)
   let found  = found + 4 * (vecmax(bit2 * window) gt half) + 2 * (vecmax(bit1 * window) gt half)

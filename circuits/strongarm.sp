@@ -10,7 +10,11 @@
 * mode with 1.62 V at -40 C.
 xmin1 dp    inp   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 12 um2, 3-sigma offset under 8.6 mV
 xmin2 dn    inn   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 12 um2, 3-sigma offset under 8.6 mV
-xmtl  tail  clk   vss   vss  sky130_fd_pr__nfet_01v8     w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ strong tail, fast decision
+* The tail is kept weak so that the pair integrates for about 0.4 ns before
+* the latch regenerates. A 6/0.15 tail emptied dp and dn in 0.1 to 0.2 ns,
+* inside one time step of the converter benches, and decisions then
+* followed the step size instead of the input.
+xmtl  tail  clk   vss   vss  sky130_fd_pr__nfet_01v8     w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58   $ slow integration
 
 * ---------------------------------------------------------------------------
 * Cross-coupled latch
