@@ -72,7 +72,10 @@ Crefn   vrefn 0     100p
 * Clock phases and reset
 * ---------------------------------------------------------------------------
 * phi2e and phi2 fall at 1 and 3 ns, phi1 and phi1e rise at 8 ns, phi1e and
-* phi1 fall at 251 and 253 ns, phi2 and phi2e rise at 258 ns
+* phi1 fall at 251 and 253 ns, phi2 and phi2e rise at 258 ns. As in the
+* logic, pre falls with a rising clock edge and rst one and a half periods
+* later with a falling one. pre lasts three periods, so that the bias has
+* settled before the CMFB capacitors are preset.
 Vphi1   p1s   0  pulse(0 {vddd} 8n   1n 1n 244n 500n)
 Vphi1b  p1bs  0  pulse({vddd} 0 8n   1n 1n 244n 500n)
 Vphi1e  p1es  0  pulse(0 {vddd} 8n   1n 1n 242n 500n)
@@ -81,8 +84,10 @@ Vphi2   p2s   0  pulse(0 {vddd} 258n 1n 1n 244n 500n)
 Vphi2b  p2bs  0  pulse({vddd} 0 258n 1n 1n 244n 500n)
 Vphi2e  p2es  0  pulse(0 {vddd} 258n 1n 1n 242n 500n)
 Vphi2eb p2ebs 0  pulse({vddd} 0 258n 1n 1n 242n 500n)
-Vrst    rsts  0  pwl(0 {vddd} 1000n {vddd} 1001n 0)
-Vrstb   rstbs 0  pwl(0 0 1000n 0 1001n {vddd})
+Vpre    pres  0  pwl(0 {vddd} 1501n {vddd} 1502n 0)
+Vpreb   prebs 0  pwl(0 0 1501n 0 1502n {vddd})
+Vrst    rsts  0  pwl(0 {vddd} 2251n {vddd} 2252n 0)
+Vrstb   rstbs 0  pwl(0 0 2251n 0 2252n {vddd})
 Rphi1   p1s   phi1   1k
 Rphi1b  p1bs  phi1b  1k
 Rphi1e  p1es  phi1e  1k
@@ -91,6 +96,8 @@ Rphi2   p2s   phi2   1k
 Rphi2b  p2bs  phi2b  1k
 Rphi2e  p2es  phi2e  1k
 Rphi2eb p2ebs phi2eb 1k
+Rpre    pres  pre    1k
+Rpreb   prebs preb   1k
 Rrst    rsts  rst    1k
 Rrstb   rstbs rstb   1k
 
@@ -102,7 +109,7 @@ Rsel    vddd  sel0   1k
 * ---------------------------------------------------------------------------
 Xint    inp inn vrefp vrefn vcmo
 + sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb
++ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb pre preb
 + vbp vcp vcn vbn outp outn vdda 0 vddd 0 int1
 
 * int2 input load: Csam2 and Cadd2 per side, comparator and wiring estimate
@@ -116,17 +123,19 @@ Cwn     outn  0     20f
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcmo)
-tran 0.5n 5u
+* A 2 ns largest step halves the time, and two mismatch samples at tt read
+* within 0.4 uV of a run with 0.5 ns steps.
+tran 0.5n 6u 0 2n
 
-* end of phi2 in periods 4 and 9
+* end of phi2 in periods 6 and 11, two periods after the release
 let vod = v(outp) - v(outn)
 let cm  = (v(outp) + v(outn))/2 - v(vcmo)
 let k = 0
-while time[k] < 2495n
+while time[k] < 3495n
   let k = k + 1
 end
 let early = vod[k]
-while time[k] < 4995n
+while time[k] < 5995n
   let k = k + 1
 end
 let late = vod[k]

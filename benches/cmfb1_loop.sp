@@ -19,7 +19,7 @@ cmfb1_loop testbench
 * Integrator in phi2
 * ---------------------------------------------------------------------------
 .subckt phase2 cmf tl outp outn vcmo vbp vcp vcn vbn vdda vssa vddd
-Xota    sn sp outp outn cmf tl vcmo vbp vcp vcn vbn vssa vdda vdda vssa vssa vdda vdda vssa ota1
+Xota    sn sp outp outn cmf tl vcmo vbp vcp vcn vbn vssa vdda vdda vssa vssa vdda vssa vdda vdda vssa ota1
 
 * Cint1 and its series switch
 XCip    outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6

@@ -19,7 +19,7 @@ ota1_cds_pm testbench
 * Integrator in phi1
 * ---------------------------------------------------------------------------
 .subckt phase1 sump sumn gatep gaten outp outn cm vcmo vbp vcp vcn vbn vdda vssa vddd
-Xota    gaten gatep outp outn cm cm vcmo vbp vcp vcn vbn vdda vssa vssa vdda vssa vdda vdda vssa ota1
+Xota    gaten gatep outp outn cm cm vcmo vbp vcp vcn vbn vdda vssa vssa vdda vssa vdda vssa vdda vdda vssa ota1
 
 * CDS short
 XScpn   outp  vdda  sump  vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

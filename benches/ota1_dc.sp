@@ -25,7 +25,7 @@ Xbias   ibias vcmo ib2 vbp vcp vcn vbn vdda 0 bias
 * ---------------------------------------------------------------------------
 * OTA1 with swept offset
 * ---------------------------------------------------------------------------
-Xdut    gn gp outp outn tail tail vcmo vbp vcp vcn vbn 0 vdda vdda 0 0 vdda vdda 0 ota1
+Xdut    gn gp outp outn tail tail vcmo vbp vcp vcn vbn 0 vdda vdda 0 0 vdda 0 vdda vdda 0 ota1
 Vsweep  sweep 0     0
 Lfn     outn  fn    1e6
 Exn     gn    fn    sweep 0  1

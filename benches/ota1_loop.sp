@@ -18,7 +18,7 @@ ota1_loop testbench
 * Integrator in phi2
 * ---------------------------------------------------------------------------
 .subckt phase2 sump sumn gatep gaten outp outn cm vcmo vbp vcp vcn vbn vdda vssa vddd
-Xota    gaten gatep outp outn cm cm vcmo vbp vcp vcn vbn vssa vdda vdda vssa vssa vdda vdda vssa ota1
+Xota    gaten gatep outp outn cm cm vcmo vbp vcp vcn vbn vssa vdda vdda vssa vssa vdda vssa vdda vdda vssa ota1
 
 * Cint1 and its series switch
 XCip    outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6

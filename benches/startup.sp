@@ -33,11 +33,12 @@ rcm     vcm_b   vcm 5
 ccm     vcm     0  1n
 
 * The board clock starts with the supplies up, and the power-on reset is
-* released two periods later. A clock toggling the logic inputs during the
-* ramp made ngspice step back past an Icarus event ("time reversal").
+* released a period later, away from both clock edges. A clock toggling the
+* logic inputs during the ramp made ngspice step back past an Icarus event
+* ("time reversal").
 vck     clk_b   0  pulse(0 {vddd} 1u 1n 1n 249n 500n)
 rck     clk_b   clk 50
-vrs     rst_b   0  pulse(0 {vddd} 2.1u 1n 1n 1 2)
+vrs     rst_b   0  pulse(0 {vddd} 1.6u 1n 1n 1 2)
 rrs     rst_b   rst_n 50
 
 * Zero differential input about vcm
@@ -47,18 +48,20 @@ rin     vcm_b   inn 100
 xdut    vdda 0 vddd 0 inp inn vrefp vrefn vcm ibias clk rst_n
 +       k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late zoom_adc
 
-* Default tolerances: a charge tolerance of 0.1 fC halved the time points but
-* let the SAR comparator resolve 13 mV inputs the wrong way.
-.options klu bypass=1
-.tran 0.5n 12u 0 20n
-.save v(clk) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(vcm)
+* Gear integration at the analog default truncation tolerance (xtrtol 7).
+* The trapezoidal rule at that tolerance took a comparator edge and its
+* whole regeneration in one step and decided by the step size.
+.options klu bypass=1 method=gear maxord=2
+.tran 0.5n 9u 0 20n
+.save v(clk) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(vcm)
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(vcm)
+wrdata startup.txt v(clk) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(vcm)
 .endc
 .end

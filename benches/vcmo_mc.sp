@@ -24,7 +24,7 @@ Xbias   ibias vcmo ib2 vbp vcp vcn vbn vdda 0 bias
 * ---------------------------------------------------------------------------
 * OTA1 in phi2, held at +-150 mV
 * ---------------------------------------------------------------------------
-Xdut    gn gp outp outn tail tail vcmo vbp vcp vcn vbn 0 vdda vdda 0 0 vdda vdda 0 ota1
+Xdut    gn gp outp outn tail tail vcmo vbp vcp vcn vbn 0 vdda vdda 0 0 vdda 0 vdda vdda 0 ota1
 Lfn     outn  fn    1e6
 Vxn     gn    fn    0.15
 Lfp     outp  fp    1e6

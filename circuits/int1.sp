@@ -6,7 +6,7 @@
 
 .subckt int1 inp inn vrefp vrefn vcmo
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
-+ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb
++ phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb pre preb
 + vbp vcp vcn vbn outp outn vdda vssa vddd vssd
 
 * ---------------------------------------------------------------------------
@@ -17,7 +17,7 @@ Xdac    inp inn vrefp vrefn sump sumn
 + phi1 phi2 vdda vssa vddd vssd dac31
 
 Xota    sumn sump outp outn cmfb cmfb vcmo vbp vcp vcn vbn
-+ phi1 phi1b phi2 phi2b rst rstb vdda vssa ota1
++ phi1 phi1b phi2 phi2b rst rstb pre preb vdda vssa ota1
 
 * ---------------------------------------------------------------------------
 * CDS short
@@ -85,7 +85,8 @@ XSintpp cip   phi2eb sump  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 a
 XSintnn cin   phi2e  sumn  vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSintnp cin   phi2eb sumn  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* reset short across Cint1, slow is fine over the reset periods
+* reset short across Cint1. In phi2 of the reset periods it closes OTA1's
+* unity-feedback loop together with the series switch.
 XSrstpn cip   rst    outp  vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSrstpp cip   rstb   outp  vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSrstnn cin   rst    outn  vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

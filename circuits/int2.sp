@@ -2,7 +2,7 @@
 * int2.sp  Second integrator with feed-forward capacitor
 * ---------------------------------------------------------------------------
 
-.subckt int2 in1p in1n outp outn vcm vcmo phi1 phi1b phi2 phi2b rst rstb ib2 vdda vssa vddd vssd
+.subckt int2 in1p in1n outp outn vcm vcmo phi1 phi1b phi2 phi2b rst rstb pre ib2 vdda vssa vddd vssd
 
 * ---------------------------------------------------------------------------
 * OTA2
@@ -29,14 +29,20 @@ xcan  in1n  sb    sky130_fd_pr__cap_mim_m3_1 w=15 l=15                          
 xcsp  lp    rp    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66                            $ Csam2, 150 fF, a2 = 0.25
 xcsn  ln    rn    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66                            $ Csam2, 150 fF, a2 = 0.25
 
-xslpn lp    phi2  in1p  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xslpp lp    phi2b in1p  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xsrpn rp    phi2  vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xsrpp rp    phi2b vcmo  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xslnn ln    phi2  in1n  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xslnp ln    phi2b in1n  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xsrnn rn    phi2  vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xsrnp rn    phi2b vcmo  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+* Csam2 tracks only once pre has fallen. While OTA1's outputs float in the
+* CMFB preset, its charge would carry OTA1's head-tail imbalance into vcmo
+* every period and lift vcmo by up to 20 mV, against which Cc is preset.
+xtrk  phi2b pre   vssd vssd vddd vddd track  sky130_fd_sc_hd__nor2_1                $ phi2 and not pre
+xtrkb track vssd  vssd vddd vddd trackb      sky130_fd_sc_hd__inv_1
+
+xslpn lp    track in1p  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xslpp lp    trackb in1p  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xsrpn rp    track vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xsrpp rp    trackb vcmo  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xslnn ln    track in1n  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xslnp ln    trackb in1n  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xsrnn rn    track vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xsrnp rn    trackb vcmo  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
 
 xdlpn lp    phi1  vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
 xdlpp lp    phi1b vcmo  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase

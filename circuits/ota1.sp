@@ -3,10 +3,11 @@
 * ---------------------------------------------------------------------------
 * Each half is an inverter, so inp drives outn and inn drives outp. The CMFB
 * output (cmfb) and the tail gate (tail) are separate pins so that a testbench
-* can break the common-mode loop. The parent ties them together.
+* can break the common-mode loop. The parent ties them together. rst and rstb
+* reach no device here: the reset shorts are in int1.
 
 .subckt ota1 inp inn outp outn cmfb tail vcmo vbp vcp vcn vbn
-+ phi1 phi1b phi2 phi2b rst rstb vdda vssa
++ phi1 phi1b phi2 phi2b rst rstb pre preb vdda vssa
 
 * ---------------------------------------------------------------------------
 * Core
@@ -52,12 +53,12 @@ XMtail  bot   tail vssa vssa sky130_fd_pr__nfet_01v8     w=4  l=0.5 m=20 ad=1.16
 XCcp    ccp   cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCcn    ccn   cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Cc series switches, open only in reset. A few kOhm against 200 fF puts
-* their pole far above the common-mode crossover.
-XKpn    ccp   rstb  outp vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKpp    ccp   rst   outp vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKnn    ccn   rstb  outn vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKnp    ccn   rst   outn vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cc series switches, open only while pre is high. A few kOhm against 200 fF
+* puts their pole far above the common-mode crossover.
+XKpn    ccp   preb  outp vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKpp    ccp   pre   outp vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKnn    ccn   preb  outn vssa sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKnp    ccn   pre   outn vdda sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switched capacitors, 50 fF each: about 13 % of the common-mode error is
 * removed per period, with the tail gate on the same node
@@ -73,7 +74,8 @@ XS1bn   sb    phi1  vbn  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 
 XS1bp   sb    phi1b vbn  vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * phi2 connection across the sense capacitors. They join Cc on its own
-* plate, so in reset they are preset with it instead of sampling the output.
+* plate, so while pre is high they are preset with it instead of sampling
+* the output.
 XS2pn   sp    phi2  ccp  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XS2pp   sp    phi2b ccp  vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XS2nn   sn    phi2  ccn  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -82,24 +84,20 @@ XS2bn   sb    phi2  cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 
 XS2bp   sb    phi2b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ---------------------------------------------------------------------------
-* Reset preset
+* CMFB preset
 * ---------------------------------------------------------------------------
-* Cc is lifted off the outputs and charged to vcmo - vbn, with the tail on
-* vbn. The outputs are held at vcmo through minimum switches: left floating,
-* the head-tail imbalance of a few percent walked their common mode 0.45 V up
-* over four reset periods at ff_hot, and its fall at release kicked int2
-* through Cadd2. Held, that imbalance flows into vcmo instead and lifts it by
-* 49 to 88 mV over the corners until release; the CMFB removes the preset
-* error that this leaves at about 13 % a period (start-up 11 to 14 periods).
-XRpn    ccp   rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRpp    ccp   rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XRnn    ccn   rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRnp    ccn   rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XRbn    cmfb  rst  vbn  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRbp    cmfb  rstb vbn  vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XRopn   outp  rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRopp   outp  rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRonn   outn  rst  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRonp   outn  rstb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* While pre is high, Cc is lifted off the outputs and charged to vcmo - vbn,
+* with the tail on vbn. Nothing holds the outputs, so OTA1 puts no DC current
+* into vcmo. Their common mode walks 0.1 to 0.43 V up, though, and int2's
+* Csam2 then lifts vcmo by 4 to 20 mV until pre falls, which Cc takes into its
+* preset. Once pre falls, int1 keeps OTA1 in unity feedback with Cc back on
+* the outputs until rst falls, and the continuous path through Cc brings the
+* output common mode to within the tail-gate offset of vcmo.
+XRpn    ccp   pre   vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRpp    ccp   preb  vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XRnn    ccn   pre   vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRnp    ccn   preb  vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XRbn    cmfb  pre   vbn  vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRbp    cmfb  preb  vbn  vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 .ends ota1

@@ -16,9 +16,9 @@ xbias  ibias vcmo ib2 vbp vcp vcn vbn vdda vssa bias
 xint1  inp inn vrefp vrefn vcmo
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +      sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
-+      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb
++      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb pre preb
 +      vbp vcp vcn vbn y1p y1n vdda vssa vddd vssd int1
-xint2  y1p y1n y2p y2n vcm vcmo phi1 phi1b phi2 phi2b rst rstb ib2 vdda vssa vddd vssd int2
+xint2  y1p y1n y2p y2n vcm vcmo phi1 phi1b phi2 phi2b rst rstb pre ib2 vdda vssa vddd vssd int2
 
 * ---------------------------------------------------------------------------
 * Quantizers
