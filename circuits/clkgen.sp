@@ -21,14 +21,16 @@ xset2 ck    gap1 vssd vssd vddd vddd s2  sky130_fd_sc_hd__nor2_1  $ light load
 * Gap delays
 * ---------------------------------------------------------------------------
 * RC delays are used in place of gate chains because the poly and MIM spread
-* is far smaller than the gate-delay spread from ss_cold to ff_hot.
+* is far smaller than the gate-delay spread from ss_cold to ff_hot. The gap
+* and early delays are sized at least 10 % above their rows at ff_hot, the fastest
+* corner, and widen by under 1 ns elsewhere.
 xg1i  phi1  vssd vssd vddd vddd g1i  sky130_fd_sc_hd__inv_1             $ drives the RC only
-xg1r  g1i   g1c  vssd sky130_fd_pr__res_high_po w=0.35 l=87            $ 87 kOhm, 5 ns gap at ff_hot
+xg1r  g1i   g1c  vssd sky130_fd_pr__res_high_po w=0.35 l=97            $ 97 kOhm, 5.6 ns gap at ff_hot
 xg1c  g1c   vssd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 100 fF, swamps poly parasitics
 xg1o  g1c   vssd vssd vddd vddd gap1 sky130_fd_sc_hd__inv_1             $ slow input, small crowbar
 
 xg2i  phi2  vssd vssd vddd vddd g2i  sky130_fd_sc_hd__inv_1             $ drives the RC only
-xg2r  g2i   g2c  vssd sky130_fd_pr__res_high_po w=0.35 l=87            $ 87 kOhm, 5 ns gap at ff_hot
+xg2r  g2i   g2c  vssd sky130_fd_pr__res_high_po w=0.35 l=97            $ 97 kOhm, 5.6 ns gap at ff_hot
 xg2c  g2c   vssd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 100 fF, swamps poly parasitics
 xg2o  g2c   vssd vssd vddd vddd gap2 sky130_fd_sc_hd__inv_1             $ slow input, small crowbar
 
@@ -38,13 +40,13 @@ xg2o  g2c   vssd vssd vddd vddd gap2 sky130_fd_sc_hd__inv_1             $ slow i
 * The late phase is the OR of the set node and its delayed copy, so both
 * phases rise together and the late one falls one delay later.
 xe1i  s1    vssd vssd vddd vddd e1i  sky130_fd_sc_hd__inv_1             $ drives the RC only
-xe1r  e1i   e1c  vssd sky130_fd_pr__res_high_po w=0.35 l=38            $ 38 kOhm, 2 ns at ff_hot
+xe1r  e1i   e1c  vssd sky130_fd_pr__res_high_po w=0.35 l=43            $ 43 kOhm, 2.3 ns at ff_hot
 xe1c  e1c   vssd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 100 fF, as the gap delay
 xe1o  e1c   vssd vssd vddd vddd e1   sky130_fd_sc_hd__inv_1             $ slow input, small crowbar
 xl1   s1    e1   vssd vssd vddd vddd l1 sky130_fd_sc_hd__or2_1          $ light load
 
 xe2i  s2    vssd vssd vddd vddd e2i  sky130_fd_sc_hd__inv_1             $ drives the RC only
-xe2r  e2i   e2c  vssd sky130_fd_pr__res_high_po w=0.35 l=38            $ 38 kOhm, 2 ns at ff_hot
+xe2r  e2i   e2c  vssd sky130_fd_pr__res_high_po w=0.35 l=43            $ 43 kOhm, 2.3 ns at ff_hot
 xe2c  e2c   vssd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 100 fF, as the gap delay
 xe2o  e2c   vssd vssd vddd vddd e2   sky130_fd_sc_hd__inv_1             $ slow input, small crowbar
 xl2   s2    e2   vssd vssd vddd vddd l2 sky130_fd_sc_hd__or2_1          $ light load
@@ -58,7 +60,7 @@ xa2   s2    s2   vssd vssd vddd vddd a2 sky130_fd_sc_hd__or2_1          $ matche
 * Half the gap delay after phi2: clkf rises midway between phi2 falling and
 * phi1 rising, and falls after phi2 has risen again.
 xfi   phi2  vssd vssd vddd vddd fi   sky130_fd_sc_hd__inv_1             $ drives the RC only
-xfr   fi    fc   vssd sky130_fd_pr__res_high_po w=0.35 l=43            $ 43 kOhm, half the gap
+xfr   fi    fc   vssd sky130_fd_pr__res_high_po w=0.35 l=48            $ 48 kOhm, half the gap
 xfc   fc    vssd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 100 fF, as the gap delay
 xfo   fc    vssd vssd vddd vddd clkf sky130_fd_sc_hd__buf_4             $ comparator clock and wire
 
