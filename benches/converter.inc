@@ -27,8 +27,9 @@ iib     vbsup   ibias 1u
 vck     clk_b   0  pulse(0 {vddd} 0 1n 1n 249n 500n)
 rck     clk_b   clk 50
 
-* Reset held for two periods, released away from both clock edges
-vrs     rst_b   0  pulse(0 {vddd} 1.1u 1n 1n 1 2)
+* Reset released in the first period, away from both clock edges. It must
+* be low after t = 0, so that the logic clears its unknowns.
+vrs     rst_b   0  pulse(0 {vddd} 0.1u 1n 1n 1 2)
 rrs     rst_b   rst_n 50
 
 * ---------------------------------------------------------------------------

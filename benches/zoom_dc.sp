@@ -22,17 +22,19 @@ rin     inn_b   inn    100
 vset    vset    0      {vin}
 rset    vset    0      1meg
 
-* Default tolerances: a charge tolerance of 0.1 fC halved the time points but
-* let the SAR comparator resolve 13 mV inputs the wrong way.
-.options klu bypass=1
-.tran 0.5n 20u 0 20n
-.save v(clk) v(vset) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(late) v(xdut.y1p) v(xdut.y1n) i(vsa) i(vsd)
+* Gear integration at the analog default truncation tolerance (xtrtol 7).
+* The trapezoidal rule at that tolerance took a comparator edge and its
+* whole regeneration in one step and decided by the step size.
+.options klu bypass=1 method=gear maxord=2
+.tran 0.5n 7.6u 0 20n
+.save v(clk) v(vset) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(late) v(xdut.rst) v(xdut.y1p) v(xdut.y1n)
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
-wrdata zoom_dc.txt v(clk) v(vset) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(late) v(xdut.y1p) v(xdut.y1n)
+wrdata zoom_dc.txt v(clk) v(vset) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(late) v(xdut.rst) v(xdut.y1p) v(xdut.y1n)
 .endc
 .end

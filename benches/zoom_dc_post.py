@@ -11,11 +11,14 @@ import numpy as np  # noqa: E402
 
 from zoomadc import converter, measure  # noqa: E402
 
-# Eight start-up periods: on the five runs of the CI run of 79da143 (48
-# periods each), judging periods 8 to 39 gave the same error as 16 to 47 at
-# every corner and input, to the fourth decimal.
-STARTUP = 8
-JUDGED = 32
+# The integrators are released 2.25 us into the run, in period 4, and the
+# 10 periods after that are judged. A sinc2 window that short resolves only
+# about 0.1 LSB by itself, so int1's change of state over the window
+# corrects it, which is exact in the ideal loop for any window length.
+LEAD = 5
+JUDGED = 10
+A1 = 31 / 21
+END_OF_PHI2 = 1e-9
 
 
 def main():
@@ -23,24 +26,33 @@ def main():
     supply = float(os.environ["SIGNOFF_VDDD"])
     vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
     waves = measure.read_wrdata(folder / "zoom_dc.txt")
+    time = measure.column(waves, "time")
 
     edges = converter.rising_edges(waves, supply)
-    dout = converter.period_codes(waves, converter.dout_names(), supply, edges)
-    late = converter.period_codes(waves, ["v(late)"], supply, edges)
-    if dout.size < STARTUP + JUDGED:
-        raise measure.MeasureError(f"{dout.size} periods, {STARTUP + JUDGED} needed")
-    judged = dout[STARTUP:STARTUP + JUDGED]
+    if edges.size < LEAD + JUDGED + 1:
+        raise measure.MeasureError(f"{edges.size} clock edges, {LEAD + JUDGED + 1} needed")
+    released = measure.crossings(time, measure.column(waves, "v(xdut.rst)"), supply / 2, "fall")
+    if released.size != 1 or released[0] > edges[LEAD]:
+        raise measure.MeasureError("the integrators are not released before the judged periods")
+
+    judged = edges[LEAD:LEAD + JUDGED]
+    dout = converter.period_codes(waves, converter.dout_names(), supply, judged)
+    late = converter.period_codes(waves, ["v(late)"], supply, judged)
+
+    # int1's differential state at the end of each phi2, just ahead of the
+    # rising edge that ends it
+    swing = measure.column(waves, "v(xdut.y1p)") - measure.column(waves, "v(xdut.y1n)")
+    state = measure.sample(time, swing, edges[LEAD:LEAD + JUDGED + 1] - END_OF_PHI2)
 
     vin = float(np.median(measure.column(waves, "v(vset)")))
-    error = measure.dc_error_lsb(vin, judged, vref)
-    time = measure.column(waves, "time")
-    swing = measure.column(waves, "v(xdut.y1p)") - measure.column(waves, "v(xdut.y1n)")
-    after = time >= edges[STARTUP]
+    error, window = measure.corrected_dc_error_lsb(vin, dout, np.diff(state), vref, A1)
 
-    print("codes: " + " ".join(str(code) for code in judged))
+    print("codes: " + " ".join(str(code) for code in dout))
     print(f"error_lsb = {abs(error):.5f}")
-    print(f"late_periods = {int(late[STARTUP:STARTUP + JUDGED].sum())}")
-    print(f"swing_peak_mv = {1e3 * float(np.max(np.abs(swing[after]))):.2f}")
+    print(f"window_error_lsb = {abs(window):.5f}")
+    print(f"judged_periods = {dout.size}")
+    print(f"late_periods = {int(late.sum())}")
+    print(f"swing_peak_mv = {1e3 * float(np.max(np.abs(state))):.2f}")
 
 
 if __name__ == "__main__":

@@ -13,20 +13,22 @@ import numpy as np  # noqa: E402
 from zoomadc import converter, measure, spice  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-COARSE_PARENTS = ["dac31", "sar", "ctrl"]
+COARSE_PARENTS = ["sar", "ctrl"]
 WHOLE_PARENTS = ["dac31", "int1", "int2", "sar", "ctrl", "zoom_adc"]
 
 # ---------------------------------------------------------------------------
 # Run lengths
 # ---------------------------------------------------------------------------
-# The 100 straddle periods are four runs of 25 consecutive periods of the
-# tone, side by side, each after the two periods that K needs from reset.
-# The SAR restarts from a known state every period, so a run boundary
-# changes no code. The whole converter runs 40 periods with the tone's
-# rising zero crossing at period 25, and is judged from period 10 on.
-CHUNKS, CHUNK_JUDGED, CHUNK_START = 4, 25, 2
-WHOLE_PERIODS, WHOLE_START, WHOLE_CROSSING = 40, 10, 25
+# Lead-in periods cover the reset synchroniser and, in the whole converter,
+# the CMFB preset and the integrators' reset. The coarse path gives K from
+# its third period on and judges 100 periods, one whole period of the
+# 20 kHz tone. The whole converter integrates from its fifth period on
+# (rst falls 2.25 us into the run) and judges 8 periods about the tone's
+# rising zero crossing.
+COARSE_LEAD, COARSE_JUDGED = 2, 100
+WHOLE_LEAD, WHOLE_JUDGED = 5, 8
 TONE_CROSSING = 50
+PROGRESS_SECONDS = 30
 
 
 def environment():
@@ -50,12 +52,13 @@ def write_deck(folder, template, name, parents, header, netlist, corner, periods
     rest = (rest.replace("@ROOT@", str(ROOT)).replace("@SAVE@", save).replace("@VECTORS@", listed)
             .replace("@DATA@", f"{name}.txt"))
 
-    # kit cells that only the parents use are not in the cell netlist, and
-    # the parents are inlined with $ROOT resolved, as signoff does for decks
+    # Kit cells that only the parents and the bench use are not in the cell
+    # netlist. The parents are inlined with $ROOT resolved, as signoff does
+    # for decks.
     texts = [(ROOT / "circuits" / f"{parent}.sp").read_text() for parent in parents]
     defined = spice.cells_used([line for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt")])
     kit = folder / f"{name}_kit.spice"
-    kit.write_text(spice.subcircuits(KIT_CELLS, [cell for cell in spice.cells_used(texts) if cell not in defined]))
+    kit.write_text(spice.subcircuits(KIT_CELLS, [cell for cell in spice.cells_used(texts + [rest]) if cell not in defined]))
     lines = [title, f".include {header}", f".include {netlist}", f".include {kit}"]
     lines += [text.replace("$ROOT", str(ROOT)) for text in texts]
     lines += [f".param amp={amp:.6g} phase={phase:.6g} periods={periods} fin_hz={corner['fin_hz']:.6g}", rest]
@@ -65,42 +68,44 @@ def write_deck(folder, template, name, parents, header, netlist, corner, periods
 
 
 # ---------------------------------------------------------------------------
+# Straddle
+# ---------------------------------------------------------------------------
+def straddle(waves, edges, k, phi1, supply, vref, name):
+    """Margins of the input sampled at the falling edge of phi1 in each period."""
+    time = measure.column(waves, "time")
+    falls = measure.crossings(time, measure.column(waves, phi1), supply / 2, "fall")
+    instants = []
+    for edge in edges:
+        inside = falls[(falls > edge) & (falls < edge + converter.PERIOD)]
+        if inside.size != 1:
+            raise measure.MeasureError(f"{name}: {inside.size} falling edges of phi1 in one period")
+        instants.append(inside[0])
+    vin = measure.sample(time, measure.column(waves, "v(inp)") - measure.column(waves, "v(inn)"), instants)
+    return measure.straddle_margins(vin, k, vref)
+
+
+# ---------------------------------------------------------------------------
 # Coarse path
 # ---------------------------------------------------------------------------
 SEL = [f"v(sel{unit})" for unit in range(31)]
 COARSE_VECTORS = ["v(clk)", "v(phi1)", "v(phi2)", "v(inp)", "v(inn)", *converter.k_names(), "v(late)", *SEL]
 
 
-def coarse_decks(folder, header, netlist, corner):
-    decks = []
-    for chunk in range(CHUNKS):
-        # run time t is tone time t + (chunk x 25 - 2) periods
-        crossing = TONE_CROSSING - (chunk * CHUNK_JUDGED - CHUNK_START)
-        decks.append(write_deck(folder, "zoom_tone_coarse", f"coarse{chunk}", COARSE_PARENTS, header, netlist,
-                                corner, CHUNK_START + CHUNK_JUDGED + 1, crossing, COARSE_VECTORS))
-    return decks
+def coarse_deck(folder, header, netlist, corner):
+    return write_deck(folder, "zoom_tone_coarse", "coarse", COARSE_PARENTS, header, netlist, corner,
+                      COARSE_LEAD + COARSE_JUDGED + 1, COARSE_LEAD + TONE_CROSSING, COARSE_VECTORS)
 
 
 def coarse_figures(deck, corner):
     waves = measure.read_wrdata(deck.with_suffix(".txt"))
     supply, vref = corner["vddd"], corner["vrefp"] - corner["vrefn"]
     time = measure.column(waves, "time")
-    edges = converter.rising_edges(waves, supply)[CHUNK_START:CHUNK_START + CHUNK_JUDGED]
+    edges = converter.rising_edges(waves, supply)[COARSE_LEAD:COARSE_LEAD + COARSE_JUDGED]
     k = converter.period_codes(waves, converter.k_names(), supply, edges)
     late = converter.period_codes(waves, ["v(late)"], supply, edges)
-    if k.size != CHUNK_JUDGED:
-        raise measure.MeasureError(f"{deck.name} gave {k.size} periods, not {CHUNK_JUDGED}")
-
-    # the modulator samples the input at the falling edge of phi1
-    falls = measure.crossings(time, measure.column(waves, "v(phi1)"), supply / 2, "fall")
-    instants = []
-    for edge in edges:
-        inside = falls[(falls > edge) & (falls < edge + converter.PERIOD)]
-        if inside.size != 1:
-            raise measure.MeasureError(f"{deck.name}: {inside.size} falling edges of phi1 in one period")
-        instants.append(inside[0])
-    vin = measure.sample(time, measure.column(waves, "v(inp)") - measure.column(waves, "v(inn)"), instants)
-    margins = measure.straddle_margins(vin, k, vref)
+    if k.size != COARSE_JUDGED:
+        raise measure.MeasureError(f"{deck.name} gave {k.size} periods, not {COARSE_JUDGED}")
+    margins = straddle(waves, edges, k, "v(phi1)", supply, vref, deck.name)
 
     changes = np.concatenate([measure.crossings(time, measure.column(waves, name), supply / 2, edge)
                               for name in SEL for edge in ("rise", "fall")])
@@ -112,52 +117,83 @@ def coarse_figures(deck, corner):
 # ---------------------------------------------------------------------------
 # Whole converter
 # ---------------------------------------------------------------------------
+WHOLE_VECTORS = ["v(clk)", "v(inp)", "v(inn)", "v(xdut.phi1)", "v(xdut.rst)", "v(xdut.y1p)", "v(xdut.y1n)",
+                 *converter.k_names(), *converter.dout_names()]
+SUPPLIES = {"analog": ("vsa", "vdd"), "digital": ("vsd", "vddd"), "vrefp": ("vrp", "vrefp"), "vrefn": ("vrn", "vrefn")}
+
+
 def whole_deck(folder, header, netlist, corner):
-    names = ["v(clk)", "v(xdut.y1p)", "v(xdut.y1n)", *converter.dout_names()]
+    periods = WHOLE_LEAD + WHOLE_JUDGED
     deck = write_deck(folder, "zoom_tone_whole", "whole", WHOLE_PARENTS, header, netlist, corner,
-                      WHOLE_PERIODS, WHOLE_CROSSING, names)
-    start, stop = WHOLE_START * converter.PERIOD, WHOLE_PERIODS * converter.PERIOD
-    text = deck.read_text().replace(
-        "\nrun\n",
-        "\nrun\n"
-        f"meas tran charge_analog integ i(vsa) from={start:.4g} to={stop:.4g}\n"
-        f"meas tran charge_digital integ i(vsd) from={start:.4g} to={stop:.4g}\n", 1)
-    deck.write_text(text.replace(".save ", ".save i(vsa) i(vsd) ", 1))
+                      periods, WHOLE_LEAD + WHOLE_JUDGED // 2, WHOLE_VECTORS)
+    start, stop = WHOLE_LEAD * converter.PERIOD, periods * converter.PERIOD
+    charges = "".join(f"meas tran charge_{name} integ i({source}) from={start:.4g} to={stop:.4g}\n"
+                      for name, (source, _) in SUPPLIES.items())
+    text = deck.read_text().replace("\nrun\n", "\nrun\n" + charges, 1)
+    sources = " ".join(f"i({source})" for source, _ in SUPPLIES.values())
+    deck.write_text(text.replace(".save ", f".save {sources} ", 1))
     return deck
 
 
 def whole_figures(deck, log, corner):
-    start, stop = WHOLE_START * converter.PERIOD, WHOLE_PERIODS * converter.PERIOD
-    charge = spice.measured(log, "charge_analog") * corner["vdd"] + spice.measured(log, "charge_digital") * corner["vddd"]
+    supply, vref = corner["vddd"], corner["vrefp"] - corner["vrefn"]
+    start, stop = WHOLE_LEAD * converter.PERIOD, (WHOLE_LEAD + WHOLE_JUDGED) * converter.PERIOD
+
+    # Charge drawn from each source over the judged periods, times its
+    # voltage. A reference that takes charge back is counted as drawing it,
+    # because a reference buffer must sink that charge.
+    power = {name: 1e6 * abs(spice.measured(log, f"charge_{name}")) * corner[volts] / (stop - start)
+             for name, (_, volts) in SUPPLIES.items()}
+
     waves = measure.read_wrdata(deck.with_suffix(".txt"))
     time = measure.column(waves, "time")
+    edges = converter.rising_edges(waves, supply)
+    released = measure.crossings(time, measure.column(waves, "v(xdut.rst)"), supply / 2, "fall")
+    if released.size != 1 or released[0] > edges[WHOLE_LEAD]:
+        raise measure.MeasureError("the integrators are not released before the judged periods")
+    judged = edges[WHOLE_LEAD:WHOLE_LEAD + WHOLE_JUDGED]
+    k = converter.period_codes(waves, converter.k_names(), supply, judged)
+    if k.size != WHOLE_JUDGED:
+        raise measure.MeasureError(f"{deck.name} gave {k.size} periods, not {WHOLE_JUDGED}")
+    margins = straddle(waves, judged, k, "v(xdut.phi1)", supply, vref, deck.name)
+
+    # OTA1's output settled at the end of each phi2, just ahead of the
+    # rising edge, and its whole excursion over the judged periods
     swing = measure.column(waves, "v(xdut.y1p)") - measure.column(waves, "v(xdut.y1n)")
-    return {"power_uw": -1e6 * charge / (stop - start),
-            "swing_peak_mv": 1e3 * float(np.max(np.abs(swing[time >= start])))}
+    ends = np.append(judged[1:], judged[-1] + converter.PERIOD) - 1e-9
+    ends = ends[ends <= time[-1]]
+    settled = measure.sample(time, swing, ends)
+    inside = (time >= judged[0]) & (time <= time[-1])
+    return {"power_uw": sum(power.values()),
+            "power_reference_uw": power["vrefp"] + power["vrefn"],
+            "whole_straddle_margin_lsb": float(margins.min()),
+            "swing_peak_mv": 1e3 * float(np.max(np.abs(settled))),
+            "swing_transient_mv": 1e3 * float(np.max(np.abs(swing[inside])))}
 
 
 def main():
     folder, header, netlist, corner = environment()
-    coarse = coarse_decks(folder, header, netlist, corner)
+    coarse = coarse_deck(folder, header, netlist, corner)
     whole = whole_deck(folder, header, netlist, corner)
-    logs, cpu = spice.run_many(coarse + [whole])
+    lengths = {coarse: (COARSE_LEAD + COARSE_JUDGED + 1) * converter.PERIOD,
+               whole: (WHOLE_LEAD + WHOLE_JUDGED) * converter.PERIOD}
 
-    margins, codes, late, setups = [], [], 0, []
-    for deck in coarse:
-        chunk_margins, k, chunk_late, setup = coarse_figures(deck, corner)
-        margins.append(chunk_margins)
-        codes.extend(int(code) for code in k)
-        late += chunk_late
-        setups.append(setup)
-    margins = np.concatenate(margins)
-    print("k: " + " ".join(str(code) for code in codes))
+    def progress(decks):
+        shown = [f"{deck.stem} {1e6 * spice.simulated(deck.with_suffix('.log')):.1f} of {1e6 * lengths[deck]:.1f} us"
+                 for deck in decks]
+        print("zoom_tone: " + ", ".join(shown), flush=True)
+
+    spice.progress_init(folder)
+    logs, cpu = spice.run_many([coarse, whole], progress=progress, every=PROGRESS_SECONDS)
+
+    margins, k, late, setup = coarse_figures(coarse, corner)
+    print("k: " + " ".join(str(code) for code in k))
 
     figures = {"straddle_margin_lsb": float(margins.min()), "cycles": int(margins.size),
-               "late_periods": late, "sel_setup_ns": 1e9 * min(setups)}
-    figures.update(whole_figures(whole, logs[-1], corner))
-    coarse_periods = CHUNKS * (CHUNK_START + CHUNK_JUDGED + 1)
-    figures["coarse_cpu_s_per_period"] = sum(cpu[:-1]) / coarse_periods
-    figures["whole_cpu_s_per_period"] = cpu[-1] / WHOLE_PERIODS
+               "late_periods": late, "sel_setup_ns": 1e9 * setup}
+    figures.update(whole_figures(whole, logs[1], corner))
+    figures["coarse_cpu_s_per_period"] = cpu[0] / (COARSE_LEAD + COARSE_JUDGED + 1)
+    figures["whole_cpu_s_per_period"] = cpu[1] / (WHOLE_LEAD + WHOLE_JUDGED)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

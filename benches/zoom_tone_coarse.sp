@@ -42,14 +42,46 @@ rin     inn_b   inn    100
 * Coarse path
 * ---------------------------------------------------------------------------
 xclk   clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkf vddd 0 clkgen
-* The units track the input in phi1 as in the converter. Their reference
-* switches stay open (phi2 tied low), because with the summing nodes held by
-* a source the plates in phi2 change no code, and 31 idle gating copies cost
-* far less time than 31 switching ones.
-xdac   inp inn vrefp vrefn topp topn
-+      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+      sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
-+      phi1 0 vdda 0 vddd 0 dac31
+* Phase drivers as in dac31
+xd1b   phi1  0 0 vddd vddd phi1b sky130_fd_sc_hd__inv_4
+xd1    phi1b 0 0 vddd vddd phi1i sky130_fd_sc_hd__inv_4
+
+* Input halves of the 31 units, which load the input in phi1 as in the
+* converter. The reference halves are left out, because with the summing
+* nodes held by a source the plates in phi2 change no code.
+xu0  inp inn topp topn bp0  bn0  phi1i phi1b vdda 0 dac_in
+xu1  inp inn topp topn bp1  bn1  phi1i phi1b vdda 0 dac_in
+xu2  inp inn topp topn bp2  bn2  phi1i phi1b vdda 0 dac_in
+xu3  inp inn topp topn bp3  bn3  phi1i phi1b vdda 0 dac_in
+xu4  inp inn topp topn bp4  bn4  phi1i phi1b vdda 0 dac_in
+xu5  inp inn topp topn bp5  bn5  phi1i phi1b vdda 0 dac_in
+xu6  inp inn topp topn bp6  bn6  phi1i phi1b vdda 0 dac_in
+xu7  inp inn topp topn bp7  bn7  phi1i phi1b vdda 0 dac_in
+xu8  inp inn topp topn bp8  bn8  phi1i phi1b vdda 0 dac_in
+xu9  inp inn topp topn bp9  bn9  phi1i phi1b vdda 0 dac_in
+xu10 inp inn topp topn bp10 bn10 phi1i phi1b vdda 0 dac_in
+xu11 inp inn topp topn bp11 bn11 phi1i phi1b vdda 0 dac_in
+xu12 inp inn topp topn bp12 bn12 phi1i phi1b vdda 0 dac_in
+xu13 inp inn topp topn bp13 bn13 phi1i phi1b vdda 0 dac_in
+xu14 inp inn topp topn bp14 bn14 phi1i phi1b vdda 0 dac_in
+xu15 inp inn topp topn bp15 bn15 phi1i phi1b vdda 0 dac_in
+xu16 inp inn topp topn bp16 bn16 phi1i phi1b vdda 0 dac_in
+xu17 inp inn topp topn bp17 bn17 phi1i phi1b vdda 0 dac_in
+xu18 inp inn topp topn bp18 bn18 phi1i phi1b vdda 0 dac_in
+xu19 inp inn topp topn bp19 bn19 phi1i phi1b vdda 0 dac_in
+xu20 inp inn topp topn bp20 bn20 phi1i phi1b vdda 0 dac_in
+xu21 inp inn topp topn bp21 bn21 phi1i phi1b vdda 0 dac_in
+xu22 inp inn topp topn bp22 bn22 phi1i phi1b vdda 0 dac_in
+xu23 inp inn topp topn bp23 bn23 phi1i phi1b vdda 0 dac_in
+xu24 inp inn topp topn bp24 bn24 phi1i phi1b vdda 0 dac_in
+xu25 inp inn topp topn bp25 bn25 phi1i phi1b vdda 0 dac_in
+xu26 inp inn topp topn bp26 bn26 phi1i phi1b vdda 0 dac_in
+xu27 inp inn topp topn bp27 bn27 phi1i phi1b vdda 0 dac_in
+xu28 inp inn topp topn bp28 bn28 phi1i phi1b vdda 0 dac_in
+xu29 inp inn topp topn bp29 bn29 phi1i phi1b vdda 0 dac_in
+xu30 inp inn topp topn bp30 bn30 phi1i phi1b vdda 0 dac_in
+cwtp   topp  0 5f
+cwtn   topn  0 5f
 xsar   inp inn vrefp vrefn vcm d4 d3 d2 d1 d0 go phi2 phi2b phi2e phi2eb
 +      coutp coutn cready vdda 0 vddd 0 sar
 xctrl  clk rst_n phi2 cready coutp finep go d4 d3 d2 d1 d0
@@ -57,42 +89,43 @@ xctrl  clk rst_n phi2 cready coutp finep go d4 d3 d2 d1 d0
 +      sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
 +      k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb pre preb vddd 0 ctrl
 
-* Wire loads as in zoom_adc, and loads in place of the blocks left out
+* Wire loads as in zoom_adc, and loads in place of the blocks left out: each
+* sel line drives one unit's gating inputs
 cwpphi1   phi1   0 50f
 cwpphi1b  phi1b  0 50f
 cwpphi2   phi2   0 50f
 cwpphi2b  phi2b  0 50f
-cws0     sel0    0 10f
-cws1     sel1    0 10f
-cws2     sel2    0 10f
-cws3     sel3    0 10f
-cws4     sel4    0 10f
-cws5     sel5    0 10f
-cws6     sel6    0 10f
-cws7     sel7    0 10f
-cws8     sel8    0 10f
-cws9     sel9    0 10f
-cws10    sel10   0 10f
-cws11    sel11   0 10f
-cws12    sel12   0 10f
-cws13    sel13   0 10f
-cws14    sel14   0 10f
-cws15    sel15   0 10f
-cws16    sel16   0 10f
-cws17    sel17   0 10f
-cws18    sel18   0 10f
-cws19    sel19   0 10f
-cws20    sel20   0 10f
-cws21    sel21   0 10f
-cws22    sel22   0 10f
-cws23    sel23   0 10f
-cws24    sel24   0 10f
-cws25    sel25   0 10f
-cws26    sel26   0 10f
-cws27    sel27   0 10f
-cws28    sel28   0 10f
-cws29    sel29   0 10f
-cws30    sel30   0 10f
+cws0   sel0   0 15f
+cws1   sel1   0 15f
+cws2   sel2   0 15f
+cws3   sel3   0 15f
+cws4   sel4   0 15f
+cws5   sel5   0 15f
+cws6   sel6   0 15f
+cws7   sel7   0 15f
+cws8   sel8   0 15f
+cws9   sel9   0 15f
+cws10  sel10  0 15f
+cws11  sel11  0 15f
+cws12  sel12  0 15f
+cws13  sel13  0 15f
+cws14  sel14  0 15f
+cws15  sel15  0 15f
+cws16  sel16  0 15f
+cws17  sel17  0 15f
+cws18  sel18  0 15f
+cws19  sel19  0 15f
+cws20  sel20  0 15f
+cws21  sel21  0 15f
+cws22  sel22  0 15f
+cws23  sel23  0 15f
+cws24  sel24  0 15f
+cws25  sel25  0 15f
+cws26  sel26  0 15f
+cws27  sel27  0 15f
+cws28  sel28  0 15f
+cws29  sel29  0 15f
+cws30  sel30  0 15f
 crst   rst    0 100f
 crstb  rstb   0 100f
 cpre   pre    0 100f
@@ -108,14 +141,16 @@ ck2 k2 0 5f
 ck1 k1 0 5f
 ck0 k0 0 5f
 
-* Default tolerances: a charge tolerance of 0.1 fC halved the time points but
-* let the SAR comparator resolve 13 mV inputs the wrong way.
-.options klu bypass=1
+* Gear integration at the analog default truncation tolerance (xtrtol 7).
+* The trapezoidal rule at that tolerance took a comparator edge and its
+* whole regeneration in one step and decided by the step size.
+.options klu bypass=1 method=gear maxord=2
 .tran 0.5n {periods*500n} 0 20n
 @SAVE@
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 linearize
 set wr_singlescale

@@ -10,14 +10,16 @@ rip     inp_b   inp    100
 vin     inn_b   vcm_b  sin(0 {-amp/2} {fin_hz} 0 0 {phase})
 rin     inn_b   inn    100
 
-* Default tolerances: a charge tolerance of 0.1 fC halved the time points but
-* let the SAR comparator resolve 13 mV inputs the wrong way.
-.options klu bypass=1
+* Gear integration at the analog default truncation tolerance (xtrtol 7).
+* The trapezoidal rule at that tolerance took a comparator edge and its
+* whole regeneration in one step and decided by the step size.
+.options klu bypass=1 method=gear maxord=2
 .tran 0.5n {periods*500n} 0 20n
 @SAVE@
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 linearize
 set wr_singlescale

@@ -10,14 +10,13 @@ Design review of the plan
 ==========
 
 The plan was broken by working concrete cases through it before any circuit
-existed. Each finding below was fixed in the plan before design work started,
+existed, and again after the first landing of the whole converter. Each
+finding below was fixed in the plan before the design work that it affects,
 and no limit of the specification was eased. The table gives the failing case,
 its severity, the fix and the bench, row or make target that covers it. Rows
-named in the last column are rows of ``signoff/zoom_adc.toml``, judged in CI,
-except those on the whole converter's transient benches (startup, zoom_dc,
-zoom_tone), which the full sign-off (make target ``signoff-full``) judges
-outside CI; a row that is not met or not built yet, or not judged in CI,
-stands in ``signoff/pending`` with its reason.
+named in the last column are rows of ``signoff/zoom_adc.toml``, all judged in
+CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
+``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -76,10 +75,9 @@ stands in ``signoff/pending`` with its reason.
      - CI time was underestimated
      - medium
      - dac31 under 800 transistors, lumped Cs in the offset bench, CPU time
-       recorded; the whole converter's transients in a full sign-off outside
-       CI
-     - CPU seconds per period printed by zoom_tone and recorded in the README;
-       make target ``signoff-full``
+       recorded
+     - CPU seconds per period printed by zoom_tone and the CPU of every bench
+       recorded in the README
    * - R8
      - Residue and swing were understated (2.8 LSB, 214 mV per phi2 step)
      - low
@@ -119,10 +117,9 @@ stands in ``signoff/pending`` with its reason.
    * - R14
      - A 100-period whole-converter run takes over an hour
      - high
-     - coarse path for the 100 straddle periods, whole converter for 40,
-       KLU
-     - CPU seconds per period printed by zoom_tone and recorded in the README;
-       make target ``signoff-full``
+     - coarse path for the 100 straddle periods, whole converter for a few
+       judged periods, KLU
+     - CPU seconds per period printed by zoom_tone and recorded in the README
    * - R15
      - The quantization line assumed ideal integrators
      - low
@@ -148,3 +145,82 @@ stands in ``signoff/pending`` with its reason.
      - comp_fine is clocked by clkf, after phi2e and phi2 have fallen and
        before phi1 rises
      - bench clkgen_timing (clkf margins); rows ``convert`` and ``sndr``
+   * - R17
+     - The whole converter's rows (startup, straddle, power, convert) were
+       judged outside CI, because its runs took about 12 CPU hours
+     - high
+     - latch and integration fix (R18), input halves alone in the coarse
+       path, short corrected windows (R25), every run back in the CI
+       configuration
+     - rows ``startup``, ``straddle``, ``straddle_cycles``, ``power``,
+       ``convert``, ``convert_range`` and ``sel_setup`` in CI; CPU of every
+       bench in the README
+   * - R18
+     - At the analog default truncation tolerance the SAR latch decided a
+       -22.5 mV input the wrong way
+     - high
+     - the trapezoidal rule took the clock edge and the whole regeneration in
+       one 0.8 ns step; gear integration at xtrtol 7 in every SAR-bearing
+       bench, and a 2/0.5 um comparator tail so that the pair integrates for
+       about 0.4 ns before the latch regenerates
+     - rows ``sar_codes`` and ``comp_tolerance``
+   * - R19
+     - Holding OTA1's outputs at vcmo in reset poured its head-tail imbalance
+       into vcmo, and int1 started 77 to 83 mV off its common mode
+     - medium
+     - no output hold; Cc preset while pre is high, then OTA1 in unity
+       feedback with Cc reconnected until rst falls; Csam2 tracks only after
+       pre, so it carries no charge into vcmo while OTA1's outputs float
+     - rows ``cm_release`` and ``startup`` (bench startup), ``offset``
+       (bench cds_offset, window after the common mode has settled)
+   * - R20
+     - OTA1's output overshoots at the phase edges, with summing-node steps
+       of up to 0.17 V, blamed on unequal reference paths in the DAC
+     - medium
+     - the reference paths' skew was found to be 0.4 ns at most; the steps
+       come from charge injected while OTA1 is open between the early and
+       main phases, and equal reference paths made them larger, so the sizes
+       were kept; the model's swing figure is the settled sample at the end of
+       phi2, with the transient peak printed beside it
+     - zoom_tone figures ``swing_peak_mv`` and ``swing_transient_mv``;
+       switch_ron figures ``ron_vrefp_kohm`` and ``ron_vrefn_kohm``
+   * - R21
+     - The power figure left out the charge that the DAC draws from vrefp and
+       vrefn
+     - low
+     - reference charge counted, and printed apart
+     - row ``power``, figure ``power_reference_uw``
+   * - R22
+     - Thin margins at ff_hot: non-overlap 5.07 ns, early edges 2.07 ns,
+       comparator offset 8.45 mV
+     - low
+     - gap and early-edge resistors raised; the slower comparator tail of R18
+       lowered the offset
+     - rows ``clk_nonoverlap``, ``clk_early``, ``comp_offset``; make target
+       ``crossed``
+   * - R23
+     - The straddle row was judged only with OTA1's summing nodes replaced by
+       a source
+     - low
+     - the whole-converter run of zoom_tone judges the straddle over its own
+       periods
+     - row ``straddle_whole``
+   * - R24
+     - The CPU table fell below its own measurements
+     - high
+     - table rebuilt from measured rates of a CI run pinned to two cores
+     - CPU of every bench in the README
+   * - R25
+     - A short sinc2 window cannot resolve 0.1 LSB, and one reset period does
+       not cover the synchroniser
+     - medium
+     - zoom_dc corrects its window with int1's change of state over it;
+       lead-in periods cover the synchroniser, the preset and the reset
+     - rows ``convert`` and ``convert_range`` (zoom_dc also prints the
+       window's own error), row ``straddle_cycles``
+   * - R26
+     - Bin-centred inputs in sar_codes cannot show that a looser tolerance is
+       safe
+     - medium
+     - inputs 0.2 LSB from each of the 31 thresholds
+     - row ``sar_codes``

@@ -108,3 +108,36 @@ def test_run_many_keeps_order_and_fails_on_any(tmp_path):
     bad.write_text("* bad\nx1 a b missing\n.tran 10n 1u\n.end\n")
     with pytest.raises(MeasureError):
         spice.run_many([good, bad])
+
+
+def test_simulated_time_is_the_last_reference_value(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\n Reference value :  1.00000e-06\r Reference value :  2.50000e-06\r")
+    assert spice.simulated(log) == pytest.approx(2.5e-6)
+    log.write_text("Circuit: x\n")
+    assert spice.simulated(log) == 0.0
+    assert spice.simulated(tmp_path / "none.log") == 0.0
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
+def test_run_many_reports_progress_while_running(tmp_path):
+    deck = tmp_path / "slow.sp"
+    deck.write_text("* slow\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.tran 1n 600u\n.control\nset num_threads=1\n"
+                    "run\n.endc\n.end\n")
+    seen = []
+    spice.run_many([deck], progress=lambda decks: seen.append([spice.simulated(d.with_suffix(".log")) for d in decks]),
+                   every=0.2)
+    assert seen and all(len(times) == 1 for times in seen)
+    assert max(times[0] for times in seen) > 0.0
+
+
+def test_progress_init_keeps_all_but_norefvalue(tmp_path, monkeypatch):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    (signoff / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(signoff))
+    spice.progress_init(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\nset ngbehavior=hsa\n"
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
+    with pytest.raises(MeasureError):
+        spice.progress_init(tmp_path)

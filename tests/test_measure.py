@@ -133,6 +133,43 @@ def test_dc_error_uses_only_the_last_window():
         measure.dc_error_lsb(vin, [32] * 32, VREF)
 
 
+def ideal_first_integrator(vin, dout, a1=31 / 21):
+    return a1 * (vin - measure.level(np.asarray(dout), VREF))
+
+
+def test_corrected_error_of_an_ideal_loop_is_zero():
+    vin = measure.level(17.3, VREF)
+    dout = [16, 19, 17, 18, 15, 19, 17, 17, 18, 16, 19, 19]
+    steps = ideal_first_integrator(vin, dout)
+    error, window = measure.corrected_dc_error_lsb(vin, dout, steps, VREF, 31 / 21)
+    assert error == pytest.approx(0.0, abs=1e-12)
+    assert abs(window) > 0.02
+
+
+def test_corrected_error_sees_a_wrong_gain_or_sign():
+    vin = measure.level(12.6, VREF)
+    dout = [11, 14, 12, 13, 12, 14, 11, 13]
+    steps = ideal_first_integrator(vin, dout)
+    _, window = measure.corrected_dc_error_lsb(vin, dout, steps, VREF, 31 / 21)
+    half, _ = measure.corrected_dc_error_lsb(vin, dout, steps, VREF, 2 * 31 / 21)
+    flipped, _ = measure.corrected_dc_error_lsb(vin, dout, -steps, VREF, 31 / 21)
+    assert half == pytest.approx(window / 2)
+    assert flipped == pytest.approx(2 * window)
+    offset, _ = measure.corrected_dc_error_lsb(vin + 0.1 * LSB, dout, steps, VREF, 31 / 21)
+    assert offset == pytest.approx(0.1)
+
+
+def test_corrected_error_refuses_garbled_inputs():
+    with pytest.raises(MeasureError):
+        measure.corrected_dc_error_lsb(0.0, [15, 16], [0.0], VREF, 31 / 21)
+    with pytest.raises(MeasureError):
+        measure.corrected_dc_error_lsb(0.0, [15, 16, 32, 15], np.zeros(4), VREF, 31 / 21)
+    with pytest.raises(MeasureError):
+        measure.corrected_dc_error_lsb(0.0, [15, 16, 15], np.zeros(3), VREF, 31 / 21)
+    with pytest.raises(MeasureError):
+        measure.corrected_dc_error_lsb(0.0, [15, 16, 15, 16], [0, np.nan, 0, 0], VREF, 31 / 21)
+
+
 # ---------------------------------------------------------------------------
 # Power and margins
 # ---------------------------------------------------------------------------

@@ -136,6 +136,28 @@ def dc_error_lsb(vin, dout, vref, taps=FILTER_TAPS):
     return (vin - level(units, vref)) / lsb(vref)
 
 
+def corrected_dc_error_lsb(vin, dout, steps, vref, a1):
+    """Input less its estimate from a sinc2 window and int1's state, in coarse LSB.
+
+    steps[n] is the change of OTA1's differential output over period n, read
+    at the end of phi2. In the ideal loop vin - V(dout[n]) = steps[n] / a1 in
+    every period, so the weighted levels plus the weighted steps over a1 give
+    the input exactly, whatever the window's length. Returns the corrected
+    error and the error of the window alone.
+    """
+    dout, steps = np.asarray(dout, dtype=float), np.asarray(steps, dtype=float)
+    if dout.shape != steps.shape or dout.ndim != 1:
+        raise MeasureError("codes and integrator steps differ in count")
+    if np.any((dout < 0) | (dout > UNITS)):
+        raise MeasureError("a code lies outside 0..31")
+    if not np.all(np.isfinite(steps)) or a1 <= 0:
+        raise MeasureError("integrator steps or a1 are not usable")
+    weights = sinc2_weights(dout.size)
+    window = float(np.dot(weights, level(dout, vref)))
+    estimate = window + float(np.dot(weights, steps)) / a1
+    return (vin - estimate) / lsb(vref), (vin - window) / lsb(vref)
+
+
 # ---------------------------------------------------------------------------
 # Power and timing margins
 # ---------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from zoomadc.measure import MeasureError
@@ -22,27 +23,59 @@ def _check(deck, log, status):
     return text
 
 
-def run_many(decks):
+def run_many(decks, progress=None, every=30.0):
     """Run decks side by side in batch mode, each in its own folder, one thread each.
 
     Returns their log texts and CPU seconds, in the order given. Every deck
-    runs to its end before the first failure is raised.
+    runs to its end before the first failure is raised. While they run,
+    progress(decks still running) is called every `every` seconds.
     """
-    started = []
+    running = {}
     for deck in map(Path, decks):
         log = deck.with_suffix(".log")
         stream = open(log, "w")
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        started.append((deck, log, stream, process))
-    results = []
-    for deck, log, stream, process in started:
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        stream.close()
-        results.append((deck, log, process.returncode, usage.ru_utime + usage.ru_stime))
+        running[process.pid] = (deck, log, stream)
+    finished, last = {}, time.monotonic()
+    while running:
+        for pid in list(running):
+            done, status, usage = os.wait4(pid, os.WNOHANG)
+            if done == pid:
+                deck, log, stream = running.pop(pid)
+                stream.close()
+                finished[deck] = (log, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime)
+        time.sleep(0.5)
+        if running and progress is not None and time.monotonic() - last >= every:
+            last = time.monotonic()
+            progress([deck for deck, _, _ in running.values()])
+    results = [(deck, *finished[deck]) for deck in map(Path, decks)]
     texts = [_check(deck, log, code) for deck, log, code, _ in results]
     return texts, [cpu for *_, cpu in results]
+
+
+def progress_init(folder):
+    """The sign-off's ngspice start-up file in folder, with its progress reports on.
+
+    ngspice reads a .spiceinit in its working folder ahead of the one in
+    SPICE_USERINIT_DIR. The copy differs only in leaving out norefvalue, so
+    that the log shows how far a long transient has come.
+    """
+    source = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not source.is_file():
+        raise MeasureError(f"no ngspice start-up file at {source}")
+    lines = [line for line in source.read_text().splitlines() if "norefvalue" not in line]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulated(log):
+    """Last simulated time that ngspice reported in a log, or 0 before the first report."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        return 0.0
+    found = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", text)
+    return float(found[-1]) if found else 0.0
 
 
 def run(deck, log=None):
