@@ -73,9 +73,9 @@ Crefn   vrefn 0     100p
 * ---------------------------------------------------------------------------
 * phi2e and phi2 fall at 1 and 3 ns, phi1 and phi1e rise at 8 ns, phi1e and
 * phi1 fall at 251 and 253 ns, phi2 and phi2e rise at 258 ns. As in the
-* logic, pre falls with a rising clock edge and rst one and a half periods
-* later with a falling one. pre lasts three periods, so that the bias has
-* settled before the CMFB capacitors are preset.
+* logic, pre and rst fall with a falling clock edge, rst two periods after pre.
+* pre lasts two and a half periods, so that the bias has settled before the
+* CMFB capacitors are preset.
 Vphi1   p1s   0  pulse(0 {vddd} 8n   1n 1n 244n 500n)
 Vphi1b  p1bs  0  pulse({vddd} 0 8n   1n 1n 244n 500n)
 Vphi1e  p1es  0  pulse(0 {vddd} 8n   1n 1n 242n 500n)
@@ -84,8 +84,8 @@ Vphi2   p2s   0  pulse(0 {vddd} 258n 1n 1n 244n 500n)
 Vphi2b  p2bs  0  pulse({vddd} 0 258n 1n 1n 244n 500n)
 Vphi2e  p2es  0  pulse(0 {vddd} 258n 1n 1n 242n 500n)
 Vphi2eb p2ebs 0  pulse({vddd} 0 258n 1n 1n 242n 500n)
-Vpre    pres  0  pwl(0 {vddd} 1501n {vddd} 1502n 0)
-Vpreb   prebs 0  pwl(0 0 1501n 0 1502n {vddd})
+Vpre    pres  0  pwl(0 {vddd} 1251n {vddd} 1252n 0)
+Vpreb   prebs 0  pwl(0 0 1251n 0 1252n {vddd})
 Vrst    rsts  0  pwl(0 {vddd} 2251n {vddd} 2252n 0)
 Vrstb   rstbs 0  pwl(0 0 2251n 0 2252n {vddd})
 Rphi1   p1s   phi1   1k

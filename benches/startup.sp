@@ -48,10 +48,13 @@ rin     vcm_b   inn 100
 xdut    vdda 0 vddd 0 inp inn vrefp vrefn vcm ibias clk rst_n
 +       k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late zoom_adc
 
-* Gear integration at the analog default truncation tolerance (xtrtol 7).
-* The trapezoidal rule at that tolerance took a comparator edge and its
-* whole regeneration in one step and decided by the step size.
-.options klu bypass=1 method=gear maxord=2
+* Trapezoidal rule at the analog default truncation tolerance (xtrtol 7).
+* Gear integration, which the SAR-only benches use, drifted int2's output
+* common mode 18 to 28 mV off vcm at ff_hot, where the trapezoidal rule holds
+* it within a few mV. At this setting the coarse comparator can take a +-2 mV
+* input the other way than at trtol 1, which moves K by one code only within
+* 0.04 LSB of a threshold.
+.options klu bypass=1
 .tran 0.5n 9u 0 20n
 .save v(clk) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(vcm)
 

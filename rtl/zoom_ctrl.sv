@@ -123,18 +123,14 @@ module zoom_ctrl (
     // CMFB preset, late flag and integrator reset
     // -----------------------------------------------------------------------
     // pre lifts OTA1's CMFB capacitors off its outputs and presets them from
-    // vcmo. It ends at the rising edge after the synchroniser has released
-    // the logic, at the end of phi2 and ahead of phi1. int2's sampling
-    // capacitors kick vcmo at every phase change while OTA1's outputs float,
-    // and vcmo has recovered from the last kick by then.
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) pre <= 1'b1;
-        else          pre <= 1'b0;
-
+    // vcmo. It ends at the first falling edge after the synchroniser has
+    // released the logic, at the start of phi2, when the CMFB's sampling
+    // capacitors are off vcmo. OTA1's output common mode then falls back to
+    // vcmo and kicks vcmo through int2, which recovers before the next phi1.
     // rst keeps the integrators shorted, with OTA1 in unity feedback and its
-    // CMFB closed, for SETTLE falling edges after pre, and ends at the first
-    // falling edge after that which closes a finished conversion. Both flops
-    // below sample the SAR state at the falling edge, the same edge that
+    // CMFB closed, for SETTLE periods after pre, and ends at the first
+    // falling edge after that which closes a finished conversion. All four
+    // flops sample the SAR state at the falling edge, the same edge that
     // clears it, and so rely on the clear-to-output delay for hold.
     localparam int SETTLE = 2;
 
@@ -144,9 +140,11 @@ module zoom_ctrl (
         if (!reset_n) begin
             late    <= 1'b0;
             rst     <= 1'b1;
+            pre     <= 1'b1;
             settled <= '0;
         end else begin
             late <= ~finished;
+            pre  <= 1'b0;
             if (!pre && settled != 2'(SETTLE - 1))
                 settled <= settled + 2'd1;
             if (!pre && settled == 2'(SETTLE - 1) && finished)

@@ -199,13 +199,17 @@ def test_dbfs_amplitude():
 # Settling
 # ---------------------------------------------------------------------------
 def test_settle_count_finds_the_last_excursion():
-    values = [0.5, 0.71, 0.69, 0.75, 0.71, 0.70, 0.72]
+    values = [0.5, 0.71, 0.69, 0.75, 0.71, 0.70, 0.72, 0.71]
     assert measure.settle_count(values, 0.71, 0.02) == 4
-    assert measure.settle_count([0.70, 0.72, 0.71], 0.71, 0.02) == 0
+    assert measure.settle_count([0.70, 0.72, 0.71, 0.71], 0.71, 0.02) == 0
+    assert measure.settle_count([0.9, 0.70, 0.72], 0.71, 0.02, hold=2) == 1
 
 
 def test_settle_count_refuses_an_unsettled_or_empty_run():
     with pytest.raises(MeasureError):
         measure.settle_count([0.71, 0.71, 0.9], 0.71, 0.02)
+    # alternate samples outside, the last one inside by chance
+    with pytest.raises(MeasureError):
+        measure.settle_count([0.71, 0.74, 0.71, 0.74, 0.71, 0.74, 0.71], 0.71, 0.02)
     with pytest.raises(MeasureError):
         measure.settle_count([], 0.71, 0.02)

@@ -190,12 +190,17 @@ def dbfs_amplitude(dbfs, vref):
     return vref * math.pow(10.0, dbfs / 20.0)
 
 
-def settle_count(values, target, tolerance):
-    """Samples before the last one outside target +- tolerance, that is, the first index from which all stay inside."""
+def settle_count(values, target, tolerance, hold=4):
+    """Samples before the last one outside target +- tolerance, that is, the first index from which all stay inside.
+
+    The run must end with at least `hold` samples inside, so that a value
+    that only crosses the band at the end of the run is not taken as settled.
+    """
     values = np.asarray(values, dtype=float)
     if values.size == 0:
         raise MeasureError("no samples")
     outside = np.nonzero(np.abs(values - target) > tolerance)[0]
-    if outside.size and outside[-1] == values.size - 1:
-        raise MeasureError("the last sample is still outside the tolerance")
-    return int(outside[-1] + 1) if outside.size else 0
+    settled = int(outside[-1] + 1) if outside.size else 0
+    if values.size - settled < hold:
+        raise MeasureError(f"only {values.size - settled} samples at the end of the run are inside the tolerance")
+    return settled
