@@ -10,13 +10,12 @@ rip     inp_b   inp    100
 vin     inn_b   vcm_b  sin(0 {-amp/2} {fin_hz} 0 0 {phase})
 rin     inn_b   inn    100
 
-* Trapezoidal rule at the analog default truncation tolerance (xtrtol 7).
-* Gear integration, which the SAR-only benches use, drifted int2's output
-* common mode 18 to 28 mV off vcm at ff_hot, where the trapezoidal rule holds
-* it within a few mV. At this setting the coarse comparator can take a +-2 mV
-* input the other way than at trtol 1, which moves K by one code only within
-* 0.04 LSB of a threshold.
-.options klu bypass=1
+* Gear integration at the analog default truncation tolerance (xtrtol 7),
+* because this run judges the straddle, which needs the SAR's decisions.
+* With the trapezoidal rule at that tolerance the whole converter's SAR
+* missed the straddle by up to 0.46 LSB. Gear drifts int2's common mode at
+* ff_hot, which no figure of this run reads.
+.options klu bypass=1 method=gear maxord=2
 .tran 0.5n {periods*500n} 0 20n
 @SAVE@
 
