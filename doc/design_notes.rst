@@ -49,6 +49,26 @@ with a 1 ns time precision, and such steps fall inside one tick. The start-up
 bench also starts the board clock with the supplies up, because a clock that
 toggled the logic inputs during the supply ramp caused the same report.
 
+**The coarse path carried 31 idle reference halves.** Each DAC unit is now
+two leaf cells, dac_in (capacitors and input switches) and dac_ref (reference
+switches and gating), and the coarse path of zoom_tone instantiates the 31
+input halves alone, with the phase drivers of dac31. It runs its 103 periods
+as one run per corner.
+
+**The 80 s of parsing was not parsing.** A 2-period zoom_dc deck at tt, run
+by hand with rusage, spent 0.4 s loading, 6.8 s expanding subcircuits and
+3.8 s parsing, about 8 s in the operating point, and 107 s in the transient,
+75 s of it loading the matrix. The cost is device evaluation, about 6 ms an
+iteration for 1,580 MOSFETs at 4 to 6 iterations a time point. Device bypass
+still saves about a quarter (50 s against 65 s on that deck at xtrtol 7).
+
+**zoom_dc drifted at the trapezoidal rule's default tolerance.** A zoom_dc
+run at tt with 0.45 V and ``set xtrtol=7``, before the latch fix, gave K
+between 23 and 25 and int1's state ran to -0.88 V. Its corrected error was
+still 0.029 LSB, against 0.73 LSB for the window alone. With gear at xtrtol 7
+and the new latch, the same run reads 0.0019 LSB corrected and 0.219 LSB for
+the 10-period window alone, with int1 at most 178 mV at the end of phi2.
+
 1.2 OTA1, int1 and bias
 -----------------------
 
@@ -119,6 +139,71 @@ part of that figure is common-mode settling turned differential by mismatch,
 and start-up has not been run with mismatch. The preset phase above is the
 next step for both.
 
+**The output hold poured OTA1's imbalance into vcmo.** The four switches that
+held OTA1's outputs at vcmo in reset are gone. Cc and the tail gate are preset
+only while the logic's pre is high, and in the last two reset periods OTA1
+runs in unity feedback through the CDS and reset shorts with Cc back on its
+outputs. In signoff sim runs of cds_offset with 30 samples the offset read
+89, 26 and 204 uV at 3 sigma at tt, ss_cold and ff_hot, against 138, 33 and
+253 uV before, and startup read 5, 7 and 6 periods.
+
+**vcmo was still pulled during the preset.** With OTA1's outputs free, their
+common mode walks up until the head source leaves saturation (0.29 V at tt,
+0.54 V at ff_hot), and int2's Csam2, which tracks OTA1's output against vcmo
+in phi2 and dumps into vcmo in phi1, carried that offset into vcmo every
+period. vcmo sat 14 to 20 mV high while Cc was preset against it, and int1
+was released 13.9 and 17.4 mV off its common mode at tt and ff_hot (startup
+runs, row cm_release at most 10 mV). Csam2 now tracks only while pre is low
+(a nor2 and an inverter in int2), and vcmo then sits within 5 mV of its final
+level in the preset. Ending pre at the rising edge instead, ahead of phi1,
+was tried and dropped: the first phi1 refresh of the CMFB's sampling
+capacitors then took vcmo while the fall of OTA1's output common mode still
+pulled it 35 mV low through Cadd2, and int1 was released -11.5 mV off at
+ff_hot. pre ends at the falling edge, when those capacitors are on Cc and
+not on vcmo. Released there, int1 is 5.1 mV off at tt and 9.98 mV at ff_hot
+(startup runs on the trapezoidal rule at xtrtol 7), close to the 10 to 13 mV
+at which OTA1's CMFB holds the common mode at ff_hot in steady operation.
+
+**Gear integration drifted int2's common mode.** With gear at xtrtol 7 in the
+whole converter, int2's output common mode sat 18 and 27 mV off vcm at the
+ends of the two phases at ff_hot and never came inside the 20 mV of the
+startup row. The old bias, the old comparator tail and Csam2 without its
+preset gating each gave the same, and the trapezoidal rule at trtol 1 on the
+same circuit gave 4 periods of start-up (startup runs at ff_hot). startup
+read 15 periods all the same, because the settling count took a last sample
+that happened to fall inside the band as settled. The count now needs the
+last four samples (two periods) inside. The whole-converter benches (startup,
+zoom_dc and the whole-converter run of zoom_tone) use the trapezoidal rule at
+xtrtol 7, which gave 7 periods at ff_hot and 4 at tt. The SAR-only benches
+(sar_codes, the coarse path, comp_tolerance) keep gear, which the latch needs
+to decide by its input (section 1.4). In the whole converter the comparator
+can therefore take a +-2 mV input the other way than at trtol 1, which moves
+K by one code only within 0.04 LSB of a threshold, and row straddle_whole
+checks the straddle there.
+
+**OTA1's phase-edge excursions do not come from the reference paths.** In a
+10-period whole-converter run at tt with 0.45 V, the differential output
+overshot to -0.30 to -0.46 V at the start of phi2 against settled -0.14 to
++0.01 V. The vrefn plates arrive only 0.39 ns before the vrefp plates, far
+inside OTA1's 12 MHz loop. Every excursion starts in a non-overlap gap, while
+OTA1 is open and its summing nodes float, from the charge that the input
+switches (at the end of phi1) and the reference switches (at the end of
+phi2) inject as they open (sump up 37 and 48 mV). A reference PMOS of
+1.7/0.35 um, which equalises the two paths' on-resistance to within a ratio
+of 0.77 to 1.37, raised the summing-node step from 263 to 322 mV and the
+overshoot from 423 to 465 mV, so the sizes were kept. The charge is conserved
+on the floating nodes, and the settled values are right. zoom_tone prints the
+settled peak at the end of phi2 beside the transient peak.
+
+**The cascode gates did not follow the LVT cascodes.** The crossed corners gave
+OTA1 0.8 mV of headroom at ff, 85 C, 1.62 V and 21.5 mV at ff, 85 C, 1.98 V
+with high poly, because vcp and vcn sat a fixed poly drop from vcmo. The gates
+now come from LVT diodes at 11 and 31 times the cascodes' current density,
+hung from copies of the pair's source node, for 3 uA more. In signoff sim runs
+ota1_op reads at least 65 mV at every corner but ff, 85 C, 1.62 V, where it
+reads 10.9 mV: the P pair's source-gate voltage there leaves 83 mV for the
+pair and its cascode together, so OTA1 itself must change to close it.
+
 1.3 OTA2, int2, comparators and clock phases
 --------------------------------------------
 
@@ -166,6 +251,12 @@ analog supply that each corner sets and signoff refused its three rows in the
 CI run of the revision before. comp_fine now runs from vdda in the
 bench as in the converter; in a signoff sim run at tt the rows read 6.56 ns
 of non-overlap, 2.68 ns of early edge and 2.93 ns of clkf margin.
+
+**Clock-phase margins at ff_hot.** Non-overlap and early edges were 5.07 and
+2.07 ns at ff_hot against rows of 5 and 2 ns. The gap resistors went from 87
+to 97 kOhm, the early-edge resistors from 38 to 43 kOhm and the clkf resistor
+from 43 to 48 kOhm, which gives 5.59, 2.31 and 2.67 ns at ff_hot and at least
+12 % margin at every locked and crossed corner, for under 1 ns of phase.
 
 1.4 DAC, SAR and conversion control
 -----------------------------------
@@ -215,6 +306,27 @@ reads K as well as the SAR register and counts a wrong code in either; a
 second 6-code run after the change gave K equal to the code (clamped to 1..29) for codes
 17, 3, 29, 13, 0 and 31, with the conversion done 48.4 ns after the edge.
 
+**The SAR latch decided by the step size.** With the trapezoidal rule at
+xtrtol 7, a 3-code run at tt took the bit-1 trial of code 29 (-22.5 mV at the
+comparator) in one 0.80 ns step, in which the comparator clock rose from 0 to
+1.66 V and xp fell from 1.80 to 0.24 V. At trtol 1 the same edge took about
+20 steps and dp - dn reached 165 mV before the latch regenerated. Damping
+(xmu 0.4) still took a 0.62 ns step and stopped near the metastable point.
+Gear integration resolved the edge, but with the 6/0.15 um tail dp and dn fell
+in 0.10 to 0.18 ns, shorter than gear's steps of up to 0.45 ns, and gear alone
+still misread code 17 at tt and 6 of 24 decisions at +-2 mV at ss_cold. The
+tail is now 2/0.5 um, so the pair integrates for 0.35 to 0.45 ns and builds
+20 to 23 mV from 2 mV before the latch regenerates. The SAR-only benches run
+gear at xtrtol 7, and the whole-converter benches the trapezoidal rule at
+xtrtol 7 (section 1.2). On a 7-period sar_codes deck that is 1.66 times
+faster than trtol 1 (113 s against 188 s). The slower tail raised the
+decision time at ss_cold to 2.41 ns and lowered the 3-sigma offset at ff_hot
+from 8.45 to 6.32 mV.
+
+**sar_codes read a done time of 1000 ns.** The ready-pulse count is a float
+that came out 8.9e-16 above 6 at ff, 85 C, 1.98 V, so the exact comparison
+failed. The deck rounds it now.
+
 1.5 CI time
 -----------
 
@@ -250,24 +362,48 @@ variants:
   judging periods 8 to 39 gave the same error as periods 16 to 47, to the
   fourth decimal, at every corner and input. zoom_dc now runs 40 periods.
 
-The converter benches keep ngspice's trtol of 1. At that tolerance the locked
-whole-converter rows (straddle over 100 periods and convert at three corners,
-convert_range at two inputs, start-up at three corners, power) need about 12
-CPU hours with the 8-period start-up of zoom_dc, and about 10 with the
-coarse path's input halves as well, while two cores give CI at most 4 CPU
-hours in its two hours. startup, zoom_dc and zoom_tone therefore run in the
-full sign-off (make signoff-full), whose table is recorded with its revision,
-and CI judges every other row; the rows on those benches are listed open in
-the CI configuration with that reason. The CI run of 5e73568, in a clean clone
-with an empty HOME and pinned to two cores, took 53 minutes (101 CPU minutes)
-and ended SIGNOFF OPEN with nothing failing outside the pending list. The
-full sign-off of 06335af (the same circuits and benches) met every built row,
-zoom_dc among them with its 8 start-up periods: 0.00551 LSB at all three
-corners, 0.00588 and 0.00515 LSB at -0.72 and 0.72 V, as in the 48-period runs
-before.
+That first landing kept ngspice's trtol of 1 and judged the whole converter's
+rows outside CI. This revision judges every row in CI. The coarse path runs on
+the input halves of the DAC units, the SAR-only benches on gear at xtrtol 7,
+the whole-converter benches on the trapezoidal rule at xtrtol 7 (zoom_tone's
+whole-converter run on gear, section 1.2), zoom_dc judges a corrected
+10-period window after 5 lead-in periods, and cds_offset takes steps of at
+most 2 ns. The CI run of 0416806 on 8 cores (clean clone, empty HOME)
+took 38.5 minutes and 261 CPU minutes and ended SIGNOFF OPEN with nothing
+failing outside the pending list. The coarse path cost 17.7 to 18.3 CPU
+seconds a period on gear and the whole converter 45.3 to 47.6 on gear, and
+26 on the trapezoidal rule at xtrtol 7 in the CI run of 8f67708. 261 CPU
+minutes do not fit the 200 that two cores give CI in 110 minutes. The
+coarse path's 103-period runs take 93 CPU minutes of it, zoom_dc 47,
+sar_codes 36 and startup 31 (README, section 4). The CI run of 8f67708 on
+six cores, with zoom_tone's whole-converter run on the trapezoidal rule,
+failed row straddle_whole (-0.455 LSB at tt, the SAR deciding by the step
+size in the whole converter), which is why that run is on gear now.
 
-1.6 Open failures
+1.6 Crossed corners
+-------------------
+
+``make crossed`` runs each block's shortest bench at six crossed corners
+(sweeps/crossed.toml) and records every figure in doc/crossed_corners.md.
+Its first run, on the circuits before the cascode bias and clock-phase
+changes above, missed OTA1's headroom at ff, 85 C, 1.62 V (0.8 mV) and at ff,
+85 C, 1.98 V with high passives (21.5 mV), vcmo_headroom at both and in 2 of
+30 samples at ss, -40 C with low passives, and read a SAR done time of
+1000 ns from a float comparison. The record of the second run, on the
+circuits of this revision but for an earlier cds_offset deck in which pre
+lasted three periods instead of two and a half, misses only ff, 85 C, 1.62 V:
+10.9 mV of headroom, and 2.6 to 29.2 mV over the 30 vcmo_mc samples. Both
+stand in the pending list. The P pair's source-gate voltage there leaves
+83 mV for the pair and its cascode together, so closing it needs a change in
+OTA1 (a P cascode with a smaller saturation voltage, or more source-gate
+voltage for the pair).
+
+1.7 Open failures
 -----------------
 
-No built row is unmet on the schematic in the design runs named above. The
-rows not built yet stand in the pending list with their reasons.
+On the schematic, in the CI run of 0416806, every built row is met. CI does
+not fit two cores within 110 minutes (section 1.5), make tone takes about
+35 minutes, and the whole converter costs 26 to 47 CPU seconds a period
+against an aim of 15. OTA1's headroom at ff, 85 C, 1.62 V is missed at a
+crossed corner (section 1.6). The rows not built yet stand in the pending
+list with their reasons.

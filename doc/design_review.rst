@@ -160,10 +160,12 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
        -22.5 mV input the wrong way
      - high
      - the trapezoidal rule took the clock edge and the whole regeneration in
-       one 0.8 ns step; gear integration at xtrtol 7 in every SAR-bearing
-       bench, and a 2/0.5 um comparator tail so that the pair integrates for
-       about 0.4 ns before the latch regenerates
-     - rows ``sar_codes`` and ``comp_tolerance``
+       one 0.8 ns step; a 2/0.5 um comparator tail, so that the pair
+       integrates for about 0.4 ns before the latch regenerates, and gear
+       integration at xtrtol 7 in the SAR-only benches; the whole-converter
+       benches run the trapezoidal rule at xtrtol 7, because gear drifted
+       int2's common mode
+     - rows ``sar_codes``, ``comp_tolerance`` and ``straddle_whole``
    * - R19
      - Holding OTA1's outputs at vcmo in reset poured its head-tail imbalance
        into vcmo, and int1 started 77 to 83 mV off its common mode

@@ -14,58 +14,58 @@ The converter contains the blocks below, one hand-written SPICE subcircuit a
 file in `circuits/`, and the conversion control in `rtl/`.
 
 ```
- inp,inn --+--> dac31 (31 units/side) --> int1 (ota1, CDS, Cint1) --> int2 (ota2, Csam2, Cadd2, Cint2) --> comp_fine --+
-           |        ^ sel[30:0]                                                                          clkf       bs |
-           +--> sar (sar_dac 16-8-4-2-1, strongarm, sar_delay) --outp,ready--> ctrl (zoom_ctrl, d_cosim) <------------+
- clk --> clkgen (phi1, phi1e, phi2, phi2e, clkf)       bias (ibias mirrors, vcmo replica)   --> k, bs, dout, late
+ inp,inn --+--> dac31 (31 x dac_in + dac_ref) --> int1 (ota1, CDS, Cint1) --> int2 (ota2, Csam2, Cadd2, Cint2) --> comp_fine --+
+           |        ^ sel[30:0]                                                                                   clkf       bs |
+           +--> sar (sar_dac 16-8-4-2-1, strongarm, sar_delay) --outp,ready--> ctrl (zoom_ctrl, d_cosim) <---------------------+
+ clk --> clkgen (phi1, phi1e, phi2, phi2e, clkf)       bias (ibias mirrors, vcmo replica)   --> k, bs, dout, late, rst, pre
 ```
 
 ## 2 Results
 
-The figures below come from the schematic, from two runs. The rows marked CI
-come from the CI run of revision 5e73568 (`bash .ci/run` in a clean clone
-with an empty HOME, pinned to two cores: 53 minutes, 101 CPU minutes, ending
-SIGNOFF OPEN with nothing failing outside `signoff/pending`); the CI run of
-693d27d, which keeps sel_setup as an open row of the CI configuration, gave the
-same table on 8 cores (34 minutes) and ended the same way. The rows marked
-full, on the whole converter's transients, come from the full sign-off of
-revision 06335af, whose circuits, benches and configurations are those of
-5e73568 (`make signoff-full`, 8,099 s on up to 8 cores, ending SIGNOFF OPEN
-with only the model and logic rows open; its table is recorded in
-`doc/signoff_full.md`). Those runs take hours of CPU and are left out of CI,
-where their rows stand open in `signoff/pending`.
+The figures below come from the schematic, from the CI run of revision
+0416806 (`bash .ci/run` in a clean clone with an empty HOME and CI=true, on 8
+cores: 38.5 minutes, 261 CPU minutes, ending SIGNOFF OPEN for both
+configurations with nothing failing outside `signoff/pending`). Every row is
+judged in that run. Offsets at 3 sigma are given as the larger magnitude of
+mean less and plus three sigma.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| OTA1 DC gain over +-300 mV | >= 46 dB | 62.7 | 66.2 | 54.9 | CI |
-| OTA1 phase margin, integrating | >= 60 deg | 87.5 | 87.7 | 86.9 | CI |
-| OTA1 CMFB phase margin | >= 50 deg | 86.4 | 86.4 | 86.8 | CI |
-| Offset after CDS, 3 sigma of 30 | <= 300 uV | 138 | 33 | 253 | CI |
-| OTA2 phase margin, integrating | >= 60 deg | 89.8 | 90.8 | 89.4 | CI |
-| OTA2 CMFB phase margin | >= 50 deg | 89.0 | 88.4 | 89.0 | CI |
-| OTA1 headroom (Vds - Vdsat) | >= 50 mV | 86.3 | 94.6 | 66.4 | CI |
-| OTA1 headroom, 30 replica samples | >= 50 mV | | 67.1 | | CI |
-| OTA1 CDS-phase margin | >= 60 deg | 93.3 | 96.2 | 91.3 | CI |
-| DAC input switch resistance | <= 300 kOhm | 4.0 | 15.6 | 2.5 | CI |
-| SAR and K register wrong codes of 32 | 0 | 0 | 0 | 0 | CI |
-| Coarse comparator offset, 3 sigma | <= 8.6 mV | 7.6 | 6.8 | 8.4 | CI |
-| Phase non-overlap | >= 5 ns | 6.56 | 9.31 | 5.07 | CI |
-| Early phases ahead of their phases | >= 2 ns | 2.68 | 3.81 | 2.07 | CI |
-| clkf inside its window | >= 1 ns | 2.93 | 3.87 | 2.42 | CI |
-| Comparator clock to ready, 1 mV input | <= 5 ns | 0.92 | 2.11 | 0.68 | CI |
-| Start-up, periods to 20 mV | <= 20 | 14 | 11 | 14 | full |
-| Straddle margin over 100 periods | >= 0 LSB | 0.611 | 0.583 | 0.537 | full |
-| Least sel setup before phi2 | >= 20 ns | 208.5 | 185.9 | 214.0 | full |
-| Power at tt | <= 500 uW | 88.5 | | | full |
-| DC error, 0.45 V | <= 0.1 LSB | 0.0055 | 0.0055 | 0.0055 | full |
-| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0059, 0.0052 | | | full |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA1 DC gain over +-300 mV | >= 46 dB | 61.28 | 63.16 | 54.98 |
+| OTA1 phase margin, integrating | >= 60 deg | 87.47 | 87.59 | 86.9 |
+| OTA1 CMFB phase margin | >= 50 deg | 86.33 | 86.28 | 86.79 |
+| Offset after CDS, 3 sigma of 30 | <= 300 uV | 114.6 | 39.76 | 248 |
+| OTA2 phase margin, integrating | >= 60 deg | 89.79 | 90.77 | 89.39 |
+| OTA2 CMFB phase margin | >= 50 deg | 88.98 | 88.42 | 89.03 |
+| Start-up, periods to 20 mV | <= 20 | 4 | 7 | 7 |
+| int1 common-mode error at release | +-10 mV | 5.113 | 2.226 | 9.976 |
+| Straddle margin, coarse path, 100 periods | >= 0 LSB | 0.6362 | 0.6399 | 0.2835 |
+| Periods judged by the straddle row | >= 100 | 100 | 100 | 100 |
+| Straddle margin, whole converter, 8 periods | >= 0 LSB | 0.5489 | 0.6378 | 0.6277 |
+| Power at tt, references included | <= 500 uW | 99.52 |  |  |
+| DC error, 0.45 V | <= 0.1 LSB | 0.00082 | 0.00209 | 0.00215 |
+| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0039, 0.00123 |  |  |
+| OTA1 headroom (Vds - Vdsat) | >= 50 mV | 79.28 | 74.16 | 71.12 |
+| OTA1 headroom, 30 replica samples | >= 50 mV |  | 58.11 |  |
+| OTA1 CDS-phase margin | >= 60 deg | 93.18 | 95.4 | 91.31 |
+| DAC input switch resistance | <= 300 kOhm | 4.039 | 15.56 | 2.514 |
+| SAR and K wrong codes, 31 threshold inputs | 0 | 0 | 0 | 0 |
+| Comparator +-2 mV decisions differing | 0 | 0 | 0 | 0 |
+| Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.094 | 6.285 | 6.324 |
+| Phase non-overlap | >= 5 ns | 7.205 | 10.19 | 5.614 |
+| Early phases ahead of their phases | >= 2 ns | 3.002 | 4.218 | 2.315 |
+| clkf inside its window | >= 1 ns | 3.248 | 4.233 | 2.695 |
+| Comparator clock to ready, 1 mV | <= 5 ns | 1.633 | 2.409 | 1.344 |
+| Least sel setup before phi2 | >= 20 ns | 203.9 | 191.5 | 211.4 |
 
-The straddle and sel setup figures come from the coarse path of zoom_tone,
-power from its whole-converter run. The offset rose from 84 uV at tt in an
-earlier revision, because int1's common mode is still settling from reset in
-that bench's window (design notes, section 1.2). The model rows (SNDR, model
-agreement, the interferer stretch row) and the logic rows are not built yet
-and stand in `signoff/pending`.
+The power figure includes the charge drawn from vrefp and vrefn, 5.5 uW at
+tt. In the whole-converter run of zoom_tone, OTA1's differential output
+settled at the end of phi2 peaks at 136 mV at every corner, and its
+transient peak, which includes the phase-edge excursions, at 262 to 310 mV.
+The model rows (SNDR, model agreement, the interferer stretch row), the
+logic rows and OTA1's gain on an extracted layout are not built yet and
+stand in `signoff/pending`, with two crossed-corner misses of OTA1's
+headroom (`doc/crossed_corners.md`).
 
 ## 3 Set-up
 
@@ -76,8 +76,10 @@ SIGNOFF PASS is signed off. Until every row is met, a run ends SIGNOFF OPEN,
 and `signoff/pending` lists what is still open with its reason.
 
 Two commands do the set-up. The first converts a -1.5 dBFS 20 kHz tone at tt,
-on the coarse path for 100 periods and with the whole converter for 40, and
-prints the coarse codes, the straddle margin, power and swing:
+on the coarse path for 103 periods and with the whole converter for 13, shows
+how far each run has come every 30 s, and prints the coarse codes, the
+straddle margins, power and swing (about 35 minutes, set by the coarse
+path's single run):
 
     make tone
 
@@ -87,45 +89,69 @@ The second runs the tests of the project's own measurement code:
 
 CI (`bash .ci/run`) builds the logic image, runs these tests, runs
 `signoff run` on each configuration in `signoff/` and prints
-`signoff/pending`. The full sign-off, which adds the whole converter's
-transient runs (hours of CPU), runs with `make signoff-full` and writes its
-table, failures too, to `doc/signoff_full.md`. One bench at one corner runs
-with `make BENCH CORNER=ss_cold`, for example `make ota1_dc CORNER=ff_hot`.
+`signoff/pending`. One bench at one corner runs with `make BENCH CORNER=NAME`,
+for example `make ota1_dc CORNER=ff_hot`. `make crossed` runs each block's
+shortest bench at six crossed corners and writes `doc/crossed_corners.md`.
 
 ## 4 Verification
 
 Every row of the specification is a row of `signoff/zoom_adc.toml`, which
-includes the locked limits and is run by CI; `sweeps/zoom_adc_full.toml`
-includes it and adds the benches startup, zoom_dc and zoom_tone, and every
-row is judged by `signoff run` at tt, ss_cold and ff_hot. The benches are plain ngspice decks in `benches/`, with the stimulus
-through a real source impedance and each block loaded by its next stage. The
-leaf blocks are the cells of the configuration, and the decks include the
-parents (int1, dac31, int2, sar, ctrl, zoom_adc). The logic runs inside the
-transients through d_cosim and Icarus.
+includes the locked limits, and every row is judged by `signoff run` at tt,
+ss_cold and ff_hot in CI. `signoff/ota1.toml` holds OTA1's gain row for the
+extracted layout, which stands open until OTA1 is drawn. The benches are plain
+ngspice decks in `benches/`, with the stimulus through a real source
+impedance and each block loaded by its next stage. The leaf blocks are the
+cells of the configuration, and the decks include the parents (int1, dac31,
+int2, sar, ctrl, zoom_adc). The logic runs inside the transients through
+d_cosim and Icarus.
 
 The converter rows rest on three benches. zoom_tone converts the -1.5 dBFS
-20 kHz tone on the coarse path (input network with the DAC units, SAR,
-clkgen and logic) for 100 periods, as four runs of 25 periods side by side,
-and with the whole converter for 40 periods about the tone's zero crossing.
-zoom_dc converts a DC input for 8 start-up and 32 judged periods and decimates
-dout with a triangular (sinc2) window. startup ramps both supplies from 0 V.
-The project's own measurement code is in `zoomadc/`, with its tests in
-`tests/`.
+20 kHz tone on the coarse path (input network with the input halves of the
+DAC units, SAR, clkgen and logic) for 2 lead-in and 100 judged periods, and
+with the whole converter for 5 lead-in and 8 judged periods about the tone's
+zero crossing, where it also judges the straddle over its own periods.
+zoom_dc converts a DC input for 5 lead-in and 10 judged periods and corrects
+its sinc2 window with int1's change of state over the window. startup ramps
+both supplies from 0 V. The lead-in periods cover the reset synchroniser,
+the CMFB preset and the two periods of reset that follow it. The project's
+own measurement code is in `zoomadc/`, with its tests in `tests/`.
 
-The CPU time was measured before the long benches were set, and again on a
-signoff-generated zoom_dc deck at tt with ngspice's rusage: the whole converter
-takes about 60 CPU seconds a period, after about 80 s of parsing and
-subcircuit expansion, at the truncation tolerance that ngspice sets when
-XSPICE devices are present (looser tolerances made the SAR decide wrongly;
-design notes, section 1.5). In the full sign-off named above, zoom_tone
-printed 54.9 CPU seconds a period for the coarse path and 64.9 for the whole
-converter at tt, with up to 18 simulations sharing 8 cores. A zoom_dc run (40
-periods) therefore takes about 40 CPU minutes and a zoom_tone run about 150,
-and the whole-converter rows about 12 CPU hours at the three corners, against
-the 200 CPU minutes targeted for CI on a 2-core machine. CI therefore judges
-every other row, in 101 CPU minutes, and the full sign-off judges the rest.
+The CPU time of each bench in the CI run named in section 2 is given below.
+zoom_tone's figure comes from the CPU seconds a period that the bench prints
+for its two runs (17.7 to 18.3 s for the coarse path, 45.3 to 47.6 s for
+the whole converter), and the others from the length of each run. Each
+zoom_tone job runs two simulations, so at times more simulations ran than
+there are cores, and the run lengths overstate the CPU time. The whole CI
+run took 261 CPU minutes by `time`, against the 280 that the table adds up
+to.
+
+| Bench | Runs | CPU minutes | Notes |
+|---|---|---|---|
+| zoom_tone | 3 | 122.6 | coarse path 103 periods on gear and whole converter 13 periods on gear, per corner |
+| zoom_dc | 5 | 47.3 | 16 periods, trapezoidal rule at xtrtol 7 |
+| sar_codes | 3 | 35.8 | 33 periods of the SAR, gear |
+| startup | 3 | 31.4 | 18 periods, trapezoidal rule at xtrtol 7 |
+| comp_offset | 90 | 13.2 | 30 samples per corner |
+| cds_offset | 90 | 12.9 | 30 samples per corner |
+| ota2_loop | 3 | 4.5 |  |
+| ota1_cds_pm | 3 | 2.4 |  |
+| ota1_dc (both configurations) | 6 | 3.4 |  |
+| ota1_loop | 3 | 1.8 |  |
+| clkgen_timing | 3 | 1.8 |  |
+| cmfb1_loop | 3 | 1.5 |  |
+| the other seven benches | 51 | 1.8 | vcmo_mc, comp_tolerance, comp_speed, cmfb2_loop, ota1_op, switch_ron |
+| Total of the table | | 280 | |
+
+CI takes about 261 CPU minutes, against the 200 that fit in 110 minutes on a
+2-core machine, so CI does not meet that budget yet. It was not run pinned to
+two cores to its end. It took 38.5 minutes on
+the 8 cores of this machine. A whole-converter period costs 26 CPU seconds on
+the trapezoidal rule at xtrtol 7 (CI run of revision 8f67708) and 45 on gear, and a coarse-path period 18
+on gear, almost all of it device evaluation (about 6 ms an iteration for
+1,580 MOSFETs, design notes section 1.1). The coarse path's single 103-period
+run per corner is the largest item, and it also sets the time of `make tone`
+(about 35 minutes).
 
 The design review of the plan and the tests that cover each finding are in
-`doc/design_review.rst`; the failures met during design are in
-`doc/design_notes.rst`.
-
+`doc/design_review.rst`, the failures met during design in
+`doc/design_notes.rst`, and the crossed corners in `doc/crossed_corners.md`.
