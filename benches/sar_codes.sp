@@ -69,13 +69,16 @@ rinn  inns  inn 1k
 * ---------------------------------------------------------------------------
 * SAR and logic
 * ---------------------------------------------------------------------------
+* The logic without its line buffers: the unit selection, reset and code
+* lines are read at the logic's own pins, as the blocks that the buffers
+* drive are not in this bench.
 xsar  inp inn vrefp vrefn vcm d4 d3 d2 d1 d0 go phi2 phi2b phi2e phi2eb
 +     outp outn ready vdda vssa vddd vssd sar
 xctrl clk rst_n phi2 ready outp fine go d4 d3 d2 d1 d0
 +     sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
 +     sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
 +     sel28 sel29 sel30 k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb
-+     pre preb vddd vssd ctrl
++     pre preb vddd vssd ctrl_core
 
 * ---------------------------------------------------------------------------
 * Loads
@@ -90,7 +93,7 @@ cph2b phi2b  0 300f
 cph2e phi2e  0 300f
 cp2eb phi2eb 0 300f
 cclkf clkf   0 20f
-* one unit's gating per sel line, logic inputs elsewhere
+* a line buffer's input on each of the logic's output pins
 csel0  sel0  0 5f
 csel1  sel1  0 5f
 csel2  sel2  0 5f

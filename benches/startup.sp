@@ -55,7 +55,9 @@ xdut    vdda 0 vddd 0 inp inn vrefp vrefn vcm ibias clk rst_n
 * input the other way than at trtol 1, which moves K by one code only within
 * 0.04 LSB of a threshold.
 .options klu bypass=1
-.tran 0.5n 9u 0 20n
+* 12 periods after the ramp: a settling of up to 10 periods and the two
+* periods held inside the band after it. A longer one fails as unmeasured.
+.tran 0.5n 7u 0 20n
 .save v(clk) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.vcmo) v(vcm)
 
 .control

@@ -29,7 +29,7 @@ rset    vset    0      1meg
 * input the other way than at trtol 1, which moves K by one code only within
 * 0.04 LSB of a threshold.
 .options klu bypass=1
-.tran 0.5n 7.6u 0 20n
+.tran 0.5n 5.6u 0 20n
 .save v(clk) v(vset) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(late) v(xdut.rst) v(xdut.y1p) v(xdut.y1n)
 
 .control

@@ -12,11 +12,12 @@ import numpy as np  # noqa: E402
 from zoomadc import converter, measure  # noqa: E402
 
 # The integrators are released 2.25 us into the run, in period 4, and the
-# 10 periods after that are judged. A sinc2 window that short resolves only
-# about 0.1 LSB by itself, so int1's change of state over the window
-# corrects it, which is exact in the ideal loop for any window length.
+# 6 periods after that are judged. A sinc2 window that short reads up to
+# about 1.3 LSB off by itself (window_error_lsb), so int1's change of state
+# over the window corrects it, which is exact in the ideal loop for any
+# window length.
 LEAD = 5
-JUDGED = 10
+JUDGED = 6
 A1 = 31 / 21
 END_OF_PHI2 = 1e-9
 

@@ -107,18 +107,25 @@ def coarse_figures(deck, corner):
         raise measure.MeasureError(f"{deck.name} gave {k.size} periods, not {COARSE_JUDGED}")
     margins = straddle(waves, edges, k, "v(phi1)", supply, vref, deck.name)
 
-    changes = np.concatenate([measure.crossings(time, measure.column(waves, name), supply / 2, edge)
-                              for name in SEL for edge in ("rise", "fall")])
-    rises = measure.crossings(time, measure.column(waves, "v(phi2)"), supply / 2, "rise")
-    setup = measure.least_setup(changes[changes >= edges[0]], rises)
+    setup = sel_setup(waves, SEL, "v(phi2)", supply, edges[0])
     return margins, k, int(late.sum()), setup
+
+
+def sel_setup(waves, lines, phase, supply, start):
+    """Least time from a change of a sel line after `start` to the next rise of phi2."""
+    time = measure.column(waves, "time")
+    changes = np.concatenate([measure.crossings(time, measure.column(waves, name), supply / 2, edge)
+                              for name in lines for edge in ("rise", "fall")])
+    rises = measure.crossings(time, measure.column(waves, phase), supply / 2, "rise")
+    return measure.least_setup(changes[changes >= start], rises)
 
 
 # ---------------------------------------------------------------------------
 # Whole converter
 # ---------------------------------------------------------------------------
-WHOLE_VECTORS = ["v(clk)", "v(inp)", "v(inn)", "v(xdut.phi1)", "v(xdut.rst)", "v(xdut.y1p)", "v(xdut.y1n)",
-                 *converter.k_names(), *converter.dout_names()]
+WHOLE_SEL = [f"v(xdut.sel{unit})" for unit in range(31)]
+WHOLE_VECTORS = ["v(clk)", "v(inp)", "v(inn)", "v(xdut.phi1)", "v(xdut.phi2)", "v(xdut.rst)", "v(xdut.y1p)",
+                 "v(xdut.y1n)", *converter.k_names(), *converter.dout_names(), *WHOLE_SEL]
 SUPPLIES = {"analog": ("vsa", "vdd"), "digital": ("vsd", "vddd"), "vrefp": ("vrp", "vrefp"), "vrefn": ("vrn", "vrefn")}
 
 
@@ -164,7 +171,8 @@ def whole_figures(deck, log, corner):
     ends = ends[ends <= time[-1]]
     settled = measure.sample(time, swing, ends)
     inside = (time >= judged[0]) & (time <= time[-1])
-    return {"power_uw": sum(power.values()),
+    return {"whole_sel_setup_ns": 1e9 * sel_setup(waves, WHOLE_SEL, "v(xdut.phi2)", supply, judged[0]),
+            "power_uw": sum(power.values()),
             "power_reference_uw": power["vrefp"] + power["vrefn"],
             "whole_straddle_margin_lsb": float(margins.min()),
             "swing_peak_mv": 1e3 * float(np.max(np.abs(settled))),
@@ -189,9 +197,12 @@ def main():
     margins, k, late, setup = coarse_figures(coarse, corner)
     print("k: " + " ".join(str(code) for code in k))
 
+    # The coarse path reads sel at the logic's pins, the whole converter after
+    # the line buffers; the row takes the lesser of the two.
     figures = {"straddle_margin_lsb": float(margins.min()), "cycles": int(margins.size),
-               "late_periods": late, "sel_setup_ns": 1e9 * setup}
+               "late_periods": late, "coarse_sel_setup_ns": 1e9 * setup}
     figures.update(whole_figures(whole, logs[1], corner))
+    figures["sel_setup_ns"] = min(figures["coarse_sel_setup_ns"], figures["whole_sel_setup_ns"])
     figures["coarse_cpu_s_per_period"] = cpu[0] / (COARSE_LEAD + COARSE_JUDGED + 1)
     figures["whole_cpu_s_per_period"] = cpu[1] / (WHOLE_LEAD + WHOLE_JUDGED)
     for name, value in figures.items():

@@ -43,43 +43,14 @@ rin     inn_b   inn    100
 * ---------------------------------------------------------------------------
 xclk   clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkf vddd 0 clkgen
 * Phase drivers as in dac31
-xd1b   phi1  0 0 vddd vddd phi1b sky130_fd_sc_hd__inv_4
-xd1    phi1b 0 0 vddd vddd phi1i sky130_fd_sc_hd__inv_4
+xd1b phi1 phi1b vddd 0 drv_inv fingers=4
+xd1 phi1b phi1i vddd 0 drv_inv fingers=4
 
 * Input halves of the 31 units, which load the input in phi1 as in the
-* converter. The reference halves are left out, because with the summing
-* nodes held by a source the plates in phi2 change no code.
-xu0  inp inn topp topn bp0  bn0  phi1i phi1b vdda 0 dac_in
-xu1  inp inn topp topn bp1  bn1  phi1i phi1b vdda 0 dac_in
-xu2  inp inn topp topn bp2  bn2  phi1i phi1b vdda 0 dac_in
-xu3  inp inn topp topn bp3  bn3  phi1i phi1b vdda 0 dac_in
-xu4  inp inn topp topn bp4  bn4  phi1i phi1b vdda 0 dac_in
-xu5  inp inn topp topn bp5  bn5  phi1i phi1b vdda 0 dac_in
-xu6  inp inn topp topn bp6  bn6  phi1i phi1b vdda 0 dac_in
-xu7  inp inn topp topn bp7  bn7  phi1i phi1b vdda 0 dac_in
-xu8  inp inn topp topn bp8  bn8  phi1i phi1b vdda 0 dac_in
-xu9  inp inn topp topn bp9  bn9  phi1i phi1b vdda 0 dac_in
-xu10 inp inn topp topn bp10 bn10 phi1i phi1b vdda 0 dac_in
-xu11 inp inn topp topn bp11 bn11 phi1i phi1b vdda 0 dac_in
-xu12 inp inn topp topn bp12 bn12 phi1i phi1b vdda 0 dac_in
-xu13 inp inn topp topn bp13 bn13 phi1i phi1b vdda 0 dac_in
-xu14 inp inn topp topn bp14 bn14 phi1i phi1b vdda 0 dac_in
-xu15 inp inn topp topn bp15 bn15 phi1i phi1b vdda 0 dac_in
-xu16 inp inn topp topn bp16 bn16 phi1i phi1b vdda 0 dac_in
-xu17 inp inn topp topn bp17 bn17 phi1i phi1b vdda 0 dac_in
-xu18 inp inn topp topn bp18 bn18 phi1i phi1b vdda 0 dac_in
-xu19 inp inn topp topn bp19 bn19 phi1i phi1b vdda 0 dac_in
-xu20 inp inn topp topn bp20 bn20 phi1i phi1b vdda 0 dac_in
-xu21 inp inn topp topn bp21 bn21 phi1i phi1b vdda 0 dac_in
-xu22 inp inn topp topn bp22 bn22 phi1i phi1b vdda 0 dac_in
-xu23 inp inn topp topn bp23 bn23 phi1i phi1b vdda 0 dac_in
-xu24 inp inn topp topn bp24 bn24 phi1i phi1b vdda 0 dac_in
-xu25 inp inn topp topn bp25 bn25 phi1i phi1b vdda 0 dac_in
-xu26 inp inn topp topn bp26 bn26 phi1i phi1b vdda 0 dac_in
-xu27 inp inn topp topn bp27 bn27 phi1i phi1b vdda 0 dac_in
-xu28 inp inn topp topn bp28 bn28 phi1i phi1b vdda 0 dac_in
-xu29 inp inn topp topn bp29 bn29 phi1i phi1b vdda 0 dac_in
-xu30 inp inn topp topn bp30 bn30 phi1i phi1b vdda 0 dac_in
+* converter, lumped into one instance. The reference halves are left out,
+* because with the summing nodes held by a source the plates in phi2 change
+* no code, so no unit's bottom plate is used on its own.
+xu   inp inn topp topn bp bn phi1i phi1b vdda 0 dac_in units=31
 cwtp   topp  0 5f
 cwtn   topn  0 5f
 xsar   inp inn vrefp vrefn vcm d4 d3 d2 d1 d0 go phi2 phi2b phi2e phi2eb
@@ -87,10 +58,12 @@ xsar   inp inn vrefp vrefn vcm d4 d3 d2 d1 d0 go phi2 phi2b phi2e phi2eb
 xctrl  clk rst_n phi2 cready coutp finep go d4 d3 d2 d1 d0
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 +      sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
-+      k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb pre preb vddd 0 ctrl
++      k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb pre preb vddd 0 ctrl_core
 
-* Wire loads as in zoom_adc, and loads in place of the blocks left out: each
-* sel line drives one unit's gating inputs
+* Wire loads as in zoom_adc, and loads in place of the blocks left out. The
+* logic runs without its line buffers (ctrl_core), so the unit selection,
+* reset and code lines are the logic's own pins, each loaded by a line
+* buffer's input and its wire.
 cwpphi1   phi1   0 50f
 cwpphi1b  phi1b  0 50f
 cwpphi2   phi2   0 50f

@@ -6,8 +6,8 @@
 * ---------------------------------------------------------------------------
 * Input conditioning
 * ---------------------------------------------------------------------------
-xinb  clk   vssd vssd vddd vddd ckb   sky130_fd_sc_hd__inv_2   $ squares a 1 ns bench edge
-xin   ckb   vssd vssd vddd vddd ck    sky130_fd_sc_hd__inv_2   $ drives one set gate
+xinb  clk   ckb    vddd vssd drv_inv fingers=2  $ squares a 1 ns bench edge
+xin   ckb   ck     vddd vssd drv_inv fingers=2  $ drives one set gate
 
 * ---------------------------------------------------------------------------
 * Cross-coupled set gates
@@ -62,30 +62,30 @@ xa2   s2    s2   vssd vssd vddd vddd a2 sky130_fd_sc_hd__or2_1          $ matche
 xfi   phi2  vssd vssd vddd vddd fi   sky130_fd_sc_hd__inv_1             $ drives the RC only
 xfr   fi    fc   vssd sky130_fd_pr__res_high_po w=0.35 l=48            $ 48 kOhm, half the gap
 xfc   fc    vssd sky130_fd_pr__cap_mim_m3_1 w=7 l=7                    $ 100 fF, as the gap delay
-xfo   fc    vssd vssd vddd vddd clkf sky130_fd_sc_hd__buf_4             $ comparator clock and wire
+xfo   fc    clkf   vddd vssd drv_buf fingers=4  $ comparator clock and wire
 
 * ---------------------------------------------------------------------------
 * Output drivers
 * ---------------------------------------------------------------------------
 * Each output drives 0.3 pF of switch gates and local buffers plus wire. The
-* complement comes one inv_2 later than the true phase.
-xd1a  l1    vssd vssd vddd vddd d1b  sky130_fd_sc_hd__inv_2             $ predriver for inv_8
-xd1b  d1b   vssd vssd vddd vddd d1   sky130_fd_sc_hd__inv_2             $ predriver for inv_8
-xo1   d1b   vssd vssd vddd vddd phi1   sky130_fd_sc_hd__inv_8           $ 0.4 pF switch and wire load
-xo1b  d1    vssd vssd vddd vddd phi1b  sky130_fd_sc_hd__inv_8           $ 0.4 pF switch and wire load
+* complement comes one 2-finger predriver later than the true phase.
+xd1a  l1    d1b    vddd vssd drv_inv fingers=2  $ predriver for the 8-finger stage
+xd1b  d1b   d1     vddd vssd drv_inv fingers=2  $ predriver for the 8-finger stage
+xo1   d1b   phi1   vddd vssd drv_inv fingers=8  $ 0.4 pF switch and wire load
+xo1b  d1    phi1b  vddd vssd drv_inv fingers=8  $ 0.4 pF switch and wire load
 
-xd2a  l2    vssd vssd vddd vddd d2b  sky130_fd_sc_hd__inv_2             $ predriver for inv_8
-xd2b  d2b   vssd vssd vddd vddd d2   sky130_fd_sc_hd__inv_2             $ predriver for inv_8
-xo2   d2b   vssd vssd vddd vddd phi2   sky130_fd_sc_hd__inv_8           $ 0.4 pF switch and wire load
-xo2b  d2    vssd vssd vddd vddd phi2b  sky130_fd_sc_hd__inv_8           $ 0.4 pF switch and wire load
+xd2a  l2    d2b    vddd vssd drv_inv fingers=2  $ predriver for the 8-finger stage
+xd2b  d2b   d2     vddd vssd drv_inv fingers=2  $ predriver for the 8-finger stage
+xo2   d2b   phi2   vddd vssd drv_inv fingers=8  $ 0.4 pF switch and wire load
+xo2b  d2    phi2b  vddd vssd drv_inv fingers=8  $ 0.4 pF switch and wire load
 
-xd3a  a1    vssd vssd vddd vddd d3b  sky130_fd_sc_hd__inv_2             $ predriver for inv_8
-xd3b  d3b   vssd vssd vddd vddd d3   sky130_fd_sc_hd__inv_2             $ predriver for inv_8
-xo3   d3b   vssd vssd vddd vddd phi1e  sky130_fd_sc_hd__inv_8           $ 0.4 pF switch and wire load
-xo3b  d3    vssd vssd vddd vddd phi1eb sky130_fd_sc_hd__inv_8           $ 0.4 pF switch and wire load
+xd3a  a1    d3b    vddd vssd drv_inv fingers=2  $ predriver for the 8-finger stage
+xd3b  d3b   d3     vddd vssd drv_inv fingers=2  $ predriver for the 8-finger stage
+xo3   d3b   phi1e  vddd vssd drv_inv fingers=8  $ 0.4 pF switch and wire load
+xo3b  d3    phi1eb vddd vssd drv_inv fingers=8  $ 0.4 pF switch and wire load
 
-xd4a  a2    vssd vssd vddd vddd d4b  sky130_fd_sc_hd__inv_2             $ predriver for inv_8
-xd4b  d4b   vssd vssd vddd vddd d4   sky130_fd_sc_hd__inv_2             $ predriver for inv_8
-xo4   d4b   vssd vssd vddd vddd phi2e  sky130_fd_sc_hd__inv_8           $ 0.4 pF switch and wire load
-xo4b  d4    vssd vssd vddd vddd phi2eb sky130_fd_sc_hd__inv_8           $ 0.4 pF switch and wire load
+xd4a  a2    d4b    vddd vssd drv_inv fingers=2  $ predriver for the 8-finger stage
+xd4b  d4b   d4     vddd vssd drv_inv fingers=2  $ predriver for the 8-finger stage
+xo4   d4b   phi2e  vddd vssd drv_inv fingers=8  $ 0.4 pF switch and wire load
+xo4b  d4    phi2eb vddd vssd drv_inv fingers=8  $ 0.4 pF switch and wire load
 .ends clkgen

@@ -4,12 +4,18 @@
 * zoom_ctrl runs in Icarus through d_cosim. Its image is built with
 *   iverilog -g2012 -o build/rtl/zoom_ctrl.vvp rtl/zoom_ctrl.sv
 * d_cosim takes the vectors in order of declaration, top bit first.
+*
+* ctrl_core is the logic with the buffers of the SAR loop (go and the trial
+* bits); its other outputs are the logic's own pins. ctrl adds the line
+* buffers that drive the DAC's unit gating, the integrators' reset and the
+* IP's code outputs. Benches without those loads (the SAR alone, the coarse
+* path) use ctrl_core.
 
-.subckt ctrl clk rst_n phi2 ready cmp fine go d4 d3 d2 d1 d0
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
-+ sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
-+ sel28 sel29 sel30 k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb
-+ pre preb vddd vssd
+.subckt ctrl_core clk rst_n phi2 ready cmp fine go d4 d3 d2 d1 d0
++ bsel0 bsel1 bsel2 bsel3 bsel4 bsel5 bsel6 bsel7 bsel8 bsel9 bsel10 bsel11 bsel12 bsel13 bsel14
++ bsel15 bsel16 bsel17 bsel18 bsel19 bsel20 bsel21 bsel22 bsel23 bsel24 bsel25 bsel26 bsel27
++ bsel28 bsel29 bsel30 bk4 bk3 bk2 bk1 bk0 bbs bdout4 bdout3 bdout2 bdout1 bdout0 blate brst brstb
++ bpre bpreb vddd vssd
 
 * ---------------------------------------------------------------------------
 * Input bridges
@@ -49,21 +55,42 @@ aout [lsel30 lsel29 lsel28 lsel27 lsel26 lsel25 lsel24 lsel23 lsel22 lsel21
 + t_rise=0.2n t_fall=0.2n)
 
 * ---------------------------------------------------------------------------
-* Output buffers
+* SAR loop buffers
 * ---------------------------------------------------------------------------
-* buf_2: the SAR path, which must switch within the 20 ns bit cycle
-xbgo     bgo     vssd vssd vddd vddd go     sky130_fd_sc_hd__buf_2
-xbd4     bd4     vssd vssd vddd vddd d4     sky130_fd_sc_hd__buf_2
-xbd3     bd3     vssd vssd vddd vddd d3     sky130_fd_sc_hd__buf_2
-xbd2     bd2     vssd vssd vddd vddd d2     sky130_fd_sc_hd__buf_2
-xbd1     bd1     vssd vssd vddd vddd d1     sky130_fd_sc_hd__buf_2
-xbd0     bd0     vssd vssd vddd vddd d0     sky130_fd_sc_hd__buf_2
-* buf_4: rst and rstb fan out to every integrator and CMFB switch
-xbrst    brst    vssd vssd vddd vddd rst    sky130_fd_sc_hd__buf_4
-xbrstb   brstb   vssd vssd vddd vddd rstb   sky130_fd_sc_hd__buf_4
-* buf_2: pre and preb reach only OTA1's CMFB switches
-xbpre    bpre    vssd vssd vddd vddd pre    sky130_fd_sc_hd__buf_2
-xbpreb   bpreb   vssd vssd vddd vddd preb   sky130_fd_sc_hd__buf_2
+* 2-finger buffers: the SAR path, which must switch within the 20 ns bit cycle
+xbgo     bgo     go     vddd vssd drv_buf fingers=2
+xbd4     bd4     d4     vddd vssd drv_buf fingers=2
+xbd3     bd3     d3     vddd vssd drv_buf fingers=2
+xbd2     bd2     d2     vddd vssd drv_buf fingers=2
+xbd1     bd1     d1     vddd vssd drv_buf fingers=2
+xbd0     bd0     d0     vddd vssd drv_buf fingers=2
+
+.ends ctrl_core
+
+* ---------------------------------------------------------------------------
+* Conversion control with its line buffers
+* ---------------------------------------------------------------------------
+.subckt ctrl clk rst_n phi2 ready cmp fine go d4 d3 d2 d1 d0
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14
++ sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27
++ sel28 sel29 sel30 k4 k3 k2 k1 k0 bs dout4 dout3 dout2 dout1 dout0 late rst rstb
++ pre preb vddd vssd
+
+xcore clk rst_n phi2 ready cmp fine go d4 d3 d2 d1 d0
++ bsel0 bsel1 bsel2 bsel3 bsel4 bsel5 bsel6 bsel7 bsel8 bsel9 bsel10 bsel11 bsel12 bsel13 bsel14
++ bsel15 bsel16 bsel17 bsel18 bsel19 bsel20 bsel21 bsel22 bsel23 bsel24 bsel25 bsel26 bsel27
++ bsel28 bsel29 bsel30 bk4 bk3 bk2 bk1 bk0 bbs bdout4 bdout3 bdout2 bdout1 bdout0 blate brst brstb
++ bpre bpreb vddd vssd ctrl_core
+
+* ---------------------------------------------------------------------------
+* Line buffers
+* ---------------------------------------------------------------------------
+* 4-finger buffers: rst and rstb fan out to every integrator and CMFB switch
+xbrst    brst    rst    vddd vssd drv_buf fingers=4
+xbrstb   brstb   rstb   vddd vssd drv_buf fingers=4
+* 2-finger buffers: pre and preb reach only OTA1's CMFB switches
+xbpre    bpre    pre    vddd vssd drv_buf fingers=2
+xbpreb   bpreb   preb   vddd vssd drv_buf fingers=2
 * buf_1: one unit's gating per sel line, and the code outputs
 xbsel0   bsel0   vssd vssd vddd vddd sel0   sky130_fd_sc_hd__buf_1
 xbsel1   bsel1   vssd vssd vddd vddd sel1   sky130_fd_sc_hd__buf_1
@@ -108,5 +135,6 @@ xbdout2  bdout2  vssd vssd vddd vddd dout2  sky130_fd_sc_hd__buf_1
 xbdout1  bdout1  vssd vssd vddd vddd dout1  sky130_fd_sc_hd__buf_1
 xbdout0  bdout0  vssd vssd vddd vddd dout0  sky130_fd_sc_hd__buf_1
 xblate   blate   vssd vssd vddd vddd late   sky130_fd_sc_hd__buf_1
+
 
 .ends ctrl

@@ -12,12 +12,12 @@
 * ---------------------------------------------------------------------------
 * Phase drivers
 * ---------------------------------------------------------------------------
-* inv_4 pair: each phi1 rail drives 62 switch gates
-xd1b phi1   vssd vssd vddd vddd phi1b sky130_fd_sc_hd__inv_4
-xd1  phi1b  vssd vssd vddd vddd phi1i sky130_fd_sc_hd__inv_4
-* inv_2 pair: each phi2 rail drives 31 gate inputs
-xd2b phi2   vssd vssd vddd vddd phi2b sky130_fd_sc_hd__inv_2
-xd2  phi2b  vssd vssd vddd vddd phi2i sky130_fd_sc_hd__inv_2
+* 4-finger pair: each phi1 rail drives 62 switch gates
+xd1b phi1   phi1b vddd vssd drv_inv fingers=4
+xd1  phi1b  phi1i vddd vssd drv_inv fingers=4
+* 2-finger pair: each phi2 rail drives 31 gate inputs
+xd2b phi2   phi2b vddd vssd drv_inv fingers=2
+xd2  phi2b  phi2i vddd vssd drv_inv fingers=2
 
 * ---------------------------------------------------------------------------
 * Wire load

@@ -380,6 +380,42 @@ six cores, with zoom_tone's whole-converter run on the trapezoidal rule,
 failed row straddle_whole (-0.455 LSB at tt, the SAR deciding by the step
 size in the whole converter), which is why that run is on gear now.
 
+**The cost was device count, not bypass.** A 4-period cut of the coarse
+path at tt with rusage (779 MOSFETs) spent 72 % of its time loading the
+matrix, at 817 time points a period (28 % rejected); 450 of the 590
+accepted points of a period fell in the 60 ns of the SAR's conversion. Taking the 31 idle sel buffers out of that
+cut lowered the load time by 15 %, in proportion to their 124 of the 779
+devices: device bypass skips almost nothing, because BSIM4 evaluates every
+device on the first iteration of each time point. Three cuts in the device
+count followed, each the same circuit:
+
+- The clock and line drivers (clkgen's phase drivers and predrivers, the
+  comparator-clock buffer, dac31's phase drivers, ctrl's buffers of the SAR
+  loop, reset and pre) were kit cells whose fingers are separate devices
+  (16 in an inv_8). They are now drv_inv and drv_buf, the same 0.65/0.15 N
+  and 1/0.15 high-Vt P fingers as one device each with m fingers and with
+  junction areas, which the kit cells lack. clkgen_timing at the three
+  corners read 7.21, 10.19 and 5.62 ns of non-overlap and 3.00, 4.17 and
+  2.27 ns of early edge, against 7.21, 10.19, 5.61 and 3.00, 4.22, 2.31 before.
+  cm_release read 6.64, 2.04 and 9.40 mV (startup runs), against 5.11,
+  2.23 and 9.98.
+- The coarse path's 31 input halves are one dac_in with units=31 (the same
+  devices with m = 31), since no unit's bottom plate is used on its own
+  there.
+- ctrl is ctrl_core (the logic and the SAR loop's buffers) and its line
+  buffers. The coarse path and sar_codes, which hold none of the blocks that
+  those buffers drive, run ctrl_core and read the unit selection and K at the
+  logic's pins. sel_setup is the lesser of the coarse path's figure, read at
+  those pins, and the whole converter's, read after the buffers.
+
+In signoff sim runs at tt of this revision the coarse path costs 5.8 CPU
+seconds a period (18 in the CI run of 0416806), the whole converter 31.6 on
+gear (45 to 48), sar_codes 254 CPU seconds (about 716), and zoom_tone 1,004
+CPU seconds and 11.3 minutes. zoom_dc now judges 6 periods after its 5
+lead-in periods (error 0.00168 LSB at 0.45 V at tt, window alone off by up
+to 1.3 LSB at ss_cold), and startup runs 12 periods after the ramp, room
+for 10 periods of settling and the two held after it.
+
 1.6 Crossed corners
 -------------------
 
