@@ -78,8 +78,8 @@ and `signoff/pending` lists what is still open with its reason.
 Two commands do the set-up. The first converts a -1.5 dBFS 20 kHz tone at tt,
 on the coarse path for 103 periods and with the whole converter for 13, shows
 how far each run has come every 30 s, and prints the coarse codes, the
-straddle margins, power and swing (about 35 minutes, set by the coarse
-path's single run):
+straddle margins, power and swing (about 12 minutes on two cores, set by
+the coarse path's single run):
 
     make tone
 
