@@ -425,11 +425,10 @@ Its first run, on the circuits before the cascode bias and clock-phase
 changes above, missed OTA1's headroom at ff, 85 C, 1.62 V (0.8 mV) and at ff,
 85 C, 1.98 V with high passives (21.5 mV), vcmo_headroom at both and in 2 of
 30 samples at ss, -40 C with low passives, and read a SAR done time of
-1000 ns from a float comparison. The record of the second run, on the
-circuits of this revision but for an earlier cds_offset deck in which pre
-lasted three periods instead of two and a half, misses only ff, 85 C, 1.62 V:
-10.9 mV of headroom, and 2.6 to 29.2 mV over the 30 vcmo_mc samples. Both
-stand in the pending list. The P pair's source-gate voltage there leaves
+1000 ns from a float comparison. The record of the third run, of revision
+8cc4214 (after the driver and cost changes of section 1.5), misses only ff,
+85 C, 1.62 V: 10.88 mV of headroom, and 2.6 to 29.2 mV over the 30 vcmo_mc
+samples, as the second run did. Both stand in the pending list. The P pair's source-gate voltage there leaves
 83 mV for the pair and its cascode together, so closing it needs a change in
 OTA1 (a P cascode with a smaller saturation voltage, or more source-gate
 voltage for the pair).

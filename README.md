@@ -83,7 +83,8 @@ the coarse path's single run):
 
     make tone
 
-The second runs the tests of the project's own measurement code:
+Until the model is built, the run ends with the model_agreement row not
+measured, and make reports that as an error. The second runs the tests of the project's own measurement code:
 
     make test
 
@@ -106,14 +107,17 @@ int2, sar, ctrl, zoom_adc). The logic runs inside the transients through
 d_cosim and Icarus.
 
 The converter rows rest on three benches. zoom_tone converts the -1.5 dBFS
-20 kHz tone on the coarse path (input network with the input halves of the
-DAC units, SAR, clkgen and logic) for 2 lead-in and 100 judged periods, and
-with the whole converter for 5 lead-in and 8 judged periods about the tone's
-zero crossing, where it also judges the straddle over its own periods.
-zoom_dc converts a DC input for 5 lead-in and 10 judged periods and corrects
-its sinc2 window with int1's change of state over the window. startup ramps
-both supplies from 0 V. The lead-in periods cover the reset synchroniser,
-the CMFB preset and the two periods of reset that follow it. The project's
+20 kHz tone on the coarse path (input network with the 31 input halves of
+the DAC units as one instance of m = 31, SAR, clkgen and the logic without
+its line buffers) for 2 lead-in and 100 judged periods, and with the whole
+converter for 5 lead-in and 8 judged periods about the tone's zero crossing,
+where it also judges the straddle over its own periods. sel_setup is the
+lesser of the coarse path's figure, read at the logic's pins, and the whole
+converter's, read after the line buffers. zoom_dc converts a DC input for 5
+lead-in and 6 judged periods and corrects its sinc2 window with int1's
+change of state over the window. startup ramps both supplies from 0 V and
+runs 12 periods after the ramp. The lead-in periods cover the reset
+synchroniser, the CMFB preset and the two periods of reset that follow it. The project's
 own measurement code is in `zoomadc/`, with its tests in `tests/`.
 
 The CPU time of each bench in the CI run named in section 2 is given below.

@@ -2,7 +2,7 @@
 
 Besides the three locked corners of the sign-off, each block's shortest bench is run
 once on the schematic at six crossed corners, outside CI. This record was generated
-by `make crossed` at revision 42a0daf with uncommitted changes in circuits/ or benches/. Do not edit it: run the target again.
+by `make crossed` at revision 8cc4214. Do not edit it: run the target again.
 
 ## 1 Corners
 
@@ -63,12 +63,12 @@ The short SAR run (sar_short) converts inputs for the codes 0 1 15 16 29 31, wri
 | ota1 | ota1_cds_pm | ota1_cds_pm | ss_hot | 92.93 | >= 60 deg | met |
 | ota1 | ota1_cds_pm | ota1_cds_pm | ss_cold_low_rc | 93.82 | >= 60 deg | met |
 | ota1 | ota1_cds_pm | ota1_cds_pm | ff_hot_high_rc | 93.45 | >= 60 deg | met |
-| ota1 | cds_offset | offset | sf_cold | -36.6 to 42.6 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
-| ota1 | cds_offset | offset | fs_cold | -211.8 to 192.6 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
-| ota1 | cds_offset | offset | ff_hot_low | -196.1 to 178.6 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
-| ota1 | cds_offset | offset | ss_hot | -103.9 to 97.21 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
-| ota1 | cds_offset | offset | ss_cold_low_rc | -44.51 to 49.65 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
-| ota1 | cds_offset | offset | ff_hot_high_rc | -188.2 to 170.1 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
+| ota1 | cds_offset | offset | sf_cold | -36.64 to 42.51 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
+| ota1 | cds_offset | offset | fs_cold | -212.8 to 193.4 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
+| ota1 | cds_offset | offset | ff_hot_low | -198.6 to 180.8 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
+| ota1 | cds_offset | offset | ss_hot | -104.5 to 97.74 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
+| ota1 | cds_offset | offset | ss_cold_low_rc | -44.49 to 49.63 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
+| ota1 | cds_offset | offset | ff_hot_high_rc | -190.3 to 171.2 (3sigma of 30 samples) | -300 to 300 uV, 3sigma | met |
 | bias | vcmo_mc | vcmo_headroom | sf_cold | 59.86 to 77.92 (30 samples, 0 outside) | >= 50 mV | met |
 | bias | vcmo_mc | vcmo_headroom | fs_cold | 57 to 74.27 (30 samples, 0 outside) | >= 50 mV | met |
 | bias | vcmo_mc | vcmo_headroom | ff_hot_low | 2.564 to 29.19 (30 samples, 30 outside) | >= 50 mV | **missed** |
@@ -106,35 +106,35 @@ The short SAR run (sar_short) converts inputs for the codes 0 1 15 16 29 31, wri
 | dac_in | switch_ron | switch_ron | ss_cold_low_rc | 15.34 | <= 300 kOhm | met |
 | dac_in | switch_ron | switch_ron | ff_hot_high_rc | 2.56 | <= 300 kOhm | met |
 | sar_dac, sar_delay | sar_short | sar_short_codes | sf_cold | 0 | <= 0 count | met |
-| sar_dac, sar_delay | sar_short | sar_short_done | sf_cold | 60.63 | <= 100 ns | met |
+| sar_dac, sar_delay | sar_short | sar_short_done | sf_cold | 59.48 | <= 100 ns | met |
 | sar_dac, sar_delay | sar_short | sar_short_codes | fs_cold | 0 | <= 0 count | met |
-| sar_dac, sar_delay | sar_short | sar_short_done | fs_cold | 56.62 | <= 100 ns | met |
+| sar_dac, sar_delay | sar_short | sar_short_done | fs_cold | 57.37 | <= 100 ns | met |
 | sar_dac, sar_delay | sar_short | sar_short_codes | ff_hot_low | 0 | <= 0 count | met |
-| sar_dac, sar_delay | sar_short | sar_short_done | ff_hot_low | 55.5 | <= 100 ns | met |
+| sar_dac, sar_delay | sar_short | sar_short_done | ff_hot_low | 55.28 | <= 100 ns | met |
 | sar_dac, sar_delay | sar_short | sar_short_codes | ss_hot | 0 | <= 0 count | met |
-| sar_dac, sar_delay | sar_short | sar_short_done | ss_hot | 73.66 | <= 100 ns | met |
+| sar_dac, sar_delay | sar_short | sar_short_done | ss_hot | 71.74 | <= 100 ns | met |
 | sar_dac, sar_delay | sar_short | sar_short_codes | ss_cold_low_rc | 0 | <= 0 count | met |
-| sar_dac, sar_delay | sar_short | sar_short_done | ss_cold_low_rc | 63.8 | <= 100 ns | met |
+| sar_dac, sar_delay | sar_short | sar_short_done | ss_cold_low_rc | 63.04 | <= 100 ns | met |
 | sar_dac, sar_delay | sar_short | sar_short_codes | ff_hot_high_rc | 0 | <= 0 count | met |
-| sar_dac, sar_delay | sar_short | sar_short_done | ff_hot_high_rc | 48.37 | <= 100 ns | met |
-| clkgen | clkgen_timing | clk_nonoverlap | sf_cold | 6.757 | >= 5 ns | met |
-| clkgen | clkgen_timing | clk_early | sf_cold | 2.62 | >= 2 ns | met |
-| clkgen | clkgen_timing | clkf_window | sf_cold | 2.813 | >= 1 ns | met |
-| clkgen | clkgen_timing | clk_nonoverlap | fs_cold | 8.782 | >= 5 ns | met |
-| clkgen | clkgen_timing | clk_early | fs_cold | 3.735 | >= 2 ns | met |
-| clkgen | clkgen_timing | clkf_window | fs_cold | 3.686 | >= 1 ns | met |
-| clkgen | clkgen_timing | clk_nonoverlap | ff_hot_low | 8.102 | >= 5 ns | met |
+| sar_dac, sar_delay | sar_short | sar_short_done | ff_hot_high_rc | 47.09 | <= 100 ns | met |
+| clkgen | clkgen_timing | clk_nonoverlap | sf_cold | 6.769 | >= 5 ns | met |
+| clkgen | clkgen_timing | clk_early | sf_cold | 2.577 | >= 2 ns | met |
+| clkgen | clkgen_timing | clkf_window | sf_cold | 2.77 | >= 1 ns | met |
+| clkgen | clkgen_timing | clk_nonoverlap | fs_cold | 8.79 | >= 5 ns | met |
+| clkgen | clkgen_timing | clk_early | fs_cold | 3.716 | >= 2 ns | met |
+| clkgen | clkgen_timing | clkf_window | fs_cold | 3.657 | >= 1 ns | met |
+| clkgen | clkgen_timing | clk_nonoverlap | ff_hot_low | 8.091 | >= 5 ns | met |
 | clkgen | clkgen_timing | clk_early | ff_hot_low | 3.409 | >= 2 ns | met |
-| clkgen | clkgen_timing | clkf_window | ff_hot_low | 3.749 | >= 1 ns | met |
+| clkgen | clkgen_timing | clkf_window | ff_hot_low | 3.739 | >= 1 ns | met |
 | clkgen | clkgen_timing | clk_nonoverlap | ss_hot | 10.14 | >= 5 ns | met |
-| clkgen | clkgen_timing | clk_early | ss_hot | 4.256 | >= 2 ns | met |
-| clkgen | clkgen_timing | clkf_window | ss_hot | 4.362 | >= 1 ns | met |
-| clkgen | clkgen_timing | clk_nonoverlap | ss_cold_low_rc | 6.389 | >= 5 ns | met |
-| clkgen | clkgen_timing | clk_early | ss_cold_low_rc | 2.441 | >= 2 ns | met |
-| clkgen | clkgen_timing | clkf_window | ss_cold_low_rc | 2.688 | >= 1 ns | met |
-| clkgen | clkgen_timing | clk_nonoverlap | ff_hot_high_rc | 9.451 | >= 5 ns | met |
-| clkgen | clkgen_timing | clk_early | ff_hot_high_rc | 4.071 | >= 2 ns | met |
-| clkgen | clkgen_timing | clkf_window | ff_hot_high_rc | 4.559 | >= 1 ns | met |
+| clkgen | clkgen_timing | clk_early | ss_hot | 4.231 | >= 2 ns | met |
+| clkgen | clkgen_timing | clkf_window | ss_hot | 4.298 | >= 1 ns | met |
+| clkgen | clkgen_timing | clk_nonoverlap | ss_cold_low_rc | 6.398 | >= 5 ns | met |
+| clkgen | clkgen_timing | clk_early | ss_cold_low_rc | 2.437 | >= 2 ns | met |
+| clkgen | clkgen_timing | clkf_window | ss_cold_low_rc | 2.64 | >= 1 ns | met |
+| clkgen | clkgen_timing | clk_nonoverlap | ff_hot_high_rc | 9.456 | >= 5 ns | met |
+| clkgen | clkgen_timing | clk_early | ff_hot_high_rc | 4.042 | >= 2 ns | met |
+| clkgen | clkgen_timing | clkf_window | ff_hot_high_rc | 4.557 | >= 1 ns | met |
 
 ## 3 Misses and failures
 
@@ -147,21 +147,21 @@ The rows below were missed or not measured. Each run's log is in build/crossed/r
 
 ## 4 CPU time
 
-The 84 runs took 105.9 CPU minutes in all, by bench as below.
+The 84 runs took 64.3 CPU minutes in all, by bench as below.
 
 | Bench | CPU (s) |
 |---|---|
-| ota1_op | 16 |
-| ota1_dc | 276 |
-| ota1_loop | 271 |
-| cmfb1_loop | 262 |
-| ota1_cds_pm | 197 |
-| cds_offset | 1816 |
-| vcmo_mc | 194 |
-| ota2_loop | 393 |
-| cmfb2_loop | 40 |
-| comp_speed | 45 |
-| comp_offset | 1620 |
-| switch_ron | 17 |
-| sar_short | 1017 |
-| clkgen_timing | 189 |
+| ota1_op | 10 |
+| ota1_dc | 173 |
+| ota1_loop | 163 |
+| cmfb1_loop | 164 |
+| ota1_cds_pm | 130 |
+| cds_offset | 1375 |
+| vcmo_mc | 128 |
+| ota2_loop | 222 |
+| cmfb2_loop | 22 |
+| comp_speed | 25 |
+| comp_offset | 1047 |
+| switch_ron | 11 |
+| sar_short | 333 |
+| clkgen_timing | 58 |
