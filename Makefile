@@ -49,7 +49,7 @@ bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The tone at tt: the coarse path's 103 periods and the whole converter's
-# 13 side by side, about 12 minutes on two cores, set by the coarse path's
+# 13 side by side, about 9 minutes on two cores, set by the coarse path's
 # single run.
 # The bench's progress lines are shown while it runs, then its figures.
 tone: build

@@ -414,7 +414,10 @@ gear (45 to 48), sar_codes 254 CPU seconds (about 716), and zoom_tone 1,004
 CPU seconds and 11.3 minutes. zoom_dc now judges 6 periods after its 5
 lead-in periods (error 0.00168 LSB at 0.45 V at tt, window alone off by up
 to 1.3 LSB at ss_cold), and startup runs 12 periods after the ramp, room
-for 10 periods of settling and the two held after it.
+for 10 periods of settling and the two held after it. The CI run of 8cc4214
+pinned to two cores (taskset -c 0,1, clean clone, empty HOME) took 54.2
+minutes and 106 CPU minutes, against 261 CPU minutes for the CI run of
+0416806; its CPU by bench is in the README, section 4.
 
 1.6 Crossed corners
 -------------------
@@ -436,9 +439,9 @@ voltage for the pair).
 1.7 Open failures
 -----------------
 
-On the schematic, in the CI run of 0416806, every built row is met. CI does
-not fit two cores within 110 minutes (section 1.5), make tone takes about
-35 minutes, and the whole converter costs 26 to 47 CPU seconds a period
-against an aim of 15. OTA1's headroom at ff, 85 C, 1.62 V is missed at a
-crossed corner (section 1.6). The rows not built yet stand in the pending
+On the schematic, in the CI run of 8cc4214 (pinned to two cores, 54.2
+minutes, 106 CPU minutes), every built row is met. The whole converter costs
+26 to 28 CPU seconds a period on gear and about 17.5 on the trapezoidal
+rule, against an aim of 15. OTA1's headroom at ff, 85 C, 1.62 V is missed at
+a crossed corner (section 1.6). The rows not built yet stand in the pending
 list with their reasons.

@@ -23,11 +23,11 @@ file in `circuits/`, and the conversion control in `rtl/`.
 ## 2 Results
 
 The figures below come from the schematic, from the CI run of revision
-0416806 (`bash .ci/run` in a clean clone with an empty HOME and CI=true, on 8
-cores: 38.5 minutes, 261 CPU minutes, ending SIGNOFF OPEN for both
-configurations with nothing failing outside `signoff/pending`). Every row is
-judged in that run. Offsets at 3 sigma are given as the larger magnitude of
-mean less and plus three sigma.
+8cc4214 (`bash .ci/run` in a clean clone with an empty HOME and CI=true,
+pinned to two cores with `taskset -c 0,1`: 54.2 minutes, 106 CPU minutes,
+ending SIGNOFF OPEN for both configurations with nothing failing outside
+`signoff/pending`). Every row is judged in that run. Offsets at 3 sigma are
+given as the larger magnitude of mean less and plus three sigma.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -38,13 +38,13 @@ mean less and plus three sigma.
 | OTA2 phase margin, integrating | >= 60 deg | 89.79 | 90.77 | 89.39 |
 | OTA2 CMFB phase margin | >= 50 deg | 88.98 | 88.42 | 89.03 |
 | Start-up, periods to 20 mV | <= 20 | 4 | 7 | 7 |
-| int1 common-mode error at release | +-10 mV | 5.113 | 2.226 | 9.976 |
-| Straddle margin, coarse path, 100 periods | >= 0 LSB | 0.6362 | 0.6399 | 0.2835 |
+| int1 common-mode error at release | +-10 mV | 6.641 | 2.042 | 9.396 |
+| Straddle margin, coarse path, 100 periods | >= 0 LSB | 0.6309 | 0.6533 | 0.3387 |
 | Periods judged by the straddle row | >= 100 | 100 | 100 | 100 |
-| Straddle margin, whole converter, 8 periods | >= 0 LSB | 0.5489 | 0.6378 | 0.6277 |
-| Power at tt, references included | <= 500 uW | 99.52 |  |  |
-| DC error, 0.45 V | <= 0.1 LSB | 0.00082 | 0.00209 | 0.00215 |
-| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0039, 0.00123 |  |  |
+| Straddle margin, whole converter, 8 periods | >= 0 LSB | 0.6216 | 0.6251 | 0.645 |
+| Power at tt, references included | <= 500 uW | 99.94 |  |  |
+| DC error, 0.45 V | <= 0.1 LSB | 0.00168 | 0.00106 | 0.00176 |
+| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.00437, 0.00137 |  |  |
 | OTA1 headroom (Vds - Vdsat) | >= 50 mV | 79.28 | 74.16 | 71.12 |
 | OTA1 headroom, 30 replica samples | >= 50 mV |  | 58.11 |  |
 | OTA1 CDS-phase margin | >= 60 deg | 93.18 | 95.4 | 91.31 |
@@ -52,16 +52,17 @@ mean less and plus three sigma.
 | SAR and K wrong codes, 31 threshold inputs | 0 | 0 | 0 | 0 |
 | Comparator +-2 mV decisions differing | 0 | 0 | 0 | 0 |
 | Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.094 | 6.285 | 6.324 |
-| Phase non-overlap | >= 5 ns | 7.205 | 10.19 | 5.614 |
-| Early phases ahead of their phases | >= 2 ns | 3.002 | 4.218 | 2.315 |
-| clkf inside its window | >= 1 ns | 3.248 | 4.233 | 2.695 |
+| Phase non-overlap | >= 5 ns | 7.212 | 10.19 | 5.623 |
+| Early phases ahead of their phases | >= 2 ns | 3.001 | 4.175 | 2.271 |
+| clkf inside its window | >= 1 ns | 3.225 | 4.217 | 2.691 |
 | Comparator clock to ready, 1 mV | <= 5 ns | 1.633 | 2.409 | 1.344 |
-| Least sel setup before phi2 | >= 20 ns | 203.9 | 191.5 | 211.4 |
+| Least sel setup before phi2 | >= 20 ns | 204.7 | 192.8 | 212 |
 
 The power figure includes the charge drawn from vrefp and vrefn, 5.5 uW at
 tt. In the whole-converter run of zoom_tone, OTA1's differential output
-settled at the end of phi2 peaks at 136 mV at every corner, and its
-transient peak, which includes the phase-edge excursions, at 262 to 310 mV.
+settled at the end of phi2 peaks at 92.6, 136.4 and 136.2 mV at tt, ss_cold
+and ff_hot, and its transient peak, which includes the phase-edge
+excursions, at 209 to 274 mV.
 The model rows (SNDR, model agreement, the interferer stretch row), the
 logic rows and OTA1's gain on an extracted layout are not built yet and
 stand in `signoff/pending`, with two crossed-corner misses of OTA1's
@@ -78,7 +79,7 @@ and `signoff/pending` lists what is still open with its reason.
 Two commands do the set-up. The first converts a -1.5 dBFS 20 kHz tone at tt,
 on the coarse path for 103 periods and with the whole converter for 13, shows
 how far each run has come every 30 s, and prints the coarse codes, the
-straddle margins, power and swing (about 12 minutes on two cores, set by
+straddle margins, power and swing (about 9 minutes on two cores, set by
 the coarse path's single run):
 
     make tone
@@ -122,39 +123,41 @@ own measurement code is in `zoomadc/`, with its tests in `tests/`.
 
 The CPU time of each bench in the CI run named in section 2 is given below.
 zoom_tone's figure comes from the CPU seconds a period that the bench prints
-for its two runs (17.7 to 18.3 s for the coarse path, 45.3 to 47.6 s for
-the whole converter), and the others from the length of each run. Each
-zoom_tone job runs two simulations, so at times more simulations ran than
-there are cores, and the run lengths overstate the CPU time. The whole CI
-run took 261 CPU minutes by `time`, against the 280 that the table adds up
-to.
+for its two runs (4.2 to 4.7 s for the coarse path, 25.9 to 28.0 s for the
+whole converter on gear), and the others from the length of each run. Each
+zoom_tone job runs two simulations, so at times three simulations shared
+the two cores, and the run lengths of the other benches then overstate
+their CPU time. The whole CI run took 106 CPU minutes by `time`, against
+the 110 that the table adds up to.
 
 | Bench | Runs | CPU minutes | Notes |
 |---|---|---|---|
-| zoom_tone | 3 | 122.6 | coarse path 103 periods on gear and whole converter 13 periods on gear, per corner |
-| zoom_dc | 5 | 47.3 | 16 periods, trapezoidal rule at xtrtol 7 |
-| sar_codes | 3 | 35.8 | 33 periods of the SAR, gear |
-| startup | 3 | 31.4 | 18 periods, trapezoidal rule at xtrtol 7 |
-| comp_offset | 90 | 13.2 | 30 samples per corner |
-| cds_offset | 90 | 12.9 | 30 samples per corner |
-| ota2_loop | 3 | 4.5 |  |
-| ota1_cds_pm | 3 | 2.4 |  |
-| ota1_dc (both configurations) | 6 | 3.4 |  |
-| ota1_loop | 3 | 1.8 |  |
-| clkgen_timing | 3 | 1.8 |  |
-| cmfb1_loop | 3 | 1.5 |  |
-| the other seven benches | 51 | 1.8 | vcmo_mc, comp_tolerance, comp_speed, cmfb2_loop, ota1_op, switch_ron |
-| Total of the table | | 280 | |
+| zoom_tone | 3 | 40.3 | coarse path 103 periods and whole converter 13 periods, both on gear, per corner |
+| zoom_dc | 5 | 17.2 | 11 periods, trapezoidal rule at xtrtol 7 |
+| startup | 3 | 12.8 | 14 periods, trapezoidal rule at xtrtol 7 |
+| cds_offset | 90 | 10.5 | 30 samples per corner |
+| sar_codes | 3 | 9.2 | 33 periods of the SAR, gear |
+| comp_offset | 90 | 8.3 | 30 samples per corner |
+| ota1_dc (both configurations) | 6 | 3.8 |  |
+| ota2_loop | 3 | 2.3 |  |
+| ota1_loop | 3 | 2.0 |  |
+| cmfb1_loop | 3 | 1.4 |  |
+| ota1_cds_pm | 3 | 1.2 |  |
+| the other seven benches | 48 | 1.2 | clkgen_timing, comp_tolerance, vcmo_mc, comp_speed, cmfb2_loop, ota1_op, switch_ron |
+| Total of the table | | 110 | |
 
-CI takes about 261 CPU minutes, against the 200 that fit in 110 minutes on a
-2-core machine, so CI does not meet that budget yet. It was not run pinned to
-two cores to its end. It took 38.5 minutes on
-the 8 cores of this machine. A whole-converter period costs 26 CPU seconds on
-the trapezoidal rule at xtrtol 7 (CI run of revision 8f67708) and 45 on gear, and a coarse-path period 18
-on gear, almost all of it device evaluation (about 6 ms an iteration for
-1,580 MOSFETs, design notes section 1.1). The coarse path's single 103-period
-run per corner is the largest item, and it also sets the time of `make tone`
-(about 35 minutes).
+CI fits two cores within 110 minutes: 54.2 minutes pinned to two cores,
+106 CPU minutes. The CI run of 0416806 had taken 261 CPU minutes. The cuts
+are in design notes section 1.5: the clock and line drivers are single
+devices of m fingers, the coarse path lumps the 31 input halves of the DAC
+units into one instance and runs the logic without its line buffers,
+sar_codes runs that logic too, zoom_dc judges 6 periods instead of 10 and
+startup runs 12 periods after the ramp instead of 16. A coarse-path period
+now costs 4.2 to 4.7 CPU seconds, and a whole-converter period 26 to 28 on
+gear and about 17.5 on the trapezoidal rule at xtrtol 7 (zoom_dc's run
+lengths). `make tone` took 8 minutes 56 seconds pinned to two cores
+(`taskset -c 6,7 make tone` at revision 8cc4214, while this CI run held
+cores 0 and 1).
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`, the failures met during design in
