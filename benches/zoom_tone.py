@@ -107,17 +107,8 @@ def coarse_figures(deck, corner):
         raise measure.MeasureError(f"{deck.name} gave {k.size} periods, not {COARSE_JUDGED}")
     margins = straddle(waves, edges, k, "v(phi1)", supply, vref, deck.name)
 
-    setup = sel_setup(waves, SEL, "v(phi2)", supply, edges[0])
+    setup = measure.sel_setup(waves, SEL, "v(phi2)", supply, edges[0])
     return margins, k, int(late.sum()), setup
-
-
-def sel_setup(waves, lines, phase, supply, start):
-    """Least time from a change of a sel line after `start` to the next rise of phi2."""
-    time = measure.column(waves, "time")
-    changes = np.concatenate([measure.crossings(time, measure.column(waves, name), supply / 2, edge)
-                              for name in lines for edge in ("rise", "fall")])
-    rises = measure.crossings(time, measure.column(waves, phase), supply / 2, "rise")
-    return measure.least_setup(changes[changes >= start], rises)
 
 
 # ---------------------------------------------------------------------------
@@ -171,7 +162,7 @@ def whole_figures(deck, log, corner):
     ends = ends[ends <= time[-1]]
     settled = measure.sample(time, swing, ends)
     inside = (time >= judged[0]) & (time <= time[-1])
-    return {"whole_sel_setup_ns": 1e9 * sel_setup(waves, WHOLE_SEL, "v(xdut.phi2)", supply, judged[0]),
+    return {"whole_sel_setup_ns": 1e9 * measure.sel_setup(waves, WHOLE_SEL, "v(xdut.phi2)", supply, judged[0]),
             "power_uw": sum(power.values()),
             "power_reference_uw": power["vrefp"] + power["vrefn"],
             "whole_straddle_margin_lsb": float(margins.min()),

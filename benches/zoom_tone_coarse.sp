@@ -43,8 +43,8 @@ rin     inn_b   inn    100
 * ---------------------------------------------------------------------------
 xclk   clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkf vddd 0 clkgen
 * Phase drivers as in dac31
-xd1b phi1 phi1b vddd 0 drv_inv fingers=4
-xd1 phi1b phi1i vddd 0 drv_inv fingers=4
+xd1b   phi1  phi1b vddd 0 drv_inv fingers=4
+xd1    phi1b phi1i vddd 0 drv_inv fingers=4
 
 * Input halves of the 31 units, which load the input in phi1 as in the
 * converter, lumped into one instance. The reference halves are left out,

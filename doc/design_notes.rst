@@ -414,7 +414,10 @@ gear (45 to 48), sar_codes 254 CPU seconds (about 716), and zoom_tone 1,004
 CPU seconds and 11.3 minutes. zoom_dc now judges 6 periods after its 5
 lead-in periods (error 0.00168 LSB at 0.45 V at tt, window alone off by up
 to 1.3 LSB at ss_cold), and startup runs 12 periods after the ramp, room
-for 10 periods of settling and the two held after it. The CI run of 8cc4214
+for 10 periods of settling and the two held after it. comp_offset with
+0.5 ns steps instead of 0.1 ns was 25 % cheaper, but 3 of 10 samples at tt
+moved by one 0.4 mV step of its ramp (signoff sim runs), so it keeps 0.1 ns.
+The CI run of 8cc4214
 pinned to two cores (taskset -c 0,1, clean clone, empty HOME) took 54.2
 minutes and 106 CPU minutes, against 261 CPU minutes for the CI run of
 0416806; its CPU by bench is in the README, section 4.

@@ -213,3 +213,33 @@ def test_settle_count_refuses_an_unsettled_or_empty_run():
         measure.settle_count([0.71, 0.74, 0.71, 0.74, 0.71, 0.74, 0.71], 0.71, 0.02)
     with pytest.raises(MeasureError):
         measure.settle_count([], 0.71, 0.02)
+
+
+# ---------------------------------------------------------------------------
+# Setup of the unit selection before phi2
+# ---------------------------------------------------------------------------
+def setup_waves():
+    """Two sel lines and phi2 on a 1 ns grid: a rises at 2.5, b falls at 6.5, phi2 rises at 4.5 and 9.5."""
+    time = np.arange(0.0, 11.0)
+    a = np.where(time >= 3.0, 1.0, 0.0)
+    b = np.where(time >= 7.0, 0.0, 1.0)
+    phi2 = np.where((time >= 5.0) & (time < 8.0) | (time >= 10.0), 1.0, 0.0)
+    return {"time": time, "v(a)": a, "v(b)": b, "v(phi2)": phi2}
+
+
+def test_sel_setup_takes_both_edges():
+    waves = setup_waves()
+    # a rises 2.0 before phi2 at 4.5; b falls 3.0 before phi2 at 9.5
+    assert measure.sel_setup(waves, ["v(a)", "v(b)"], "v(phi2)", 1.0, 0.0) == pytest.approx(2.0)
+    assert measure.sel_setup(waves, ["v(b)", "v(a)"], "v(phi2)", 1.0, 0.0) == pytest.approx(2.0)
+    assert measure.sel_setup(waves, ["v(b)"], "v(phi2)", 1.0, 0.0) == pytest.approx(3.0)
+
+
+def test_sel_setup_skips_changes_before_start():
+    waves = setup_waves()
+    assert measure.sel_setup(waves, ["v(a)", "v(b)"], "v(phi2)", 1.0, 4.0) == pytest.approx(3.0)
+
+
+def test_sel_setup_missing_line_fails():
+    with pytest.raises(MeasureError):
+        measure.sel_setup(setup_waves(), ["v(c)"], "v(phi2)", 1.0, 0.0)

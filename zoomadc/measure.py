@@ -185,6 +185,15 @@ def least_setup(changes, deadlines):
     return float(min(setups))
 
 
+def sel_setup(waves, lines, phase, supply, start):
+    """Least time from a change of any of `lines` after `start` to the next rise of `phase`."""
+    time = column(waves, "time")
+    changes = np.concatenate([crossings(time, column(waves, name), supply / 2, edge)
+                              for name in lines for edge in ("rise", "fall")])
+    rises = crossings(time, column(waves, phase), supply / 2, "rise")
+    return least_setup(changes[changes >= start], rises)
+
+
 def dbfs_amplitude(dbfs, vref):
     """Differential peak amplitude of a sine at dbfs, full scale being 2 vref peak to peak."""
     return vref * math.pow(10.0, dbfs / 20.0)
