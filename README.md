@@ -147,7 +147,9 @@ the 110 that the table adds up to.
 | Total of the table | | 110 | |
 
 CI fits two cores within 110 minutes: 54.2 minutes pinned to two cores,
-106 CPU minutes. The CI run of 0416806 had taken 261 CPU minutes. The cuts
+106 CPU minutes. The CI run of cb43fc9 (the same circuits and benches, with
+sel_setup moved into `zoomadc/` and its tests), pinned the same way, took
+57.8 minutes and 114 CPU minutes and gave the same figures. The CI run of 0416806 had taken 261 CPU minutes. The cuts
 are in design notes section 1.5: the clock and line drivers are single
 devices of m fingers, the coarse path lumps the 31 input halves of the DAC
 units into one instance and runs the logic without its line buffers,
