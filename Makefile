@@ -7,6 +7,11 @@ BENCH   ?= ota1_dc
 PYTHON  ?= python3
 SHELL   := /bin/bash
 
+# KLayout's Python module (klayout.db) for the layout script
+PYTHON_EXE ?= python3
+GDS     := build/gds/ota1.gds
+PLOTS   := doc/img/ota1_layout.png
+
 VVP     := build/rtl/zoom_ctrl.vvp
 BENCHES := ota1_dc ota1_loop cmfb1_loop cds_offset ota1_op ota1_cds_pm vcmo_mc \
            ota2_loop cmfb2_loop comp_offset comp_speed clkgen_timing \
@@ -14,18 +19,35 @@ BENCHES := ota1_dc ota1_loop cmfb1_loop cds_offset ota1_op ota1_cds_pm vcmo_mc \
 TONE    := build/signoff/tone
 TONE_LOG := $(TONE)/spec/zoom_tone/tt_amp_dbfs_-1.5_fin_hz_20000/command.log
 
-.PHONY: all build test ci signoff tone bench crossed $(BENCHES) clean
+.PHONY: all build layout plots test ci signoff tone bench crossed $(BENCHES) clean
 
 all: build
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
-build: $(VVP)
+build: $(VVP) $(GDS)
 
 $(VVP): rtl/zoom_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+# OTA1 with its CMFB, drawn by a script; the GDS is built, never committed.
+layout: $(GDS)
+
+$(GDS): layout/ota1.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/ota1.py $@
+
+# The committed plots for the datasheet, rebuilt from the layout.
+plots: $(PLOTS)
+
+doc/img/ota1_layout.png: $(GDS) layout/plot_layout.py
+	mkdir -p $(dir $@)
+	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=$@
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -102,16 +102,19 @@ let t  = (tv*ti - 1)/(tv + ti + 2)
 let mag = abs(t)
 let ph  = 180/pi*cph(t)
 
-* phase at unity loop gain
+* phase where the loop gain falls through unity; a loop whose gain starts
+* below unity has no crossover, and no margin is printed
 let k = 1
 let found = 0
 while k < length(mag)
   if mag[k] < 1
-    let found = 1
-    let x = (log10(mag[k-1]))/(log10(mag[k-1]) - log10(mag[k]))
-    let phc = ph[k-1] + x*(ph[k] - ph[k-1])
-    let fc = real(frequency[k-1]) * (real(frequency[k])/real(frequency[k-1]))^x
-    break
+    if mag[k-1] ge 1
+      let found = 1
+      let x = (log10(mag[k-1]))/(log10(mag[k-1]) - log10(mag[k]))
+      let phc = ph[k-1] + x*(ph[k] - ph[k-1])
+      let fc = real(frequency[k-1]) * (real(frequency[k])/real(frequency[k-1]))^x
+      break
+    end
   end
   let k = k + 1
 end

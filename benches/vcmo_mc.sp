@@ -8,6 +8,9 @@ vcmo_mc testbench
 * to vcmo) is stood in for by a bench amplifier reaching the tail through a
 * large inductor. Each half is closed on itself through an inductor with a
 * 150 mV offset source, which puts its output 150 mV from vcmo.
+*
+* benches/headroom.py runs this deck: it takes the cells from the netlist under
+* simulation and writes the @HEADROOM@ lines for OTA1's devices found there.
 
 .include $ROOT/circuits/ota1.sp
 .include $ROOT/circuits/bias.sp
@@ -40,23 +43,9 @@ Csn     outn  0     0.62p
 set num_threads=1
 op
 
-* stacked devices, both halves
-let hhead = v(vdda) - v(xdut.top) - @m.xdut.xmhead0.msky130_fd_pr__pfet_01v8[vdsat]
-let hpa   = v(xdut.top) - v(xdut.pa) - @m.xdut.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let hpb   = v(xdut.top) - v(xdut.pb) - @m.xdut.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let hpca  = v(xdut.pa) - v(outn) - @m.xdut.xmpca.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let hpcb  = v(xdut.pb) - v(outp) - @m.xdut.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let hnca  = v(outn) - v(xdut.na) - @m.xdut.xmnca.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let hncb  = v(outp) - v(xdut.nb) - @m.xdut.xmncb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let hna   = v(xdut.na) - v(xdut.bot) - @m.xdut.xmna.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let hnb   = v(xdut.nb) - v(xdut.bot) - @m.xdut.xmnb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let htail = v(xdut.bot) - @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
-let least = vecmin(hhead)
-foreach h hpa hpb hpca hpcb hnca hncb hna hnb htail
-  if $h < least
-    let least = $h
-  end
-end
+* Vds - Vdsat of every stacked device, both halves, each finger of a
+* drawn device on its own (benches/headroom.py writes these lines)
+@HEADROOM@
 let headroom_mv = 1000*least
 echo "headroom_mv = $&headroom_mv"
 let vcmo_v = v(vcmo)

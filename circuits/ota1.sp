@@ -42,16 +42,26 @@ XMncb   outp  vcn  nb   vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5      ad=11.6
 XMna    na    inp  bot  vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5      ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMnb    nb    inn  bot  vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5      ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* tail source, 20 units of the vbn diode. L = 0.5 keeps the gate capacitance
+* tail source, 22 units of the vbn diode for the head's 20 uA: at the tail's
+* lower drain voltage a unit carries about 9 % less than the diode, and 20
+* units needed a gate 4 to 5 mV above vbn, which the CMFB preset left as an
+* output common-mode error at release. L = 0.5 keeps the gate capacitance
 * small beside the CMFB capacitors, so the CMFB converges fast.
-XMtail  bot   tail vssa vssa sky130_fd_pr__nfet_01v8     w=4  l=0.5 m=20 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMtail  bot   tail vssa vssa sky130_fd_pr__nfet_01v8     w=4  l=0.5 m=22 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ---------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ---------------------------------------------------------------------------
-* sense capacitors, 200 fF each, Cc = 4 x Cs
-XCcp    ccp   cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCcn    ccn   cmfb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* sense capacitors, 200 fF each, Cc = 4 x Cs: four units of Cs's 5 x 5 um
+* a side, so the drawn array interdigitates them on one bottom plate (cmfb)
+XCcp0   ccp   cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCcp1   ccp   cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCcp2   ccp   cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCcp3   ccp   cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCcn0   ccn   cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCcn1   ccn   cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCcn2   ccn   cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCcn3   ccn   cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Cc series switches, open only while pre is high. A few kOhm against 200 fF
 * puts their pole far above the common-mode crossover.

@@ -439,7 +439,82 @@ samples, as the second run did. Both stand in the pending list. The P pair's sou
 OTA1 (a P cascode with a smaller saturation voltage, or more source-gate
 voltage for the pair).
 
-1.7 Open failures
+1.7 OTA1 layout
+---------------
+
+OTA1 with its CMFB is drawn by ``layout/ota1.py`` and checked by ``signoff
+run signoff/ota1.toml`` (KLayout and Magic DRC, Magic and Netgen LVS,
+capacitance extraction). The converter benches simulate the extracted
+netlist. Failures met while drawing it:
+
+**A net on two bus groups.** In the tail and head rows the rail is both a
+gate net (the dummies) and a source net. The first script looked up one map
+of bus heights for both, so the dummies' gate stubs ran across the
+diffusion to the source bus: 188 metal-1 spacing errors in Magic and an LVS
+mismatch. Each row now has one map for its source/drain buses and one for
+its gate buses.
+
+**LVS counted the pair dummies.** The end dummies of the pair rows shared the
+end source with their gates on the rail. Netgen kept them as devices (16
+LVT devices in the layout against 15 in the schematic). Their gates are now
+on the source that they share, so all their terminals are one net, and LVS
+drops them as it does the all-rail dummies of the head and tail rows.
+
+**Latch-up distances.** Magic's LU.2 and LU.3 rules found the middle of the
+30 um rows more than 15 um from a substrate tap (N pair) and from a well tap
+(P pair, head rows). Tap strips run across the array between the rows.
+
+**One terminal too many.** A list slip in the generator of the head and tail
+rows gave each row one source/drain column more than its fingers need, and
+LVS found vdda and vssa shorted through it. Fixed in the generator; the
+layout fault in ``tests/faults/`` plants a slip of the same kind (two
+terminals swapped) and lvs catches it.
+
+**Device names in the headroom benches.** ota1_op and vcmo_mc read Vdsat by
+the schematic's instance names, which extraction replaces. They are now
+command benches (``benches/headroom.py``) that find each stacked device of
+OTA1 by its nets in the netlist under simulation and take every finger.
+
+**The bias block in ota1.toml.** With bias listed as a cell of that
+configuration, the gain row was judged on the schematic because bias has no
+layout. ota1.toml lists OTA1 alone; ota1_dc includes the bias schematic as
+its source of gate voltages.
+
+**cm_release with the extracted OTA1.** The first extracted layout moved
+cm_release from 6.64 to 10.71 mV at tt and from 9.40 to 14.99 mV at ff_hot
+(startup runs, signoff sim; limit 10 mV). Hand reruns of the ff_hot deck
+with parts of the wiring capacitance taken out of the extracted netlist
+read 8.59 mV with none of it, 15.10 with all of it, and 12.48, 12.75, 14.52
+and 12.41 mV without the capacitance on the tail, on cmfb, on ccp and ccn,
+and on sp, sn and sb. Their waveforms showed the cause: in the preset the
+free outputs walk 0.5 V up, because with its gate on vbn the tail carries
+about 9 % less than the head, and when pre falls the common mode starts
+about 95 mV off and falls only to 18.6 mV (12.0 without wiring) by the
+release two periods later. Two changes:
+
+- In the layout, the tail row moved beside the CMFB switches, each bus runs
+  only as far as its landings, the trunks of inner nets end at their last
+  bus, and the capacitors sit beside the switch rows. The wiring on tail fell
+  from 28.6 to 18.9 fF and on cmfb from 44 to 37 fF, and sp, sn and sb lost
+  about half of theirs; cm_release read 9.49 mV at tt and 12.0 mV at ff_hot.
+- In the circuit, the tail has 22 units instead of 20, so that its gate
+  balances the head close to vbn. cm_release then read -5.19, -5.31 and
+  -2.94 mV at tt, ss_cold and ff_hot on the extracted layout (startup runs);
+  21 units read 2.83, -0.07 and 5.70 mV.
+
+**The loop benches read a margin from a loop with no crossover.** The first
+circuit fault planted for this part put OTA1's Cc series switches on the
+wrong phase line, which leaves the common-mode loop without its sense path.
+cmfb1_loop still printed pm_deg = 192.7 with a unity frequency of 8.7e-16
+MHz, because its search took the first frequency whose loop gain was below
+one as the crossover. cmfb1_loop, ota1_loop and ota1_cds_pm now take only a
+fall of the loop gain through one, and print no margin without one; at tt
+they read as before (86.7, 87.4 and 92.7 degrees, signoff sim runs). That
+fault needed the whole of zoom_adc's spec as its clean run, so the circuit
+fault is now one in OTA1 that ota1.toml's gain row catches (the P cascodes
+biased from vcn: 39.3 to 40.4 dB in its fault runs).
+
+1.8 Open failures
 -----------------
 
 On the schematic, in the CI run of 8cc4214 (pinned to two cores, 54.2

@@ -125,3 +125,45 @@ def subcircuits(library, names):
     if missing:
         raise MeasureError(f"{library} has no {', '.join(sorted(missing))}")
     return "\n".join(lines) + "\n"
+
+
+def devices(netlist, subckt, drain, gate, source):
+    """MOSFET instances of a subcircuit joined to the given nets.
+
+    Works on a hand-written schematic and on an extracted netlist alike: a
+    device matches when its gate is `gate` and its other two channel
+    terminals are `drain` and `source` in either order (extraction may swap
+    them). Returns (instance, model) pairs, lower case, in netlist order.
+    """
+    lines, inside, found = [], False, False
+    for raw in netlist.splitlines():
+        line = raw.split("$")[0].rstrip()
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+            found = found or inside
+            continue
+        if inside and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            if words[0] == "+" or line.lstrip().startswith("+"):
+                if not lines:
+                    raise MeasureError(f"a continuation line opens subcircuit {subckt}")
+                lines[-1] += " " + line.lstrip()[1:]
+            else:
+                lines.append(line)
+    if not found:
+        raise MeasureError(f"the netlist has no subcircuit {subckt}")
+    wanted = {drain.lower(), source.lower()}
+    matches = []
+    for line in lines:
+        words = [w for w in line.split() if "=" not in w]
+        if len(words) < 6 or not words[0].lower().startswith("x"):
+            continue
+        name, d, g, s, model = words[0].lower(), words[1].lower(), words[2].lower(), words[3].lower(), words[5].lower()
+        if ("fet" in model) and g == gate.lower() and {d, s} == wanted and (d != s or len(wanted) == 1):
+            matches.append((name, model))
+    return matches

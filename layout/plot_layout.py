@@ -1,0 +1,32 @@
+# ---------------------------------------------------------------------------
+# plot_layout.py  Small PNG of a drawn cell for the datasheet
+# ---------------------------------------------------------------------------
+# Usage: klayout -zz -r layout/plot_layout.py -rd gds=IN.gds -rd png=OUT.png
+# Draws the layers that show the floorplan (wells, diffusion, poly, metals
+# 1 to 4 and the MIM) with fixed colours on a white background.
+import pya
+
+LAYERS = [  # (layer, datatype, fill colour, name)
+    (64, 20, 0xc8e6c9, "nwell"), (65, 20, 0x2e7d32, "diff"), (65, 44, 0x8d6e63, "tap"),
+    (66, 20, 0xd32f2f, "poly"), (67, 20, 0x7e57c2, "li"), (68, 20, 0x1e88e5, "met1"),
+    (69, 20, 0xec407a, "met2"), (70, 20, 0x26a69a, "met3"), (89, 44, 0xffa000, "capm"),
+    (71, 20, 0x5d4037, "met4"),
+]
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+index = view.load_layout(gds, False)
+view.clear_layers()
+for layer, datatype, colour, name in LAYERS:
+    props = pya.LayerPropertiesNode()
+    props.source = f"{layer}/{datatype}@1"
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = 5 if layer in (70, 71, 89) else 0
+    props.name = name
+    view.insert_layer(view.end_layers(), props)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 1100)

@@ -71,8 +71,9 @@ headroom (`doc/crossed_corners.md`).
 ## 3 Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, the SKY130
-kit under `$PDK_ROOT`, Python 3 and GNU make. Only a run whose last line reads
+together with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, KLayout
+with its Python module (`$PYTHON_EXE`), Magic and Netgen, the SKY130 kit
+under `$PDK_ROOT`, Python 3 and GNU make. Only a run whose last line reads
 SIGNOFF PASS is signed off. Until every row is met, a run ends SIGNOFF OPEN,
 and `signoff/pending` lists what is still open with its reason.
 
@@ -89,9 +90,12 @@ measured, and make reports that as an error. The second runs the tests of the pr
 
     make test
 
-CI (`bash .ci/run`) builds the logic image, runs these tests, runs
-`signoff run` on each configuration in `signoff/` and prints
-`signoff/pending`. One bench at one corner runs with `make BENCH CORNER=NAME`,
+CI (`bash .ci/run`) builds the logic image and OTA1's layout, runs these
+tests, runs `signoff run` on each configuration in `signoff/` and prints
+`signoff/pending`. `make layout` writes OTA1's GDS to `build/gds/ota1.gds`
+from `layout/ota1.py` (no GDS is committed), and `make plots` redraws the
+committed picture of it, `doc/img/ota1_layout.png`, with
+`layout/plot_layout.py`. One bench at one corner runs with `make BENCH CORNER=NAME`,
 for example `make ota1_dc CORNER=ff_hot`. `make crossed` runs each block's
 shortest bench at six crossed corners and writes `doc/crossed_corners.md`.
 
@@ -99,9 +103,13 @@ shortest bench at six crossed corners and writes `doc/crossed_corners.md`.
 
 Every row of the specification is a row of `signoff/zoom_adc.toml`, which
 includes the locked limits, and every row is judged by `signoff run` at tt,
-ss_cold and ff_hot in CI. `signoff/ota1.toml` holds OTA1's gain row for the
-extracted layout, which stands open until OTA1 is drawn. The benches are plain
-ngspice decks in `benches/`, with the stimulus through a real source
+ss_cold and ff_hot in CI. OTA1 with its CMFB is drawn: in both
+configurations it has its layout, and every bench that holds it simulates
+the netlist that signoff extracts from that layout (capacitance only).
+`signoff/ota1.toml` signs off the drawn cell alone: DRC (the kit's KLayout
+deck and Magic's rules), LVS (Magic and Netgen), extraction, and OTA1's gain
+row on the extracted netlist, with the bias block's schematic as the source
+of its gate voltages. The benches are plain ngspice decks in `benches/`, with the stimulus through a real source
 impedance and each block loaded by its next stage. The leaf blocks are the
 cells of the configuration, and the decks include the parents (int1, dac31,
 int2, sar, ctrl, zoom_adc). The logic runs inside the transients through
@@ -118,8 +126,25 @@ converter's, read after the line buffers. zoom_dc converts a DC input for 5
 lead-in and 6 judged periods and corrects its sinc2 window with int1's
 change of state over the window. startup ramps both supplies from 0 V and
 runs 12 periods after the ramp. The lead-in periods cover the reset
-synchroniser, the CMFB preset and the two periods of reset that follow it. The project's
+synchroniser, the CMFB preset and the two periods of reset that follow it. ota1_op and vcmo_mc
+run through `benches/headroom.py`, which finds each of OTA1's stacked devices
+by its nets in the netlist under simulation (extraction renames devices and
+splits them into fingers) and takes Vds - Vdsat of every finger. The project's
 own measurement code is in `zoomadc/`, with its tests in `tests/`.
+
+Two planted faults, each a patch in `tests/faults/` that signoff applies to a
+copy, are [[fault]] entries of `signoff/ota1.toml`: a circuit slip (the P
+cascodes biased from vcn, followed by the layout) that the gain row catches,
+and a layout slip (two terminals of a CMFB switch chain swapped) that lvs
+catches.
+
+Status by view:
+
+| Block | Schematic | Layout | DRC | LVS | Extraction | Simulated as |
+|---|---|---|---|---|---|---|
+| ota1 with its CMFB | circuits/ota1.sp | layout/ota1.py | clean | match | capacitance | extracted netlist |
+| all other blocks | circuits/*.sp | not drawn | | | | schematic with estimated wire loads |
+| zoom_ctrl | rtl/zoom_ctrl.sv | not placed | | | | RTL under d_cosim |
 
 The CPU time of each bench in the CI run named in section 2 is given below.
 zoom_tone's figure comes from the CPU seconds a period that the bench prints
