@@ -48,6 +48,18 @@ def headroom_lines(netlist):
     return lines
 
 
+def fill(body, lines):
+    """The deck body with its marker line replaced and its own cell includes dropped.
+
+    The cells come from the sign-off's netlist, not from circuits/. The
+    marker is a line that is @HEADROOM@ alone; there must be exactly one.
+    """
+    kept = [line for line in body.splitlines() if not line.startswith(".include $ROOT/circuits/")]
+    if [line.strip() for line in kept].count("@HEADROOM@") != 1:
+        raise MeasureError("the deck needs one line that is @HEADROOM@ alone")
+    return "\n".join("\n".join(lines) if line.strip() == "@HEADROOM@" else line for line in kept)
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
         raise SystemExit(f"usage: headroom.py {'|'.join(FIGURES)}")
@@ -56,11 +68,7 @@ def main():
     folder = Path(env["SIGNOFF_DIR"]).resolve()
     header, netlist = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
     title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
-    if body.count("@HEADROOM@") != 1:
-        raise MeasureError(f"benches/{name}.sp needs one @HEADROOM@ line")
-    # the cells come from the sign-off's netlist, not from circuits/
-    body = "\n".join(line for line in body.splitlines() if not line.startswith(".include $ROOT/circuits/"))
-    body = body.replace("@HEADROOM@", "\n".join(headroom_lines(netlist.read_text())))
+    body = fill(body, headroom_lines(netlist.read_text()))
     deck = folder / f"{name}_run.sp"
     deck.write_text("\n".join([title, f".include {header}", f".include {netlist}", body]) + "\n")
     log, _ = spice.run(deck)

@@ -10,7 +10,8 @@ vcmo_mc testbench
 * 150 mV offset source, which puts its output 150 mV from vcmo.
 *
 * benches/headroom.py runs this deck: it takes the cells from the netlist under
-* simulation and writes the @HEADROOM@ lines for OTA1's devices found there.
+* simulation and puts, in place of the marker line of the control block, the
+* headroom lines of OTA1's devices found there.
 
 .include $ROOT/circuits/ota1.sp
 .include $ROOT/circuits/bias.sp
