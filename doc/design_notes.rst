@@ -439,6 +439,15 @@ samples, as the second run did. Both stand in the pending list. The P pair's sou
 OTA1 (a P cascode with a smaller saturation voltage, or more source-gate
 voltage for the pair).
 
+The record of 6500c8a is the first on the extracted OTA1 with its 22 tail
+units: 72 runs of ``make crossed`` at 2dd1a5b (the same circuits and
+benches but for benches/headroom.py) and the 12 runs of ota1_op and vcmo_mc,
+which had failed there (section 1.7), redone at 6500c8a by the same make
+targets. It misses the same corner, ff, 85 C, 1.62 V (11.33 mV of headroom,
+1.8 to 31.1 mV over the vcmo_mc samples), and one vcmo_mc sample of 30 at
+ss, -40 C, 1.62 V with low passives (48.78 mV; on the schematic with 20 tail
+units all 30 had been above 50). Both stand in the pending list.
+
 1.7 OTA1 layout
 ---------------
 
@@ -514,12 +523,23 @@ fault needed the whole of zoom_adc's spec as its clean run, so the circuit
 fault is now one in OTA1 that ota1.toml's gain row catches (the P cascodes
 biased from vcn: 39.3 to 40.4 dB in its fault runs).
 
+**A comment voided the headroom runs.** A header comment added to ota1_op.sp
+and vcmo_mc.sp named the marker line that benches/headroom.py replaces, and
+the runner, which counted the marker anywhere in the deck, refused both
+decks. The crossed-corner run of 2dd1a5b showed it (all 12 headroom runs
+failed), and the CI run of that revision was stopped before it reached
+those benches. The marker is now a line of its own, and tests cover a
+comment that names it, a missing marker and a doubled one.
+
 1.8 Open failures
 -----------------
 
-On the schematic, in the CI run of 8cc4214 (pinned to two cores, 54.2
-minutes, 106 CPU minutes), every built row is met. The whole converter costs
-26 to 28 CPU seconds a period on gear and about 17.5 on the trapezoidal
-rule, against an aim of 15. OTA1's headroom at ff, 85 C, 1.62 V is missed at
-a crossed corner (section 1.6). The rows not built yet stand in the pending
-list with their reasons.
+In the CI run of 6500c8a (pinned to two cores, 82.7 minutes, 155 CPU
+minutes), with OTA1 simulated from its extracted layout, every built row is
+met, and signoff/ota1.toml signs off (DRC, LVS, extraction, the gain row at
+54.98 dB worst against 46 and the 52 dB goal, both planted faults caught).
+The whole converter costs 33 to 35 CPU seconds a period on gear in that run,
+against an aim of 15. OTA1's headroom at ff, 85 C, 1.62 V is missed at a
+crossed corner, and one vcmo_mc sample at ss, -40 C, 1.62 V with low
+passives (section 1.6). The rows not built yet stand in the pending list
+with their reasons.

@@ -22,32 +22,34 @@ file in `circuits/`, and the conversion control in `rtl/`.
 
 ## 2 Results
 
-The figures below come from the schematic, from the CI run of revision
-8cc4214 (`bash .ci/run` in a clean clone with an empty HOME and CI=true,
-pinned to two cores with `taskset -c 0,1`: 54.2 minutes, 106 CPU minutes,
-ending SIGNOFF OPEN for both configurations with nothing failing outside
-`signoff/pending`). Every row is judged in that run. Offsets at 3 sigma are
+The figures below come from the CI run of revision 6500c8a (`bash .ci/run`
+in a clean clone with an empty HOME and CI=true, pinned to two cores with
+`taskset -c 0,1`: 82.7 minutes, 155 CPU minutes, ending SIGNOFF PASS for
+`signoff/ota1.toml` and SIGNOFF OPEN for `signoff/zoom_adc.toml` with nothing
+failing outside `signoff/pending`). Every row is judged in that run. OTA1
+with its CMFB is simulated from its extracted layout in every bench that
+holds it, and every other block from its schematic. Offsets at 3 sigma are
 given as the larger magnitude of mean less and plus three sigma.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| OTA1 DC gain over +-300 mV | >= 46 dB | 61.28 | 63.16 | 54.98 |
-| OTA1 phase margin, integrating | >= 60 deg | 87.47 | 87.59 | 86.9 |
-| OTA1 CMFB phase margin | >= 50 deg | 86.33 | 86.28 | 86.79 |
-| Offset after CDS, 3 sigma of 30 | <= 300 uV | 114.6 | 39.76 | 248 |
+| OTA1 DC gain over +-300 mV | >= 46 dB | 61.27 | 63.15 | 54.98 |
+| OTA1 phase margin, integrating | >= 60 deg | 87.35 | 87.79 | 86.73 |
+| OTA1 CMFB phase margin | >= 50 deg | 86.74 | 85.97 | 87.42 |
+| Offset after CDS, 3 sigma of 30 | <= 300 uV | 115 | 41.8 | 246.2 |
 | OTA2 phase margin, integrating | >= 60 deg | 89.79 | 90.77 | 89.39 |
 | OTA2 CMFB phase margin | >= 50 deg | 88.98 | 88.42 | 89.03 |
-| Start-up, periods to 20 mV | <= 20 | 4 | 7 | 7 |
-| int1 common-mode error at release | +-10 mV | 6.641 | 2.042 | 9.396 |
+| Start-up, periods to 20 mV | <= 20 | 4 | 7 | 4 |
+| int1 common-mode error at release | +-10 mV | -5.082 | -5.404 | -5.338 |
 | Straddle margin, coarse path, 100 periods | >= 0 LSB | 0.6309 | 0.6533 | 0.3387 |
 | Periods judged by the straddle row | >= 100 | 100 | 100 | 100 |
-| Straddle margin, whole converter, 8 periods | >= 0 LSB | 0.6216 | 0.6251 | 0.645 |
-| Power at tt, references included | <= 500 uW | 99.94 |  |  |
-| DC error, 0.45 V | <= 0.1 LSB | 0.00168 | 0.00106 | 0.00176 |
-| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.00437, 0.00137 |  |  |
-| OTA1 headroom (Vds - Vdsat) | >= 50 mV | 79.28 | 74.16 | 71.12 |
-| OTA1 headroom, 30 replica samples | >= 50 mV |  | 58.11 |  |
-| OTA1 CDS-phase margin | >= 60 deg | 93.18 | 95.4 | 91.31 |
+| Straddle margin, whole converter, 8 periods | >= 0 LSB | 0.6345 | 0.652 | 0.644 |
+| Power at tt, references included | <= 500 uW | 100.3 |  |  |
+| DC error, 0.45 V | <= 0.1 LSB | 0.00202 | 0.00061 | 0.00334 |
+| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.00051, 0.00204 |  |  |
+| OTA1 headroom (Vds - Vdsat) | >= 50 mV | 78.95 | 74.45 | 70.78 |
+| OTA1 headroom, 30 replica samples | >= 50 mV |  | 56.97 |  |
+| OTA1 CDS-phase margin | >= 60 deg | 92.66 | 94.84 | 90.83 |
 | DAC input switch resistance | <= 300 kOhm | 4.039 | 15.56 | 2.514 |
 | SAR and K wrong codes, 31 threshold inputs | 0 | 0 | 0 | 0 |
 | Comparator +-2 mV decisions differing | 0 | 0 | 0 | 0 |
@@ -56,17 +58,24 @@ given as the larger magnitude of mean less and plus three sigma.
 | Early phases ahead of their phases | >= 2 ns | 3.001 | 4.175 | 2.271 |
 | clkf inside its window | >= 1 ns | 3.225 | 4.217 | 2.691 |
 | Comparator clock to ready, 1 mV | <= 5 ns | 1.633 | 2.409 | 1.344 |
-| Least sel setup before phi2 | >= 20 ns | 204.7 | 192.8 | 212 |
+| Least sel setup before phi2 | >= 20 ns | 204.7 | 192.8 | 211.9 |
+
+OTA1 drawn (`signoff/ota1.toml`, same run): DRC clean in the kit's KLayout
+deck and in Magic's rules, LVS matched, 5837.5 um2 (bounding box 50.4 x 115.9
+um, the CMFB capacitors included), and on the extracted netlist:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA1 DC gain, extracted layout | >= 46 dB (goal 52) | 61.27 | 63.15 | 54.98 |
+
+![OTA1 layout](doc/img/ota1_layout.png)
 
 The power figure includes the charge drawn from vrefp and vrefn, 5.5 uW at
 tt. In the whole-converter run of zoom_tone, OTA1's differential output
-settled at the end of phi2 peaks at 92.6, 136.4 and 136.2 mV at tt, ss_cold
-and ff_hot, and its transient peak, which includes the phase-edge
-excursions, at 209 to 274 mV.
-The model rows (SNDR, model agreement, the interferer stretch row), the
-logic rows and OTA1's gain on an extracted layout are not built yet and
-stand in `signoff/pending`, with two crossed-corner misses of OTA1's
-headroom (`doc/crossed_corners.md`).
+settled at the end of phi2 peaks at 136.2 to 136.6 mV over the three
+corners. The model rows (SNDR, model agreement, the interferer stretch
+row) and the logic rows are not built yet and stand in `signoff/pending`,
+with two crossed-corner misses of OTA1's headroom (`doc/crossed_corners.md`).
 
 ## 3 Set-up
 
@@ -148,43 +157,47 @@ Status by view:
 
 The CPU time of each bench in the CI run named in section 2 is given below.
 zoom_tone's figure comes from the CPU seconds a period that the bench prints
-for its two runs (4.2 to 4.7 s for the coarse path, 25.9 to 28.0 s for the
+for its two runs (5.5 to 6.0 s for the coarse path, 33.2 to 35.1 s for the
 whole converter on gear), and the others from the length of each run. Each
 zoom_tone job runs two simulations, so at times three simulations shared
 the two cores, and the run lengths of the other benches then overstate
-their CPU time. The whole CI run took 106 CPU minutes by `time`, against
-the 110 that the table adds up to.
+their CPU time. During that run `make crossed` and `make tone` ran on other
+cores of the machine. The whole CI run took 155 CPU minutes by `time`; the
+table adds up to 152, and the rest is the layout checks, extraction and the
+two fault runs of `signoff/ota1.toml`.
 
 | Bench | Runs | CPU minutes | Notes |
 |---|---|---|---|
-| zoom_tone | 3 | 40.3 | coarse path 103 periods and whole converter 13 periods, both on gear, per corner |
-| zoom_dc | 5 | 17.2 | 11 periods, trapezoidal rule at xtrtol 7 |
-| startup | 3 | 12.8 | 14 periods, trapezoidal rule at xtrtol 7 |
-| cds_offset | 90 | 10.5 | 30 samples per corner |
-| sar_codes | 3 | 9.2 | 33 periods of the SAR, gear |
-| comp_offset | 90 | 8.3 | 30 samples per corner |
-| ota1_dc (both configurations) | 6 | 3.8 |  |
-| ota2_loop | 3 | 2.3 |  |
-| ota1_loop | 3 | 2.0 |  |
-| cmfb1_loop | 3 | 1.4 |  |
-| ota1_cds_pm | 3 | 1.2 |  |
-| the other seven benches | 48 | 1.2 | clkgen_timing, comp_tolerance, vcmo_mc, comp_speed, cmfb2_loop, ota1_op, switch_ron |
-| Total of the table | | 110 | |
+| zoom_tone | 3 | 51.5 | coarse path 103 periods and whole converter 13 periods, both on gear, per corner |
+| cds_offset | 90 | 21.5 | 30 samples per corner, int1 with the extracted OTA1 |
+| zoom_dc | 5 | 21.3 | 11 periods, trapezoidal rule at xtrtol 7 |
+| startup | 3 | 15.4 | 14 periods, trapezoidal rule at xtrtol 7 |
+| sar_codes | 3 | 11.3 | 33 periods of the SAR, gear |
+| comp_offset | 90 | 10.7 | 30 samples per corner |
+| ota1_dc (both configurations) | 6 | 10.3 |  |
+| ota2_loop | 3 | 2.6 |  |
+| cmfb1_loop | 3 | 1.7 |  |
+| ota1_loop | 3 | 1.6 |  |
+| ota1_cds_pm | 3 | 1.6 |  |
+| vcmo_mc | 30 | 1.4 | 30 samples at ss_cold |
+| the other six benches | 18 | 1.2 | clkgen_timing, comp_tolerance, comp_speed, cmfb2_loop, ota1_op, switch_ron |
+| Total of the table | | 152 | |
 
-CI fits two cores within 110 minutes: 54.2 minutes pinned to two cores,
-106 CPU minutes. The CI run of cb43fc9 (the same circuits and benches, with
-sel_setup moved into `zoomadc/` and its tests), pinned the same way, took
-57.8 minutes and 114 CPU minutes and gave the same figures. The CI run of 0416806 had taken 261 CPU minutes. The cuts
-are in design notes section 1.5: the clock and line drivers are single
-devices of m fingers, the coarse path lumps the 31 input halves of the DAC
-units into one instance and runs the logic without its line buffers,
-sar_codes runs that logic too, zoom_dc judges 6 periods instead of 10 and
-startup runs 12 periods after the ramp instead of 16. A coarse-path period
-now costs 4.2 to 4.7 CPU seconds, and a whole-converter period 26 to 28 on
-gear and about 17.5 on the trapezoidal rule at xtrtol 7 (zoom_dc's run
-lengths). `make tone` took 8 minutes 56 seconds pinned to two cores
-(`taskset -c 6,7 make tone` at revision 8cc4214, while this CI run held
-cores 0 and 1).
+CI fits two cores within 110 minutes: 82.7 minutes pinned to two cores,
+155 CPU minutes, against 54.2 minutes and 106 CPU minutes for the CI run of
+8cc4214, before OTA1 was drawn. The extracted OTA1 has 130 transistors
+(dummies included) and 321 wiring capacitors against the 41 transistor
+instances of the schematic, which doubled cds_offset and raised a whole-converter period
+from 26 to 28 CPU seconds to 33 to 35; the fault runs and layout checks of
+`signoff/ota1.toml` add about 10 minutes. The earlier cuts are in design
+notes section 1.5: the clock and line drivers are single devices of m
+fingers, the coarse path lumps the 31 input halves of the DAC units into one
+instance and runs the logic without its line buffers, sar_codes runs that
+logic too, zoom_dc judges 6 periods instead of 10 and startup runs 12
+periods after the ramp instead of 16. `make tone` took 8 minutes 37 seconds
+pinned to two cores (`taskset -c 6,7 make tone` at revision 6500c8a, while
+this CI run held cores 0 and 1), with a whole-converter period at 31.1 CPU
+seconds.
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`, the failures met during design in
