@@ -475,7 +475,11 @@ drops them as it does the all-rail dummies of the head and tail rows.
 
 **One terminal too many.** A list slip in the generator of the head and tail
 rows gave each row one source/drain column more than its fingers need, and
-LVS found vdda and vssa shorted through it. Fixed in the generator; the
+LVS found vdda and vssa shorted through it. A tail of an odd number of
+units (21, tried for cm_release below) ended its row on a drain, so the end
+dummy joined bot to vssa as an extra device; the end dummies now take the
+net of the terminal they share for their gate and outer terminal. Fixed in
+the generator; the
 layout fault in ``tests/faults/`` plants a slip of the same kind (two
 terminals swapped) and lvs catches it.
 
