@@ -10,12 +10,13 @@ SHELL   := /bin/bash
 # KLayout's Python module (klayout.db) for the layout script
 PYTHON_EXE ?= python3
 GDS     := build/gds/ota1.gds
-PLOTS   := doc/img/ota1_layout.png
+PLOT_RUNS := build/plots
 
 VVP     := build/rtl/zoom_ctrl.vvp
 BENCHES := ota1_dc ota1_loop cmfb1_loop cds_offset ota1_op ota1_cds_pm vcmo_mc \
            ota2_loop cmfb2_loop comp_offset comp_speed clkgen_timing \
-           switch_ron sar_codes comp_tolerance startup zoom_dc zoom_tone
+           switch_ron sar_codes comp_tolerance startup zoom_dc zoom_tone \
+           model logic_bench logic_reset logic_flow
 TONE    := build/signoff/tone
 TONE_LOG := $(TONE)/spec/zoom_tone/tt_amp_dbfs_-1.5_fin_hz_20000/command.log
 
@@ -42,12 +43,16 @@ $(GDS): layout/ota1.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/ota1.py $@
 
-# The committed plots for the datasheet, rebuilt from the layout.
-plots: $(PLOTS)
-
-doc/img/ota1_layout.png: $(GDS) layout/plot_layout.py
-	mkdir -p $(dir $@)
-	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=$@
+# The committed plots of the datasheet. The curves come from signoff sim
+# runs at tt (the loop gain at all three corners) and from the tone run of
+# make tone, which must have run first; the layout from its GDS.
+plots: $(GDS) doc/plots.py layout/plot_layout.py
+	@test -d $(TONE) || { echo "plots: run make tone first"; exit 1; }
+	signoff sim $(CONFIG) ota1_loop --corner tt,ss_cold,ff_hot --out $(PLOT_RUNS)/loop
+	signoff sim $(CONFIG) startup --corner tt --out $(PLOT_RUNS)/startup
+	signoff sim $(CONFIG) model --corner tt --out $(PLOT_RUNS)/model
+	$(PYTHON) doc/plots.py $(PLOT_RUNS) $(TONE) doc/img
+	klayout -zz -r layout/plot_layout.py -rd gds=$(GDS) -rd png=doc/img/ota1_layout.png
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

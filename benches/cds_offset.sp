@@ -21,8 +21,8 @@ cds_offset testbench
 .subckt dac31 inp inn vrefp vrefn topp topn
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
 + phi1 phi2 vdda vssa vddd vssd
-XCp     topp  bp    sky130_fd_pr__cap_mim_m3_1 w=5.6 l=173.6
-XCn     topn  bn    sky130_fd_pr__cap_mim_m3_1 w=5.6 l=173.6
+XCp     topp  bp    sky130_fd_pr__cap_mim_m3_1 w=7 l=217
+XCn     topn  bn    sky130_fd_pr__cap_mim_m3_1 w=7 l=217
 
 Xi1     phi1  vssd vssd vddd vddd phi1b sky130_fd_sc_hd__inv_1
 Xa1     sel0  phi2 vssd vssd vddd vddd up   sky130_fd_sc_hd__and2_1

@@ -22,8 +22,8 @@ cmfb1_loop testbench
 Xota    sn sp outp outn cmf tl vcmo vbp vcp vcn vbn vssa vdda vdda vssa vssa vdda vssa vdda vdda vssa ota1
 
 * Cint1 and its series switch
-XCip    outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6
-XCin    outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6
+XCip    outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=147
+XCin    outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=147
 XSipn   cip   vdda  sp    vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSipp   cip   vssa  sp    vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSinn   cin   vdda  sn    vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

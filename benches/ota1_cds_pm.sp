@@ -28,8 +28,8 @@ XScnn   outn  vdda  sumn  vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as
 XScnp   outn  vssa  sumn  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Cint1 held, series switch open
-XCip    outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6
-XCin    outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6
+XCip    outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=147
+XCin    outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=147
 XSipn   cip   vssa  sump  vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSipp   cip   vdda  sump  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSinn   cin   vssa  sumn  vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

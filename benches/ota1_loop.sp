@@ -21,8 +21,8 @@ ota1_loop testbench
 Xota    gaten gatep outp outn cm cm vcmo vbp vcp vcn vbn vssa vdda vdda vssa vssa vdda vssa vdda vdda vssa ota1
 
 * Cint1 and its series switch
-XCip    outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6
-XCin    outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=117.6
+XCip    outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=147
+XCin    outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=147
 XSipn   cip   vdda  sump  vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSipp   cip   vssa  sump  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSinn   cin   vdda  sumn  vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -104,6 +104,11 @@ let ti = (i(vmsp) - i(vmsn))/(i(vmgp) - i(vmgn))
 let t  = (tv*ti - 1)/(tv + ti + 2)
 let mag = abs(t)
 let ph  = 180/pi*cph(t)
+
+* loop gain for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop_gain.txt mag ph
 
 * phase where the loop gain falls through unity; a loop whose gain starts
 * below unity has no crossover, and no margin is printed

@@ -1,8 +1,10 @@
 # ---------------------------------------------------------------------------
 # zoom_tone.py  Straddle, power and swing on a tone
 # ---------------------------------------------------------------------------
+import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from zoomadc import converter, measure, spice  # noqa: E402
+from zoomadc import blocks, converter, measure, model, spice  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COARSE_PARENTS = ["sar", "ctrl"]
@@ -41,11 +43,16 @@ def environment():
     return Path(env["SIGNOFF_DIR"]).resolve(), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), corner
 
 
+def tone_phase(crossing, fin_hz):
+    """Phase in degrees that puts the tone's rising zero crossing at period `crossing`."""
+    return -360.0 * ((crossing * converter.PERIOD * fin_hz) % 1.0)
+
+
 def write_deck(folder, template, name, parents, header, netlist, corner, periods, crossing, names):
     """A deck from a template, with the rising zero crossing of the tone at period `crossing`."""
     vref = corner["vrefp"] - corner["vrefn"]
     amp = measure.dbfs_amplitude(corner["amp_dbfs"], vref)
-    phase = -360.0 * ((crossing * converter.PERIOD * corner["fin_hz"]) % 1.0)
+    phase = tone_phase(crossing, corner["fin_hz"])
     save, listed = spice.vectors(names)
     body = (ROOT / "benches" / f"{template}.sp").read_text()
     title, rest = body.split("\n", 1)
@@ -116,7 +123,8 @@ def coarse_figures(deck, corner):
 # ---------------------------------------------------------------------------
 WHOLE_SEL = [f"v(xdut.sel{unit})" for unit in range(31)]
 WHOLE_VECTORS = ["v(clk)", "v(inp)", "v(inn)", "v(xdut.phi1)", "v(xdut.phi2)", "v(xdut.rst)", "v(xdut.y1p)",
-                 "v(xdut.y1n)", *converter.k_names(), *converter.dout_names(), *WHOLE_SEL]
+                 "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)", *converter.k_names(), *converter.dout_names(),
+                 *WHOLE_SEL]
 SUPPLIES = {"analog": ("vsa", "vdd"), "digital": ("vsd", "vddd"), "vrefp": ("vrp", "vrefp"), "vrefn": ("vrn", "vrefn")}
 
 
@@ -134,6 +142,7 @@ def whole_deck(folder, header, netlist, corner):
 
 
 def whole_figures(deck, log, corner):
+    """Figures of the whole converter, and its record for the model's comparison."""
     supply, vref = corner["vddd"], corner["vrefp"] - corner["vrefn"]
     start, stop = WHOLE_LEAD * converter.PERIOD, (WHOLE_LEAD + WHOLE_JUDGED) * converter.PERIOD
 
@@ -151,23 +160,60 @@ def whole_figures(deck, log, corner):
         raise measure.MeasureError("the integrators are not released before the judged periods")
     judged = edges[WHOLE_LEAD:WHOLE_LEAD + WHOLE_JUDGED]
     k = converter.period_codes(waves, converter.k_names(), supply, judged)
-    if k.size != WHOLE_JUDGED:
+    dout = converter.period_codes(waves, converter.dout_names(), supply, judged)
+    if k.size != WHOLE_JUDGED or dout.size != WHOLE_JUDGED:
         raise measure.MeasureError(f"{deck.name} gave {k.size} periods, not {WHOLE_JUDGED}")
     margins = straddle(waves, judged, k, "v(xdut.phi1)", supply, vref, deck.name)
 
     # OTA1's output settled at the end of each phi2, just ahead of the
-    # rising edge, and its whole excursion over the judged periods
+    # rising edge, and its whole excursion over the judged periods. The
+    # state at the end of the lead-in starts the model.
     swing = measure.column(waves, "v(xdut.y1p)") - measure.column(waves, "v(xdut.y1n)")
+    second = measure.column(waves, "v(xdut.y2p)") - measure.column(waves, "v(xdut.y2n)")
     ends = np.append(judged[1:], judged[-1] + converter.PERIOD) - 1e-9
     ends = ends[ends <= time[-1]]
     settled = measure.sample(time, swing, ends)
+    first = judged[0] - 1e-9
     inside = (time >= judged[0]) & (time <= time[-1])
-    return {"whole_sel_setup_ns": 1e9 * measure.sel_setup(waves, WHOLE_SEL, "v(xdut.phi2)", supply, judged[0]),
-            "power_uw": sum(power.values()),
-            "power_reference_uw": power["vrefp"] + power["vrefn"],
-            "whole_straddle_margin_lsb": float(margins.min()),
-            "swing_peak_mv": 1e3 * float(np.max(np.abs(settled))),
-            "swing_transient_mv": 1e3 * float(np.max(np.abs(swing[inside])))}
+    figures = {"whole_sel_setup_ns": 1e9 * measure.sel_setup(waves, WHOLE_SEL, "v(xdut.phi2)", supply, judged[0]),
+               "power_uw": sum(power.values()),
+               "power_reference_uw": power["vrefp"] + power["vrefn"],
+               "whole_straddle_margin_lsb": float(margins.min()),
+               "swing_peak_mv": 1e3 * float(np.max(np.abs(settled))),
+               "swing_transient_mv": 1e3 * float(np.max(np.abs(swing[inside])))}
+    record = {"settled": settled, "bs": (dout - k + 1) // 3, "k": k,
+              "y1": float(measure.sample(time, swing, [first])[0]),
+              "y2": float(measure.sample(time, second, [first])[0])}
+    return figures, record
+
+
+# ---------------------------------------------------------------------------
+# Model on the same stimulus
+# ---------------------------------------------------------------------------
+def model_figures(figures, record, corner):
+    """The model's peak settled swing over the judged periods against the transistors'.
+
+    The model runs noiseless and without mismatch, as the transient does,
+    from int1's and int2's state at the end of the lead-in, on the tone at
+    the modulator's and the SAR's sampling instants. comp_fine's bits are
+    the transistors': it decides about 8 ns into OTA1's open-loop excursion
+    at the phase edge, which moved int2's output by up to 44 mV in a run at
+    tt, so a bit near zero can go either way, and one other bit moves int1
+    by a1 x 3 LSB. model_bs_differ counts the bits that the model's own
+    comparator would have taken otherwise.
+    """
+    vref = corner["vrefp"] - corner["vrefn"]
+    params = model.parameters(figures, vref, noise=False, mismatch=False)
+    amp = measure.dbfs_amplitude(corner["amp_dbfs"], vref)
+    phase = math.radians(tone_phase(WHOLE_LEAD + WHOLE_JUDGED // 2, corner["fin_hz"]))
+    sar, mod = model.tone(amp, corner["fin_hz"], WHOLE_JUDGED, phase, start=WHOLE_LEAD)
+    i2 = model.int2_state(params, record["y1"], record["y2"])
+    run = model.simulate(params, sar, mod, y1=record["y1"], i2=i2, decisions=record["bs"])
+    modelled = run.y1[:record["settled"].size]
+    return {"model_swing_peak_mv": 1e3 * float(np.max(np.abs(modelled))),
+            "swing_error_pct": measure.peak_error_pct(modelled, record["settled"]),
+            "model_k_differ": int(np.sum(run.k != record["k"])),
+            "model_bs_differ": int(np.sum((run.y2 >= 0).astype(int) != record["bs"]))}
 
 
 def main():
@@ -183,16 +229,26 @@ def main():
         print("zoom_tone: " + ", ".join(shown), flush=True)
 
     spice.progress_init(folder)
-    logs, cpu = spice.run_many([coarse, whole], progress=progress, every=PROGRESS_SECONDS)
+
+    # The model's block simulations run beside the two transients
+    (folder / "blocks").mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        characterised = pool.submit(blocks.characterise, folder / "blocks", header, netlist, os.environ)
+        logs, cpu = spice.run_many([coarse, whole], progress=progress, every=PROGRESS_SECONDS)
+        block_figures = characterised.result()
 
     margins, k, late, setup = coarse_figures(coarse, corner)
     print("k: " + " ".join(str(code) for code in k))
+    np.savetxt(folder / "straddle.txt", np.column_stack([np.arange(COARSE_JUDGED), k, margins]),
+               fmt=["%d", "%d", "%.5f"], header="period k margin_lsb")
 
     # The coarse path reads sel at the logic's pins, the whole converter after
     # the line buffers; the row takes the lesser of the two.
     figures = {"straddle_margin_lsb": float(margins.min()), "cycles": int(margins.size),
                "late_periods": late, "coarse_sel_setup_ns": 1e9 * setup}
-    figures.update(whole_figures(whole, logs[1], corner))
+    whole_values, record = whole_figures(whole, logs[1], corner)
+    figures.update(whole_values)
+    figures.update(model_figures(block_figures, record, corner))
     figures["sel_setup_ns"] = min(figures["coarse_sel_setup_ns"], figures["whole_sel_setup_ns"])
     figures["coarse_cpu_s_per_period"] = cpu[0] / (COARSE_LEAD + COARSE_JUDGED + 1)
     figures["whole_cpu_s_per_period"] = cpu[1] / (WHOLE_LEAD + WHOLE_JUDGED)
@@ -203,6 +259,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, KeyError, ValueError, IndexError) as error:
+    except (measure.MeasureError, model.ModelError, KeyError, ValueError, IndexError) as error:
         print(f"zoom_tone: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,9 +11,9 @@
 * ---------------------------------------------------------------------------
 * Unit capacitors
 * ---------------------------------------------------------------------------
-* 5.6 x 5.6 um: 66 fF nominal, sized by kT/C at ff_hot
-xcp topp botp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m={units}
-xcn topn botn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 m={units}
+* 7 x 7 um: 102 fF nominal. kT/C and OTA1's sampled noise at ff_hot set it
+xcp topp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m={units}
+xcn topn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m={units}
 
 * ---------------------------------------------------------------------------
 * Input switches

@@ -34,49 +34,49 @@ XScdsnp outn  phi1eb sumn  vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 a
 * Cint1, 21 units per side
 * ---------------------------------------------------------------------------
 * separate units like the DAC's, so a1 = 31/21 holds at every cap corner
-XCip0  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip1  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip2  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip3  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip4  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip5  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip6  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip7  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip8  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip9  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip10 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip11 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip12 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip13 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip14 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip15 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip16 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip17 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip18 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip19 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCip20 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCip0  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip1  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip2  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip3  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip4  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip5  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip6  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip7  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip8  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip9  outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip10 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip11 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip12 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip13 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip14 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip15 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip16 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip17 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip18 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip19 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCip20 outp  cip   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-XCin0  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin1  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin2  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin3  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin4  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin5  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin6  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin7  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin8  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin9  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin10 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin11 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin12 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin13 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin14 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin15 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin16 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin17 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin18 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin19 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-XCin20 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCin0  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin1  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin2  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin3  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin4  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin5  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin6  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin7  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin8  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin9  outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin10 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin11 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin12 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin13 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin14 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin15 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin16 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin17 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin18 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin19 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCin20 outn  cin   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * series switch, opens on phi2e before the DAC plates move. Sized like the
 * CDS short because it sits inside the same loop.

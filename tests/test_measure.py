@@ -243,3 +243,25 @@ def test_sel_setup_skips_changes_before_start():
 def test_sel_setup_missing_line_fails():
     with pytest.raises(MeasureError):
         measure.sel_setup(setup_waves(), ["v(c)"], "v(phi2)", 1.0, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Model against transistors
+# ---------------------------------------------------------------------------
+def test_peak_error_in_both_directions():
+    transistors = np.array([0.05, -0.10, 0.08])
+    assert measure.peak_error_pct(np.array([0.02, -0.11, 0.0]), transistors) == pytest.approx(10.0)
+    assert measure.peak_error_pct(np.array([0.02, 0.09, 0.0]), transistors) == pytest.approx(10.0)
+    # the peak is taken by magnitude, wherever it falls
+    assert measure.peak_error_pct(np.array([0.20, 0.0, 0.0]), transistors) == pytest.approx(100.0)
+
+
+def test_peak_error_refuses_bad_records():
+    with pytest.raises(MeasureError):
+        measure.peak_error_pct(np.array([]), np.array([]))
+    with pytest.raises(MeasureError):
+        measure.peak_error_pct(np.array([0.1, 0.2]), np.array([0.1]))
+    with pytest.raises(MeasureError):
+        measure.peak_error_pct(np.array([0.1]), np.array([0.0]))
+    with pytest.raises(MeasureError):
+        measure.peak_error_pct(np.array([np.nan]), np.array([0.1]))

@@ -194,6 +194,19 @@ def sel_setup(waves, lines, phase, supply, start):
     return least_setup(changes[changes >= start], rises)
 
 
+def peak_error_pct(model, transistors):
+    """Difference of the largest magnitudes of two records, in percent of the transistors' one."""
+    model, transistors = np.asarray(model, dtype=float), np.asarray(transistors, dtype=float)
+    if model.size == 0 or model.shape != transistors.shape:
+        raise MeasureError("the records are empty or differ in length")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise MeasureError("a record holds a value that is not finite")
+    reference = float(np.max(np.abs(transistors)))
+    if reference == 0.0:
+        raise MeasureError("the transistors' record is all zero")
+    return 100.0 * abs(float(np.max(np.abs(model))) - reference) / reference
+
+
 def dbfs_amplitude(dbfs, vref):
     """Differential peak amplitude of a sine at dbfs, full scale being 2 vref peak to peak."""
     return vref * math.pow(10.0, dbfs / 20.0)
