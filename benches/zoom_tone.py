@@ -77,25 +77,25 @@ def write_deck(folder, template, name, parents, header, netlist, corner, periods
 # ---------------------------------------------------------------------------
 # Straddle
 # ---------------------------------------------------------------------------
-def straddle(waves, edges, k, phi1, supply, vref, name):
-    """Margins of the input sampled at the falling edge of phi1 in each period."""
+def straddle(waves, edges, k, phase, supply, vref):
+    """Margins of the input held at the fall of phi1e in each period.
+
+    The modulator holds the input when phi1e opens the CDS short, a few ns
+    before phi1 opens the input switches, whose charge then spikes the
+    source for about a nanosecond. The input is read at phi1e's fall, so
+    the figure is not taken on that spike.
+    """
     time = measure.column(waves, "time")
-    falls = measure.crossings(time, measure.column(waves, phi1), supply / 2, "fall")
-    instants = []
-    for edge in edges:
-        inside = falls[(falls > edge) & (falls < edge + converter.PERIOD)]
-        if inside.size != 1:
-            raise measure.MeasureError(f"{name}: {inside.size} falling edges of phi1 in one period")
-        instants.append(inside[0])
-    vin = measure.sample(time, measure.column(waves, "v(inp)") - measure.column(waves, "v(inn)"), instants)
-    return measure.straddle_margins(vin, k, vref)
+    vin = measure.column(waves, "v(inp)") - measure.column(waves, "v(inn)")
+    held = measure.sampled_at_falls(time, vin, measure.column(waves, phase), edges, supply, converter.PERIOD)
+    return measure.straddle_margins(held, k, vref)
 
 
 # ---------------------------------------------------------------------------
 # Coarse path
 # ---------------------------------------------------------------------------
 SEL = [f"v(sel{unit})" for unit in range(31)]
-COARSE_VECTORS = ["v(clk)", "v(phi1)", "v(phi2)", "v(inp)", "v(inn)", *converter.k_names(), "v(late)", *SEL]
+COARSE_VECTORS = ["v(clk)", "v(phi1e)", "v(phi2)", "v(inp)", "v(inn)", *converter.k_names(), "v(late)", *SEL]
 
 
 def coarse_deck(folder, header, netlist, corner):
@@ -112,7 +112,7 @@ def coarse_figures(deck, corner):
     late = converter.period_codes(waves, ["v(late)"], supply, edges)
     if k.size != COARSE_JUDGED:
         raise measure.MeasureError(f"{deck.name} gave {k.size} periods, not {COARSE_JUDGED}")
-    margins = straddle(waves, edges, k, "v(phi1)", supply, vref, deck.name)
+    margins = straddle(waves, edges, k, "v(phi1e)", supply, vref)
 
     setup = measure.sel_setup(waves, SEL, "v(phi2)", supply, edges[0])
     return margins, k, int(late.sum()), setup
@@ -122,7 +122,7 @@ def coarse_figures(deck, corner):
 # Whole converter
 # ---------------------------------------------------------------------------
 WHOLE_SEL = [f"v(xdut.sel{unit})" for unit in range(31)]
-WHOLE_VECTORS = ["v(clk)", "v(inp)", "v(inn)", "v(xdut.phi1)", "v(xdut.phi2)", "v(xdut.rst)", "v(xdut.y1p)",
+WHOLE_VECTORS = ["v(clk)", "v(inp)", "v(inn)", "v(xdut.phi1e)", "v(xdut.phi2)", "v(xdut.rst)", "v(xdut.y1p)",
                  "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)", *converter.k_names(), *converter.dout_names(),
                  *WHOLE_SEL]
 SUPPLIES = {"analog": ("vsa", "vdd"), "digital": ("vsd", "vddd"), "vrefp": ("vrp", "vrefp"), "vrefn": ("vrn", "vrefn")}
@@ -163,7 +163,7 @@ def whole_figures(deck, log, corner):
     dout = converter.period_codes(waves, converter.dout_names(), supply, judged)
     if k.size != WHOLE_JUDGED or dout.size != WHOLE_JUDGED:
         raise measure.MeasureError(f"{deck.name} gave {k.size} periods, not {WHOLE_JUDGED}")
-    margins = straddle(waves, judged, k, "v(xdut.phi1)", supply, vref, deck.name)
+    margins = straddle(waves, judged, k, "v(xdut.phi1e)", supply, vref)
 
     # OTA1's output settled at the end of each phi2, just ahead of the
     # rising edge, and its whole excursion over the judged periods. The

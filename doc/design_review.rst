@@ -48,8 +48,9 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
      - high
      - Cadd2 has no switches, comp_fine decides while int2 still holds
        b x y1
-     - rows ``convert`` and ``convert_range`` (bench zoom_dc); model swing
-       figures (pending)
+     - rows ``convert`` and ``convert_range`` (bench zoom_dc); row
+       ``model_agreement`` and the model's figures ``y1_peak_mv`` and
+       ``y2_peak_mv``
    * - R4
      - A ready taken from the latch's internal nodes can clock the SAR
        register before the data arrive
@@ -65,12 +66,16 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
      - medium
      - late flag with the previous code repeated, synchronised reset,
        integrators held until one complete conversion
-     - logic bench (pending); row ``startup``
+     - rows ``logic_failures`` and ``logic_checks`` (bench logic_bench, a
+       stalled comparator at each of its six cycles, rst_n released at 15
+       points of the period); row ``startup``
    * - R6
      - The noise margin at ff_hot was 0.3 dB, not 0.9 dB
      - medium
-     - 5.6 x 5.6 um units, Cint1 of 21 equal units
-     - row ``sndr`` (model, pending)
+     - Cint1 of 21 units equal to the DAC's; the units grew from 5.6 to
+       7 um when the model put the SNDR at ff_hot at 99.8 dB (design notes,
+       section 1.8)
+     - row ``sndr`` (bench model, the least of eight noise draws)
    * - R7
      - CI time was underestimated
      - medium
@@ -82,8 +87,8 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
      - Residue and swing were understated (2.8 LSB, 214 mV per phi2 step)
      - low
      - OTA1 gain held over +-300 mV, OTA2 over +-600 mV
-     - row ``ota1_gain`` (bench ota1_dc sweeps +-300 mV); row
-       ``model_agreement`` (pending)
+     - row ``ota1_gain`` (bench ota1_dc, 13 points over +-300 mV); row
+       ``model_agreement``
    * - R9
      - The coarse comparator's offset is not attenuated with the signal
      - low
@@ -93,7 +98,8 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
      - Clamp region and overload were not stated
      - low
      - usable range stated as -0.6 dBFS, model cases at 0.79 V and 0 dBFS
-     - model cases (pending)
+     - model figures ``dc_error_uv``, ``overload_y1_peak_mv`` and
+       ``overload_recovery_periods`` (bench model)
    * - R11
      - The settling load left out CMFB, drains and wiring, and the slow-hot
        combination is in no locked corner
@@ -124,12 +130,13 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
      - The quantization line assumed ideal integrators
      - low
      - model uses the gain measured at each corner
-     - row ``sndr`` (model, pending)
+     - row ``sndr`` (the model takes OTA1's gain curve at each corner)
    * - R16
      - The SAR's self-timed loop is timed by nothing
      - low
      - flow reports ready-to-register and K-to-sel delays
-     - logic flow (pending)
+     - bench logic_flow, figures ``ready_to_register_ns`` and
+       ``k_to_sel_ns`` at the slow corner
    * - S1
      - Two current sources in series in the vcmo replica: 5 % mirror
        mismatch at ss_cold moves vcmo to 0.64 V or 0.86 V, outside OTA1's
@@ -226,3 +233,35 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
      - medium
      - inputs 0.2 LSB from each of the 31 thresholds
      - row ``sar_codes``
+   * - R27
+     - The straddle margin was read at phi1's fall, on the spike that the
+       input switches inject into the source (up to 1.3 LSB at ff_hot)
+     - medium
+     - the input is read at phi1e's fall, when the modulator holds it
+     - rows ``straddle`` and ``straddle_whole``; known-answer test in
+       ``tests/test_measure.py`` with a spike at phi1's fall
+   * - R28
+     - OTA1 has no headroom at ff, 85 C, 1.62 V
+     - medium
+     - open: OTA1 must change (P cascode with a smaller saturation voltage,
+       or more source-gate voltage for the pair)
+     - ``signoff/pending`` rows ``crossed_ota1_headroom`` and
+       ``crossed_vcmo_headroom``; make target ``crossed``
+   * - R29
+     - The noise margin rests on OTA1's sampled noise
+     - medium
+     - the model takes OTA1's held noise in both phases from .noise of the
+       summing nodes and injects every term per sample; the units grew to
+       7 um (R6)
+     - row ``sndr``; the model's noise terms ``noise_*_uv``
+   * - R30
+     - int2's common mode depends on the integration method
+     - low
+     - open: not yet compared at trtol 1
+     - none yet
+   * - R31
+     - The offset after CDS at ff_hot has no stated cause
+     - low
+     - the 7 um units lowered it from 246 to 156 uV at ff_hot (signoff sim
+       run, 30 samples); its split by cause is open
+     - row ``offset`` (bench cds_offset)

@@ -265,3 +265,34 @@ def test_peak_error_refuses_bad_records():
         measure.peak_error_pct(np.array([0.1]), np.array([0.0]))
     with pytest.raises(MeasureError):
         measure.peak_error_pct(np.array([np.nan]), np.array([0.1]))
+
+
+# ---------------------------------------------------------------------------
+# Sampling instant of the straddle
+# ---------------------------------------------------------------------------
+def held_input(spike):
+    """Two 500 ns periods: phi1e falls at 251 ns, the input ramps and spikes 2 ns later."""
+    time = np.arange(0.0, 1000e-9, 0.1e-9)
+    phase = np.where((time % 500e-9 > 8e-9) & (time % 500e-9 < 251e-9), 1.8, 0.0)
+    vin = 1e5 * time
+    vin = vin + spike * ((time % 500e-9 > 252.5e-9) & (time % 500e-9 < 254e-9))
+    return time, vin, phase
+
+
+def test_sampled_at_phi1e_fall_misses_the_spike():
+    time, vin, phase = held_input(spike=0.05)
+    held = measure.sampled_at_falls(time, vin, phase, np.array([0.0, 500e-9]), 1.8, 500e-9)
+    assert held == pytest.approx(1e5 * np.array([251e-9, 751e-9]), abs=2e-5)
+    # the same record read at the rise takes the value 243 ns earlier
+    rises = measure.sampled_at_falls(time, vin, 1.8 - phase, np.array([0.0, 500e-9]), 1.8, 500e-9)
+    assert not np.allclose(rises, held, atol=1e-3)
+
+
+def test_sampled_at_falls_needs_one_fall_a_period():
+    time, vin, phase = held_input(spike=0.0)
+    with pytest.raises(MeasureError):
+        measure.sampled_at_falls(time, vin, np.zeros_like(phase), np.array([0.0]), 1.8, 500e-9)
+    doubled = phase.copy()
+    doubled[(time > 100e-9) & (time < 101e-9)] = 0.0
+    with pytest.raises(MeasureError):
+        measure.sampled_at_falls(time, vin, doubled, np.array([0.0]), 1.8, 500e-9)

@@ -104,6 +104,18 @@ def level(units, vref):
     return (2.0 * np.asarray(units, dtype=float) - UNITS) / UNITS * vref
 
 
+def sampled_at_falls(time, value, phase, edges, supply, period):
+    """value at the one falling edge of `phase` inside each period that starts at an edge."""
+    falls = crossings(time, phase, supply / 2, "fall")
+    instants = []
+    for edge in edges:
+        inside = falls[(falls > edge) & (falls < edge + period)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges of the sampling phase in the period at {edge:.4g} s")
+        instants.append(inside[0])
+    return sample(time, value, instants)
+
+
 def straddle_margins(vin, k, vref):
     """Margin in LSB of each sampled input inside its fine references V(K-1), V(K+2)."""
     vin, k = np.asarray(vin, dtype=float), np.asarray(k)
