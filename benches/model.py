@@ -19,7 +19,7 @@ def write_spectrum(path, output, frequency, amplitude_dbfs):
     hz, density, _ = model.spectrum(output)
     keep = np.unique(np.concatenate([np.arange(0, 2000), np.geomspace(2000, hz.size - 1, 3000).astype(int)]))
     np.savetxt(path, np.column_stack([hz[keep], density[keep]]), fmt="%.6e",
-               header=f"frequency_hz psd_v2_per_hz, tone at {frequency:.4f} Hz and {amplitude_dbfs} dBFS")
+               header=f"frequency_hz psd_v2_per_hz\ntone at {frequency:.4f} Hz and {amplitude_dbfs} dBFS")
 
 
 def main():

@@ -535,7 +535,78 @@ failed), and the CI run of that revision was stopped before it reached
 those benches. The marker is now a line of its own, and tests cover a
 comment that names it, a missing marker and a doubled one.
 
-1.8 Open failures
+1.8 Model and logic
+-------------------
+
+The model (``zoomadc/model.py``) runs the modulator's difference equations
+with figures that ``zoomadc/blocks.py`` simulates at the corner. Figures
+below come from signoff sim runs of the bench named, on the schematic with
+OTA1 extracted.
+
+**The model put the SNDR at ff_hot under 100 dB.** With the 5.6 um units of
+081bfa9 the model read 99.53 dB at ff_hot, and 100.85 dB once OTA1's noise
+came from .noise of its summing nodes (below). Ten noise draws with the same
+figures gave 98.91 to 100.85 dB, a mean of 99.82 dB, so the first draw had
+been one of the best. In band, kT/C read 3.68 uV and OTA1's thermal noise
+3.04 uV, against 3.5 and 2.5 uV in the plan's budget: the extracted OTA1
+settles with a time constant of 13 ns where the budget took 29 ns, so its
+noise bandwidth is twice as wide. Variants of the units and of a load on
+OTA1's outputs were run at ff_hot with ten draws each (means): a 1 pF load
+100.43 dB, a 2 pF load 100.78 dB, 6.06 um units (Cs of 2.4 pF nominal) with
+1 pF 101.13 dB, 6.86 um units 101.64 dB, and 7 um units 101.82 dB (least
+100.91 dB). The DAC and Cint1 units are now 7 x 7 um, 102 fF nominal, for
+Cs = 3.17 pF at tt and 2.75 pF at ff_hot. On the circuits of e80598e
+(signoff sim runs) OTA1's loop margins read 87.6 to 88.3 degrees, the CMFB's
+88.7 to 89.4 and the CDS phase's 95.1 to 100.7; cm_release -2.77 and
+-2.69 mV and start-up 1 and 3 periods at tt and ff_hot; the offset at
+ff_hot 155.5 uV (246.2 uV with 5.6 um units); zoom_dc at ff_hot 0.00095 LSB;
+power at tt 101.7 uW with 7.0 uW from the references. Because one draw's
+in-band noise varies by about 0.55 dB (one sigma), the sndr row takes the
+least of eight draws that share one set of mismatched units.
+
+**OTA1's phase-2 noise was counted at its output.** The first estimate took
+OTA1's output noise in phi2 through the closed loop and referred it to the
+input by beta1 x a1, which counts about 2.5 times too much: what a sample
+keeps is the charge on Cint1, (Cs + Cp) times the summing node's voltage,
+and the summing node follows the OTA's input noise, not the output's. The
+noise deck now integrates the summing nodes' noise in both phases (phi1 in
+unity feedback through the CDS short, phi2 in int1's network) and the model
+takes its white part times (1 + Cp/Cs).
+
+**The SNDR left out the noise of excluded bins.** The first spectrum summed
+the band's bins without DC and the tone's lobe, 17 of 131, which read the
+noise 0.6 dB low. The noise is now the mean density of the remaining bins
+times the bandwidth.
+
+**The model's swing differed by 46.5 % from the transistors'.** In the first
+zoom_tone run at tt with the model, one of the eight comp_fine decisions
+differed, and one bit moves int1 by a1 x 3 LSB. comp_fine is clocked 7.6 ns
+after the edge, while OTA1 is open between phi2e falling (0.6 ns) and phi1e
+rising (10.7 ns) and its outputs run off, so int2's output moved from
+-37 mV to +7 mV before the decision in that period. A second run of the same
+deck with more vectors saved took that decision the other way. The
+comparison now takes comp_fine's bits from the transistors and prints how
+many the model's own comparator would have taken otherwise
+(``model_bs_differ``, 1 of 8 at each corner); the error then read 2.29,
+3.95 and 2.46 % at tt, ss_cold and ff_hot. With the transistors' bits the
+model's int1 still runs 1 to 1.4 mV a period above the transistors' (9.5 mV
+after 8 periods at tt), like an input offset of about 0.8 mV that DC inputs
+do not show (zoom_dc reads 0.002 LSB). Its cause was not found.
+
+**ota1_dc took 81 s a run.** Its 141-point DC sweep needed reltol 1e-7 to
+resolve the input's microvolts. It now takes the small-signal gain at 13
+points with an AC analysis at 1 Hz: 9 s a run, and 61.2718 dB at tt against
+61.2716 dB. The ota1 configuration runs ota1_dc nine times with its fault.
+
+**ngspice's analyses keep their vectors apart.** Every analysis opens a plot
+of its own, so a figure let in one point's op plot was not found after its
+ac run. ota1_dc passes each point's figures to the const plot as text.
+
+**The straddle was read on the input switches' spike** (design review R27).
+zoom_tone now reads the input at phi1e's fall: 0.654 LSB at tt against
+0.630 at phi1's fall (signoff sim runs).
+
+1.9 Open failures
 -----------------
 
 In the CI run of 6500c8a (pinned to two cores, 82.7 minutes, 155 CPU
