@@ -609,12 +609,15 @@ zoom_tone now reads the input at phi1e's fall: 0.654 LSB at tt against
 1.9 Open failures
 -----------------
 
-In the CI run of 6500c8a (pinned to two cores, 82.7 minutes, 155 CPU
-minutes), with OTA1 simulated from its extracted layout, every built row is
-met, and signoff/ota1.toml signs off (DRC, LVS, extraction, the gain row at
-54.98 dB worst against 46 and the 52 dB goal, both planted faults caught).
-The whole converter costs 33 to 35 CPU seconds a period on gear in that run,
-against an aim of 15. OTA1's headroom at ff, 85 C, 1.62 V is missed at a
-crossed corner, and one vcmo_mc sample at ss, -40 C, 1.62 V with low
-passives (section 1.6). The rows not built yet stand in the pending list
-with their reasons.
+In the CI run of 9bd2f69 (pinned to two cores, 87.1 minutes, 170 CPU
+minutes), with OTA1 simulated from its extracted layout, both configurations
+sign off: every row of the specification is met at every corner that it
+names, the model's included (SNDR 102.21, 104.07 and 100.71 dB at tt,
+ss_cold and ff_hot, the least of eight noise draws), and all four planted
+faults are caught. Still open: OTA1's headroom at ff, 85 C, 1.62 V and one
+vcmo_mc sample at ss, -40 C, 1.62 V with low passives, at crossed corners
+(section 1.6, design review R28); int2's common mode under gear (R30); the
+split of the offset at ff_hot by cause (R31); the cause of the model's
+1.2 mV a period on the tone (section 1.8); and comp_fine deciding during
+OTA1's phase-edge excursion (section 1.8). The whole converter costs 35.8 to
+39.8 CPU seconds a period on gear in that run, against an aim of 15.

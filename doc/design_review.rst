@@ -262,6 +262,6 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
    * - R31
      - The offset after CDS at ff_hot has no stated cause
      - low
-     - the 7 um units lowered it from 246 to 156 uV at ff_hot (signoff sim
-       run, 30 samples); its split by cause is open
+     - the 7 um units lowered it from 246.2 uV (CI run of 6500c8a) to
+       155.5 uV at ff_hot (CI run of 9bd2f69); its split by cause is open
      - row ``offset`` (bench cds_offset)

@@ -1,0 +1,548 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  Datasheet of the dynamic zoom ADC
+.. ---------------------------------------------------------------------------
+
+==========================================
+Dynamic zoom ADC, 100 dB in 1 kHz, SKY130
+==========================================
+
+1 Description
+=============
+
+The IP is a dynamic zoom analog-to-digital converter for biopotential and
+impedance channels. A 5-bit asynchronous SAR converts each sample and, within
+the same 2 MHz clock period, sets the two fine references of a second-order
+feed-forward switched-capacitor modulator with a 1-bit fine quantizer. The
+modulator therefore sees only the SAR's residue, at most about 3 coarse LSB,
+and its first integrator can be built around a current-starved inverter OTA
+with correlated double sampling. Over-ranging is M = 1 and the OSR is 1000,
+which gives 100 dB SNDR in a 1 kHz band for a 1.6 Vpp differential full
+scale.
+
+The converter contains the blocks below. Each is one hand-written SPICE
+subcircuit in ``circuits/``, and the conversion control is
+``rtl/zoom_ctrl.sv``.
+
+.. code-block:: text
+
+   inp,inn --+--> dac31 (31 x 7x7 um MIM) --> int1 (ota1, CDS, Cint1) --> int2 (ota2, Csam2, Cadd2, Cint2) --> comp_fine --+
+             |        ^ sel[30:0]                                                                                   clkf       bs |
+             +--> sar (sar_dac 16-8-4-2-1, strongarm, sar_delay) --outp,ready--> zoom_ctrl (SAR sequencer, clamp, DWA) <-----+
+   clk --> clkgen (phi1, phi1e, phi2, phi2e, clkf)       bias (ibias mirrors, vcmo replica)   --> k, bs, dout, late
+
+In each period the SAR converts the input sampled as phi2 falls into K, the
+logic clamps K to 1..29, and the DAC applies n = K - 1 + 3 bs of its 31 units,
+rotated by data-weighted averaging. The fine references are therefore
+V(K - 1) and V(K + 2), where V(n) = (2n - 31)/31 x 0.8 V. In phi1 the DAC
+units track the input, which the modulator holds at the fall of phi1e, and
+OTA1 stores its offset in unity feedback. In phi2 int1 integrates the residue
+with a1 = 31/21, Csam2 tracks OTA1's output and Cadd2 passes it to int2
+(a2 = 0.25, b = 0.75). comp_fine decides bs from int2's output shortly after
+the next rising edge.
+
+2 Ports
+=======
+
+The top cell ``zoom_adc`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - vdda, vssa
+     - supply
+     - Analog supply, 1.62 to 1.98 V
+   * - vddd, vssd
+     - supply
+     - Clock phases, drivers and logic, same range
+   * - inp, inn
+     - input
+     - 1.6 Vpp differential full scale about vcm
+   * - vrefp, vrefn, vcm
+     - input
+     - 1.3 V, 0.5 V and 0.9 V from the board
+   * - ibias
+     - input
+     - 1 uA sunk into a diode-connected NMOS
+   * - clk
+     - input
+     - 2 MHz, 50 % duty
+   * - rst_n
+     - input
+     - Active-low reset, synchronised inside
+   * - k[4:0], bs
+     - output
+     - Coarse code and fine bit of each period
+   * - dout[4:0]
+     - output
+     - n = K - 1 + 3 bs, the code that the DAC applied, for the decimator
+   * - late
+     - output
+     - The SAR did not finish in time, and the previous code was repeated
+
+The decimator takes V(dout) each period. A fuzz-cancelling decimator is not
+part of the IP.
+
+3 Operating conditions
+======================
+
+Every figure of section 4 is judged at the three corners below, which are the
+specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 15 40
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - resistors and capacitors high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - resistors and capacitors low
+
+4 Results
+=========
+
+Every figure below comes from the CI run of revision 9bd2f69 (``bash
+.ci/run`` in a clean clone, pinned to two cores, SIGNOFF PASS for both
+configurations). The source column says where each figure comes from:
+the schematic with OTA1 extracted from its layout (sch+ext), the extracted
+layout alone (ext), the Python model with parameters simulated at the same
+corner (model), or the RTL and its routed netlist (logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 12 12 12
+
+   * - Row
+     - Limit
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA1 open-loop DC gain over +-300 mV
+     - >= 46 dB
+     - ext
+     - 61.27
+     - 63.15
+     - 54.98
+   * - OTA1 phase margin in its integrator feedback
+     - >= 60 deg
+     - sch+ext
+     - 88.20
+     - 88.26
+     - 87.58
+   * - OTA1 CMFB loop phase margin
+     - >= 50 deg
+     - sch+ext
+     - 88.67
+     - 89.38
+     - 89.10
+   * - Residual offset after CDS, 3 sigma of 30 samples
+     - <= 300 uV
+     - sch+ext
+     - 72.7
+     - 26.9
+     - 155.5
+   * - OTA2 phase margin in its integrator feedback
+     - >= 60 deg
+     - sch
+     - 89.79
+     - 90.77
+     - 89.39
+   * - OTA2 CMFB loop phase margin
+     - >= 50 deg
+     - sch
+     - 88.98
+     - 88.42
+     - 89.03
+   * - Start-up, periods to 20 mV after the supply ramp
+     - <= 20
+     - sch+ext
+     - 1
+     - 7
+     - 3
+   * - Straddle margin over 100 periods, -1.5 dBFS 20 kHz
+     - >= 0 LSB
+     - sch+ext
+     - 0.654
+     - 0.653
+     - 0.654
+   * - Power, references included
+     - <= 500 uW
+     - sch+ext
+     - 101.7
+     -
+     -
+   * - DC error at 0.45 V
+     - <= 0.1 LSB
+     - sch+ext
+     - 0.00004
+     - 0.00026
+     - 0.00095
+   * - DC error at -0.72 V and 0.72 V
+     - <= 0.1 LSB
+     - sch+ext
+     - 0.0024, 0.0002
+     -
+     -
+   * - SNDR in 1 kHz, -1.5 dBFS, DWA on, least of 8 noise draws
+     - >= 100 dB
+     - model
+     - 102.21
+     - 104.07
+     - 100.71
+   * - Peak int1 swing, model against transistors
+     - <= 15 %
+     - model, sch+ext
+     - 2.29
+     - 3.95
+     - 2.46
+   * - In-band noise rise, -6 dBFS 40 kHz interferer (stretch)
+     - <= 1 dB
+     - model
+     - -0.008
+     - 0.005
+     - 0.034
+   * - Logic mismatches and comparisons
+     - 0, >= 2000
+     - logic
+     - 0, 28193
+     -
+     -
+   * - Logic outputs unknown after reset
+     - 0
+     - logic
+     - 0
+     -
+     -
+   * - Router violations, setup and hold slack (slow and fast Liberty)
+     - 0, >= 0, >= 0 ns
+     - logic
+     - 0, 0.015, 0.227
+     -
+     -
+
+The project's own rows of the same run, which the design review asked for,
+are in the README (section 2). The model's further figures, in the same run,
+are given below. The noise terms are in-band rms values referred to the
+input, and OTA1's are an estimate from .noise, because ngspice has no
+periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - kT/C of int1, both phases (uV)
+     - 2.41
+     - 1.98
+     - 2.86
+   * - OTA1 thermal noise held in both phases (uV)
+     - 2.07
+     - 1.64
+     - 2.49
+   * - OTA1 flicker noise after CDS (uV)
+     - 0.12
+     - 0.11
+     - 0.14
+   * - DAC mismatch after DWA (uV)
+     - 0.001
+     - 0.001
+     - 0.001
+   * - Quantization with leak and settling, noiseless run (uV)
+     - 0.014
+     - 0.015
+     - 0.035
+   * - All in band, mean of the 8 draws (uV)
+     - 3.23
+     - 2.61
+     - 3.84
+   * - SNDR, mean of the 8 draws (dB)
+     - 103.52
+     - 105.38
+     - 102.01
+   * - Peak int1 and int2 output over 2^18 periods (mV)
+     - 224, 131
+     - 220, 131
+     - 224, 131
+   * - DC input at 0.79 V, error (uV)
+     - -1.6
+     - -1.4
+     - -2.8
+   * - 0 dBFS tone, peak int1 output (mV), periods to recover
+     - 259, 0
+     - 258, 0
+     - 259, 0
+
+The 0 dBFS tone does not overload the model's modulator: int1 reaches about
+259 mV, against 224 mV at -1.5 dBFS, and returns within its usual range as
+soon as the tone does. The block figures behind the model, in the same run,
+are OTA1's time constant in its integrator feedback (16.3, 16.5 and 15.7 ns)
+and slew rate (11.8, 10.3 and 13.0 V/us), its white input noise (9.8, 7.9
+and 11.5 nV/rtHz) and Cs (3.17, 3.63 and 2.75 pF) at tt, ss_cold and ff_hot.
+
+The flow reports 5.52 ns from ready to the SAR register's outputs and
+2.65 ns from ready to sel at its slow corner, against the 0.3 ns that the
+co-simulation gives the logic. Added over the six comparator cycles, they
+lower the least sel setup of 192.2 ns at ss_cold to about 158 ns, against
+a 20 ns row.
+
+5 Key parameters
+================
+
+The table gives the minimum, typical and maximum of the main parameters
+over the three corners, from the run of section 4. Typical is tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - SNDR in 1 kHz at -1.5 dBFS (model, least of 8 draws)
+     - 100.71
+     - 102.21
+     - 104.07
+     - dB
+   * - Full scale, differential
+     - 1.6
+     - 1.6
+     - 1.6
+     - Vpp
+   * - Usable input range
+     -
+     - -0.6
+     -
+     - dBFS
+   * - Power, references included
+     -
+     - 101.7
+     -
+     - uW
+   * - Power at ss_cold and ff_hot (not a row)
+     - 85.5
+     -
+     - 122.0
+     - uW
+   * - OTA1 DC gain, extracted
+     - 54.98
+     - 61.27
+     - 63.15
+     - dB
+   * - Offset after CDS, 3 sigma
+     -
+     - 72.7
+     - 155.5
+     - uV
+   * - Straddle margin, -1.5 dBFS 20 kHz
+     - 0.653
+     - 0.654
+     - 0.654
+     - LSB
+   * - Start-up after the supply ramp
+     - 1
+     - 1
+     - 7
+     - periods
+   * - Comparator clock to ready, 1 mV
+     - 1.34
+     - 1.63
+     - 2.41
+     - ns
+   * - Sampling capacitance Cs, one side
+     - 2.75
+     - 3.17
+     - 3.63
+     - pF
+
+
+6 Curves
+========
+
+The curves below come from ``make tone`` and ``make plots`` at tt on
+the circuits of 9bd2f69 (signoff sim runs). The spectrum is the model's, the loop gain,
+straddle and start-up come from the schematic with OTA1 extracted, and the
+layout is the drawn OTA1.
+
+.. figure:: img/spectrum.png
+
+   Model output spectrum, -1.5 dBFS tone at 343 Hz, 2^18 periods, first of
+   the eight noise draws (figure ``sndr_first_db``).
+
+.. figure:: img/ota1_loop.png
+
+   OTA1 loop gain in the integrating phase at the three corners (bench
+   ota1_loop, extracted OTA1).
+
+.. figure:: img/ota1_noise.png
+
+   OTA1 differential input-referred noise from .noise, tt. This is an
+   estimate: ngspice has no periodic noise analysis and its devices are
+   silent in transient, so the model adds the noise per sample.
+
+.. figure:: img/straddle.png
+
+   Straddle margin of the coarse path over 100 periods of a -1.5 dBFS 20 kHz
+   tone, tt (bench zoom_tone).
+
+.. figure:: img/startup.png
+
+   Output common modes of int1 and int2 from a 0 to VDD supply ramp, tt
+   (bench startup). The spikes are the phase edges; the row reads both
+   phases 10 ns before each edge.
+
+.. figure:: img/ota1_layout.png
+
+   OTA1 with its CMFB, 50.4 x 115.9 um.
+
+7 Status by view
+================
+
+The table below gives the state of each view of each block in the CI run of
+section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 16 10 10 12 14
+
+   * - Block
+     - Schematic
+     - Layout
+     - DRC
+     - LVS
+     - Extraction
+     - Simulated as
+   * - ota1 with its CMFB
+     - circuits/ota1.sp
+     - layout/ota1.py
+     - clean
+     - match
+     - capacitance
+     - extracted netlist
+   * - other analog blocks
+     - circuits/\*.sp
+     - not drawn
+     -
+     -
+     -
+     - schematic with estimated wire loads
+   * - zoom_ctrl
+     - rtl/zoom_ctrl.sv
+     - routed by flow/zoom_ctrl (sky130hd), not placed in the IP
+     - 0 router violations
+     -
+     - flow's own
+     - RTL under d_cosim
+   * - model
+     - zoomadc/model.py
+     -
+     -
+     -
+     -
+     - parameters from zoomadc/blocks.py at each corner
+
+8 Changes from the 0.16 um audio design
+=======================================
+
+The architecture follows the dynamic zoom ADC with 120 dB DR and 118 dB SNDR
+in 1 kHz (Karmakar et al., IEEE Journal of Solid-State Circuits, 2018): a
+5-bit asynchronous SAR, M = 1, a second-order feed-forward loop filter with
+a 1-bit quantizer, an OSR of 1000 at 2 MHz, current-starved inverter OTAs,
+CDS on OTA1 and DWA on the 31-unit DAC. The changes below follow from the
+lower target and from SKY130.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Item
+     - 0.16 um design
+     - This IP
+     - Reason
+   * - SNDR target, full scale
+     - 118 dB, 3.6 Vpp from 1.8 V
+     - 100 dB, 1.6 Vpp, 1.62 to 1.98 V
+     - the specification's target; at 1.62 V and -40 C the OTA stacks leave
+       room for about 0.8 V of reference span
+   * - Sampling capacitor
+     - 13.6 pF of metal fringe units (438 fF)
+     - 3.17 pF of 31 MIM units (7 x 7 um, 102 fF)
+     - 18 dB less SNDR and half the full scale; MIM is the kit's linear
+       capacitor; the units grew from 5.6 um when the model put ff_hot at
+       99.8 dB
+   * - Cint1
+     - 9 pF
+     - 21 units equal to the DAC's (a1 = 31/21)
+     - a1 fixed by count at every capacitor corner
+   * - OTA1 input pairs
+     - standard devices, 40 uA bias
+     - nfet_01v8_lvt and pfet_01v8_lvt in weak inversion, 20 uA
+     - standard thresholds leave no headroom at ss, -40 C, 1.62 V
+   * - OTA1 common mode
+     - not stated
+     - vcmo from a replica of one OTA1 half, SC CMFB preset in reset
+     - the LVT window at ss_cold (about 0.67 to 0.78 V) excludes VDDA/2
+   * - Switches
+     - standard
+     - LVT transmission gates on every 0.5 to 1.3 V node
+     - standard gates are cut off near 0.9 V at ss_cold
+   * - SAR sequencing
+     - five self-timed cycles
+     - a sixth cycle clocks the unit selection from the settled register;
+       late flag and repeated code
+     - the selection no longer races the comparator's last decision
+   * - Fine comparator clock
+     - clock edge
+     - clkf, after phi2e and phi2 fall and before phi1 rises
+     - its kickback lands on no held charge
+   * - Fuzz filter
+     - off-chip FIR
+     - none
+     - a fuzz-cancelling decimator may follow
+
+9 Known limits
+==============
+
+- The usable input range is -0.6 dBFS. Above +-0.748 V the code is clamped,
+  the residue grows to 3 LSB, and only the model has run there (R10 cases
+  of section 4).
+- The SNDR is the model's, with OTA1's noise estimated from .noise, the
+  least of eight noise draws of 2^18 periods. One draw varies by about
+  0.55 dB (one sigma).
+- comp_fine decides about 8 ns after the edge, while OTA1 is open between
+  the phases and its outputs run off, so int2's output moves by up to about
+  40 mV before the decision. The loop tolerates it as comparator error, but
+  a decision near zero can go either way, and the model agreement takes
+  comp_fine's bits from the transistors.
+- The model's int1 runs about 1.2 mV a period above the transistors' on the
+  tone, like an input offset of 0.8 mV that DC inputs do not show.
+- OTA1's headroom is missed at ff, 85 C, 1.62 V, a crossed corner
+  (``doc/crossed_corners.md``, ``signoff/pending``).
+- Only OTA1 is drawn. Every other block is a schematic with estimated wire
+  loads, and zoom_ctrl is routed alone, not placed in the IP.
+- The logic's setup slack at the slow corner rests on cmp leading ready by
+  one gate, taken at its fast-corner delay.

@@ -11,7 +11,8 @@ to 1.98 V and -40 to 85 C. References and the clock come from the board.
 ## 1 Block diagram
 
 The converter contains the blocks below, one hand-written SPICE subcircuit a
-file in `circuits/`, and the conversion control in `rtl/`.
+file in `circuits/`, and the conversion control in `rtl/`. The datasheet,
+`doc/datasheet.rst`, describes the IP, its ports, results and known limits.
 
 ```
  inp,inn --+--> dac31 (31 x dac_in + dac_ref) --> int1 (ota1, CDS, Cint1) --> int2 (ota2, Csam2, Cadd2, Cint2) --> comp_fine --+
@@ -22,103 +23,115 @@ file in `circuits/`, and the conversion control in `rtl/`.
 
 ## 2 Results
 
-The figures below come from the CI run of revision 6500c8a (`bash .ci/run`
+The figures below come from the CI run of revision 9bd2f69 (`bash .ci/run`
 in a clean clone with an empty HOME and CI=true, pinned to two cores with
-`taskset -c 0,1`: 82.7 minutes, 155 CPU minutes, ending SIGNOFF PASS for
-`signoff/ota1.toml` and SIGNOFF OPEN for `signoff/zoom_adc.toml` with nothing
-failing outside `signoff/pending`). Every row is judged in that run. OTA1
-with its CMFB is simulated from its extracted layout in every bench that
-holds it, and every other block from its schematic. Offsets at 3 sigma are
-given as the larger magnitude of mean less and plus three sigma.
+`taskset -c 0,1`: 87.1 minutes, 170 CPU minutes by `time`, ending SIGNOFF
+PASS for both `signoff/ota1.toml` and `signoff/zoom_adc.toml`). Every row is
+judged in that run. OTA1 with its CMFB is simulated from its extracted
+layout in every bench that holds it, every other block from its schematic,
+and the model's rows come from the Python model with parameters simulated at
+the same corner. Offsets at 3 sigma are given as the larger magnitude of
+mean less and plus three sigma.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| OTA1 DC gain over +-300 mV | >= 46 dB | 61.27 | 63.15 | 54.98 |
-| OTA1 phase margin, integrating | >= 60 deg | 87.35 | 87.79 | 86.73 |
-| OTA1 CMFB phase margin | >= 50 deg | 86.74 | 85.97 | 87.42 |
-| Offset after CDS, 3 sigma of 30 | <= 300 uV | 115 | 41.8 | 246.2 |
+| OTA1 DC gain over +-300 mV, extracted layout | >= 46 dB | 61.27 | 63.15 | 54.98 |
+| OTA1 phase margin, integrating | >= 60 deg | 88.20 | 88.26 | 87.58 |
+| OTA1 CMFB phase margin | >= 50 deg | 88.67 | 89.38 | 89.10 |
+| Offset after CDS, 3 sigma of 30 | <= 300 uV | 72.7 | 26.9 | 155.5 |
 | OTA2 phase margin, integrating | >= 60 deg | 89.79 | 90.77 | 89.39 |
 | OTA2 CMFB phase margin | >= 50 deg | 88.98 | 88.42 | 89.03 |
-| Start-up, periods to 20 mV | <= 20 | 4 | 7 | 4 |
-| int1 common-mode error at release | +-10 mV | -5.082 | -5.404 | -5.338 |
-| Straddle margin, coarse path, 100 periods | >= 0 LSB | 0.6309 | 0.6533 | 0.3387 |
+| Start-up, periods to 20 mV | <= 20 | 1 | 7 | 3 |
+| int1 common-mode error at release | +-10 mV | -2.77 | -4.53 | -2.69 |
+| Straddle margin, coarse path, 100 periods | >= 0 LSB | 0.6536 | 0.6531 | 0.6543 |
 | Periods judged by the straddle row | >= 100 | 100 | 100 | 100 |
-| Straddle margin, whole converter, 8 periods | >= 0 LSB | 0.6345 | 0.652 | 0.644 |
-| Power at tt, references included | <= 500 uW | 100.3 |  |  |
-| DC error, 0.45 V | <= 0.1 LSB | 0.00202 | 0.00061 | 0.00334 |
-| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.00051, 0.00204 |  |  |
+| Straddle margin, whole converter, 8 periods | >= 0 LSB | 0.6537 | 0.6562 | 0.6544 |
+| Power at tt, references included | <= 500 uW | 101.7 |  |  |
+| DC error, 0.45 V | <= 0.1 LSB | 0.00004 | 0.00026 | 0.00095 |
+| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0024, 0.00021 |  |  |
+| SNDR, model, least of 8 noise draws | >= 100 dB | 102.21 | 104.07 | 100.71 |
+| Model against transistors, peak int1 swing | <= 15 % | 2.29 | 3.95 | 2.46 |
+| In-band noise rise with a -6 dBFS 40 kHz interferer (stretch) | <= 1 dB | -0.008 | 0.005 | 0.034 |
+| Logic: mismatches, comparisons | 0, >= 2000 | 0, 28193 |  |  |
+| Logic: unknown outputs after reset | 0 | 0 |  |  |
+| Logic: router violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 0.015, 0.227 |  |  |
 | OTA1 headroom (Vds - Vdsat) | >= 50 mV | 78.95 | 74.45 | 70.78 |
 | OTA1 headroom, 30 replica samples | >= 50 mV |  | 56.97 |  |
-| OTA1 CDS-phase margin | >= 60 deg | 92.66 | 94.84 | 90.83 |
-| DAC input switch resistance | <= 300 kOhm | 4.039 | 15.56 | 2.514 |
+| OTA1 CDS-phase margin | >= 60 deg | 97.20 | 100.68 | 95.13 |
+| DAC input switch resistance | <= 300 kOhm | 4.13 | 15.80 | 2.58 |
 | SAR and K wrong codes, 31 threshold inputs | 0 | 0 | 0 | 0 |
 | Comparator +-2 mV decisions differing | 0 | 0 | 0 | 0 |
-| Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.094 | 6.285 | 6.324 |
-| Phase non-overlap | >= 5 ns | 7.212 | 10.19 | 5.623 |
-| Early phases ahead of their phases | >= 2 ns | 3.001 | 4.175 | 2.271 |
-| clkf inside its window | >= 1 ns | 3.225 | 4.217 | 2.691 |
-| Comparator clock to ready, 1 mV | <= 5 ns | 1.633 | 2.409 | 1.344 |
-| Least sel setup before phi2 | >= 20 ns | 204.7 | 192.8 | 211.9 |
+| Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.09 | 6.29 | 6.32 |
+| Phase non-overlap | >= 5 ns | 7.21 | 10.19 | 5.62 |
+| Early phases ahead of their phases | >= 2 ns | 3.00 | 4.17 | 2.27 |
+| clkf inside its window | >= 1 ns | 3.22 | 4.22 | 2.69 |
+| Comparator clock to ready, 1 mV | <= 5 ns | 1.63 | 2.41 | 1.34 |
+| Least sel setup before phi2 | >= 20 ns | 204.5 | 192.2 | 211.8 |
 
 OTA1 drawn (`signoff/ota1.toml`, same run): DRC clean in the kit's KLayout
 deck and in Magic's rules, LVS matched, 5837.5 um2 (bounding box 50.4 x 115.9
-um, the CMFB capacitors included), and on the extracted netlist:
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| OTA1 DC gain, extracted layout | >= 46 dB (goal 52) | 61.27 | 63.15 | 54.98 |
+um, the CMFB capacitors included), gain 61.27, 63.15 and 54.98 dB on the
+extracted netlist against the 46 dB row and the design's 52 dB goal.
 
 ![OTA1 layout](doc/img/ota1_layout.png)
 
-The power figure includes the charge drawn from vrefp and vrefn, 5.5 uW at
-tt. In the whole-converter run of zoom_tone, OTA1's differential output
-settled at the end of phi2 peaks at 136.2 to 136.6 mV over the three
-corners. The model rows (SNDR, model agreement, the interferer stretch
-row) and the logic rows are not built yet and stand in `signoff/pending`,
-with two crossed-corner misses of OTA1's headroom (`doc/crossed_corners.md`).
+The model's noise in band at ff_hot, in the same run, is 2.86 uV of kT/C,
+2.49 uV of OTA1 thermal noise (an estimate from .noise), 0.14 uV of OTA1
+flicker noise after the CDS and 0.001 uV from DAC mismatch after DWA, and
+3.84 uV in all over its eight draws (SNDR 102.0 dB in their mean). The power
+figure includes the charge drawn from vrefp and vrefn, 7.0 uW at tt. The
+flow puts 5.52 ns from ready to the SAR register's outputs and 2.65 ns from
+ready to sel at its slow corner, against the 0.3 ns that the co-simulation
+gives the logic, so the SAR's six cycles take up to 31 ns longer and the
+least sel setup shrinks from 192.2 ns to about 158 ns, still above its
+20 ns. Two crossed-corner misses of OTA1's headroom stand in
+`signoff/pending` (`doc/crossed_corners.md`).
 
 ## 3 Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, KLayout
-with its Python module (`$PYTHON_EXE`), Magic and Netgen, the SKY130 kit
-under `$PDK_ROOT`, Python 3 and GNU make. Only a run whose last line reads
-SIGNOFF PASS is signed off. Until every row is met, a run ends SIGNOFF OPEN,
-and `signoff/pending` lists what is still open with its reason.
+together with ngspice 45 (with d_cosim and Icarus), Icarus Verilog,
+OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with its Python module
+(`$PYTHON_EXE`), Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, Python 3
+with the packages of `requirements.txt`, and GNU make. Only a run whose last
+line reads SIGNOFF PASS is signed off. Where a row is not met, a run ends
+SIGNOFF OPEN, and `signoff/pending` lists what is still open with its reason.
 
 Two commands do the set-up. The first converts a -1.5 dBFS 20 kHz tone at tt,
 on the coarse path for 103 periods and with the whole converter for 13, shows
 how far each run has come every 30 s, and prints the coarse codes, the
-straddle margins, power and swing (about 9 minutes on two cores, set by
-the coarse path's single run):
+straddle margins, power, swing and the model's swing beside it (8.1 minutes
+at revision 66e0af9, not pinned):
 
     make tone
 
-Until the model is built, the run ends with the model_agreement row not
-measured, and make reports that as an error. The second runs the tests of the project's own measurement code:
+The second runs the tests of the project's own measurement code and model:
 
     make test
 
 CI (`bash .ci/run`) builds the logic image and OTA1's layout, runs these
-tests, runs `signoff run` on each configuration in `signoff/` and prints
-`signoff/pending`. `make layout` writes OTA1's GDS to `build/gds/ota1.gds`
-from `layout/ota1.py` (no GDS is committed), and `make plots` redraws the
-committed picture of it, `doc/img/ota1_layout.png`, with
-`layout/plot_layout.py`. One bench at one corner runs with `make BENCH CORNER=NAME`,
-for example `make ota1_dc CORNER=ff_hot`. `make crossed` runs each block's
-shortest bench at six crossed corners and writes `doc/crossed_corners.md`.
+tests, runs `signoff run` on each configuration in `signoff/`, side by side,
+and prints `signoff/pending`. `make layout` writes OTA1's GDS to
+`build/gds/ota1.gds` from `layout/ota1.py` (no GDS is committed). `make
+plots`, after `make tone`, redraws the datasheet's curves in `doc/img/` with
+`doc/plots.py` from signoff sim runs at tt, and the layout picture with
+`layout/plot_layout.py`. One bench at one corner runs with `make BENCH
+CORNER=NAME`, for example `make ota1_dc CORNER=ff_hot`. `make crossed` runs
+each block's shortest bench at six crossed corners and writes
+`doc/crossed_corners.md`.
 
 ## 4 Verification
 
 Every row of the specification is a row of `signoff/zoom_adc.toml`, which
 includes the locked limits, and every row is judged by `signoff run` at tt,
-ss_cold and ff_hot in CI. OTA1 with its CMFB is drawn: in both
-configurations it has its layout, and every bench that holds it simulates
-the netlist that signoff extracts from that layout (capacitance only).
-`signoff/ota1.toml` signs off the drawn cell alone: DRC (the kit's KLayout
-deck and Magic's rules), LVS (Magic and Netgen), extraction, and OTA1's gain
-row on the extracted netlist, with the bias block's schematic as the source
-of its gate voltages. The benches are plain ngspice decks in `benches/`, with the stimulus through a real source
+ss_cold and ff_hot in CI, or at tt where the row says so. OTA1 with its
+CMFB is drawn: in both configurations it has its layout, and every bench
+that holds it simulates the netlist that signoff extracts from that layout
+(capacitance only). `signoff/ota1.toml` signs off the drawn cell alone: DRC
+(the kit's KLayout deck and Magic's rules), LVS (Magic and Netgen),
+extraction, and OTA1's gain row on the extracted netlist, with the bias
+block's schematic as the source of its gate voltages. The benches are plain
+ngspice decks in `benches/`, with the stimulus through a real source
 impedance and each block loaded by its next stage. The leaf blocks are the
 cells of the configuration, and the decks include the parents (int1, dac31,
 int2, sar, ctrl, zoom_adc). The logic runs inside the transients through
@@ -129,23 +142,55 @@ The converter rows rest on three benches. zoom_tone converts the -1.5 dBFS
 the DAC units as one instance of m = 31, SAR, clkgen and the logic without
 its line buffers) for 2 lead-in and 100 judged periods, and with the whole
 converter for 5 lead-in and 8 judged periods about the tone's zero crossing,
-where it also judges the straddle over its own periods. sel_setup is the
-lesser of the coarse path's figure, read at the logic's pins, and the whole
-converter's, read after the line buffers. zoom_dc converts a DC input for 5
-lead-in and 6 judged periods and corrects its sinc2 window with int1's
-change of state over the window. startup ramps both supplies from 0 V and
-runs 12 periods after the ramp. The lead-in periods cover the reset
-synchroniser, the CMFB preset and the two periods of reset that follow it. ota1_op and vcmo_mc
-run through `benches/headroom.py`, which finds each of OTA1's stacked devices
-by its nets in the netlist under simulation (extraction renames devices and
-splits them into fingers) and takes Vds - Vdsat of every finger. The project's
-own measurement code is in `zoomadc/`, with its tests in `tests/`.
+where it also judges the straddle over its own periods. The input is read
+at phi1e's fall, when the modulator holds it. sel_setup is the lesser of the
+coarse path's figure, read at the logic's pins, and the whole converter's,
+read after the line buffers. zoom_dc converts a DC input for 5 lead-in and 6
+judged periods and corrects its sinc2 window with int1's change of state
+over the window. startup ramps both supplies from 0 V and runs 12 periods
+after the ramp. The lead-in periods cover the reset synchroniser, the CMFB
+preset and the two periods of reset that follow it. ota1_op and vcmo_mc run
+through `benches/headroom.py`, which finds each of OTA1's stacked devices by
+its nets in the netlist under simulation and takes Vds - Vdsat of every
+finger.
 
-Two planted faults, each a patch in `tests/faults/` that signoff applies to a
-copy, are [[fault]] entries of `signoff/ota1.toml`: a circuit slip (the P
+The model, `zoomadc/model.py`, runs the modulator's difference equations
+period by period: the SAR with its thresholds, the clamp, n = K - 1 + 3 bs,
+DWA over 31 units with the kit's MIM mismatch, int1 with the leak of OTA1's
+gain curve and its slewing and settling, int2 with OTA2's gain and settling,
+and the noise of kT/C, OTA1's thermal and flicker noise injected per sample.
+The bench `model` (`benches/model.py`) simulates its parameters at the corner
+through `zoomadc/blocks.py` and the decks `benches/blocks_*.sp`: the MIM
+arrays, OTA1's gain curve and common-mode error with the SC CMFB's steady
+state, OTA1's .noise (input-referred, and the summing nodes' noise that each
+phase leaves behind), OTA1 and OTA2 step responses in their integrator
+feedback, and OTA2's gain. With the tone's amplitude set (row sndr) it
+prints the least SNDR of eight noise draws of 2^18 periods at -1.5 dBFS and
+the in-band noise by source; without it (row interferer) the interferer
+case, a DC input at 0.79 V and a 0 dBFS overload with its recovery. zoom_tone
+runs the model on its whole-converter stimulus from the same state, with
+comp_fine's bits taken from the transistors (design notes, section 1.8), for
+the model_agreement row.
+
+The logic's benches are command benches with no corners:
+`benches/logic.py bench` runs the self-checking testbench
+`benches/logic_bench.sv` around a reference model of the sequencer, clamp,
+DWA, late flag and reset sequence (random answers, stalled comparators,
+rst_n released at 15 points of the period), `benches/logic.py reset` the
+reset test `benches/logic_reset.sv`, and `benches/logic_flow.py` takes
+`rtl/zoom_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd
+(`flow/zoom_ctrl/`, slow and fast Liberty at -40 C and 1.60 V and 1.95 V, a
+5 % derate). The project's own measurement code is in `zoomadc/` and the
+benches' runners, with their tests in `tests/`.
+
+Four planted faults, each a patch in `tests/faults/` that signoff applies to
+a copy, are [[fault]] entries: in `signoff/ota1.toml` a circuit slip (the P
 cascodes biased from vcn, followed by the layout) that the gain row catches,
 and a layout slip (two terminals of a CMFB switch chain swapped) that lvs
-catches.
+catches; in `signoff/zoom_adc.toml` a circuit slip that moves a model figure
+(the DAC units drawn 4 x 4 um, SNDR 95.2 dB at ff_hot in a signoff sim run
+of the patched tree) that the sndr row catches, and a logic slip (the DWA
+pointer wrapping at 32) that the logic bench catches.
 
 Status by view:
 
@@ -153,51 +198,42 @@ Status by view:
 |---|---|---|---|---|---|---|
 | ota1 with its CMFB | circuits/ota1.sp | layout/ota1.py | clean | match | capacitance | extracted netlist |
 | all other blocks | circuits/*.sp | not drawn | | | | schematic with estimated wire loads |
-| zoom_ctrl | rtl/zoom_ctrl.sv | not placed | | | | RTL under d_cosim |
+| zoom_ctrl | rtl/zoom_ctrl.sv | routed by flow/zoom_ctrl, not placed in the IP | 0 router violations | | the flow's own | RTL under d_cosim |
+| model | zoomadc/model.py | | | | | parameters simulated at each corner |
 
 The CPU time of each bench in the CI run named in section 2 is given below.
 zoom_tone's figure comes from the CPU seconds a period that the bench prints
-for its two runs (5.5 to 6.0 s for the coarse path, 33.2 to 35.1 s for the
-whole converter on gear), and the others from the length of each run. Each
-zoom_tone job runs two simulations, so at times three simulations shared
-the two cores, and the run lengths of the other benches then overstate
-their CPU time. During that run `make crossed` and `make tone` ran on other
-cores of the machine. The whole CI run took 155 CPU minutes by `time`; the
-table adds up to 152, and the rest is the layout checks, extraction and the
-two fault runs of `signoff/ota1.toml`.
+for its two runs (4.7 to 5.6 s for the coarse path, 35.8 to 39.8 s for the
+whole converter on gear) with its block simulations, and the others from the
+length of each run. The two configurations ran side by side, and each
+zoom_tone job runs its two transients and six block decks at once, so at
+times more simulations than cores were running and the run lengths
+overstate CPU time. The whole CI
+run took 170 CPU minutes by `time`.
 
 | Bench | Runs | CPU minutes | Notes |
 |---|---|---|---|
-| zoom_tone | 3 | 51.5 | coarse path 103 periods and whole converter 13 periods, both on gear, per corner |
-| cds_offset | 90 | 21.5 | 30 samples per corner, int1 with the extracted OTA1 |
-| zoom_dc | 5 | 21.3 | 11 periods, trapezoidal rule at xtrtol 7 |
-| startup | 3 | 15.4 | 14 periods, trapezoidal rule at xtrtol 7 |
-| sar_codes | 3 | 11.3 | 33 periods of the SAR, gear |
-| comp_offset | 90 | 10.7 | 30 samples per corner |
-| ota1_dc (both configurations) | 6 | 10.3 |  |
-| ota2_loop | 3 | 2.6 |  |
-| cmfb1_loop | 3 | 1.7 |  |
-| ota1_loop | 3 | 1.6 |  |
-| ota1_cds_pm | 3 | 1.6 |  |
-| vcmo_mc | 30 | 1.4 | 30 samples at ss_cold |
-| the other six benches | 18 | 1.2 | clkgen_timing, comp_tolerance, comp_speed, cmfb2_loop, ota1_op, switch_ron |
-| Total of the table | | 152 | |
+| zoom_tone | 3 | 53 | coarse path 103 periods and whole converter 13 periods, both on gear, and the model's block simulations, per corner |
+| zoom_dc | 5 | 25.1 | 11 periods, trapezoidal rule at xtrtol 7 |
+| cds_offset | 90 | 21.7 | 30 samples per corner, int1 with the extracted OTA1 |
+| logic_flow | 1 | 14.9 | synthesis to routed layout on one core, slow and fast Liberty |
+| startup | 3 | 13.9 | 14 periods, trapezoidal rule at xtrtol 7 |
+| comp_offset | 90 | 12.1 | 30 samples per corner |
+| sar_codes | 3 | 10.0 | 33 periods of the SAR, gear |
+| model | 6 | 4.8 | block simulations and the model, two runs per corner |
+| ota2_loop, ota1_loop, cmfb1_loop | 9 | 8.5 | |
+| ota1_dc, ota1_cds_pm, vcmo_mc | 36 | 4.5 | |
+| the other eight benches | 20 | 1.4 | clkgen_timing, comp_tolerance, comp_speed, cmfb2_loop, ota1_op, switch_ron, logic_bench, logic_reset |
+| faults of zoom_adc.toml | 2 | 2.6 | sndr at three corners with the small units, logic_failures |
+| signoff/ota1.toml | | 13 | run length of the configuration: DRC, LVS, extraction, ota1_dc and its two fault runs |
 
-CI fits two cores within 110 minutes: 82.7 minutes pinned to two cores,
-155 CPU minutes, against 54.2 minutes and 106 CPU minutes for the CI run of
-8cc4214, before OTA1 was drawn. The extracted OTA1 has 130 transistors
-(dummies included) and 321 wiring capacitors against the 41 transistor
-instances of the schematic, which doubled cds_offset and raised a whole-converter period
-from 26 to 28 CPU seconds to 33 to 35; the fault runs and layout checks of
-`signoff/ota1.toml` add about 10 minutes. The earlier cuts are in design
-notes section 1.5: the clock and line drivers are single devices of m
-fingers, the coarse path lumps the 31 input halves of the DAC units into one
-instance and runs the logic without its line buffers, sar_codes runs that
-logic too, zoom_dc judges 6 periods instead of 10 and startup runs 12
-periods after the ramp instead of 16. `make tone` took 8 minutes 37 seconds
-pinned to two cores (`taskset -c 6,7 make tone` at revision 6500c8a, while
-this CI run held cores 0 and 1), with a whole-converter period at 31.1 CPU
-seconds.
+CI fits two cores within 110 minutes: 87.1 minutes pinned to two cores and
+170 CPU minutes, against 82.7 minutes and 155 CPU minutes for the CI run of
+6500c8a. ota1_dc now takes the small-signal gain at 13 points (9 s a run
+against 81 s), and the two configurations run side by side, which recovered
+most of what the model, the flow and the logic benches added. A machine
+that spends 1.5 times the CPU on the same runs would not finish within
+110 minutes.
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`, the failures met during design in
