@@ -17,7 +17,7 @@ def params(**changes):
     base = model.Parameters(
         vref=0.8, temp_c=27.0, cs=31 * UNIT, cint1=21 * UNIT, cp1=0.3e-12, csam2=150e-15, cadd2=450e-15,
         cint2=600e-15, unit_area_um2=31.36, ota1_gain=((-0.8, 1e5), (0.0, 1e5), (0.8, 1e5)), ota1_tau=20e-9,
-        ota1_slew=10e6, ota1_cm_error=0.0, ota1_noise_white=10e-9, ota1_noise_1khz=10e-9,
+        ota1_slew=10e6, ota1_noise_white=10e-9, ota1_noise_1khz=10e-9,
         ota1_held_phase1=60e-6, ota1_held_phase2=50e-6, ota2_gain=1e5,
         ota2_tau=20e-9, ota2_slew=10e6, noise=False, mismatch=False)
     return replace(base, **changes)

@@ -15,11 +15,14 @@ holds at the fall of phi1e. In phi2 int1 integrates the residue:
 
 p and g carry the finite OTA gain of an SC integrator with a parasitic
 capacitance on its summing node, and y1 also loses what OTA1 has not
-settled by the end of phi2 (slewing, then one pole).
+settled by the end of phi2 (slewing, then one pole). OTA1's gain is taken
+from its curve over the differential output, measured with the SC CMFB's
+steady state, so the CMFB's common-mode error sets where the curve lies
+and how far the output swings before it is clipped.
 """
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import signal
@@ -68,7 +71,6 @@ class Parameters:
     ota1_gain: tuple                # (differential output, gain) pairs
     ota1_tau: float
     ota1_slew: float
-    ota1_cm_error: float
     ota1_noise_white: float         # input-referred, V/rtHz
     ota1_noise_1khz: float
     ota1_held_phase1: float         # summing nodes' white noise at the end of phi1, V rms
@@ -81,7 +83,6 @@ class Parameters:
     seed: int = 1
     noise: bool = True
     mismatch: bool = True
-    extra: dict = field(default_factory=dict)
 
     @property
     def a1(self):
@@ -120,7 +121,7 @@ def parameters(figures, vref, **options):
             cp1=figures["ota1_input_cap_f"], csam2=figures["csam2_f"], cadd2=figures["cadd2_f"],
             cint2=figures["cint2_f"], unit_area_um2=figures["unit_area_um2"], ota1_gain=curve,
             ota1_tau=figures["ota1_tau_s"], ota1_slew=figures["ota1_slew_v_per_s"],
-            ota1_cm_error=figures["ota1_cm_error_v"], ota1_noise_white=figures["ota1_noise_white_v_rthz"],
+            ota1_noise_white=figures["ota1_noise_white_v_rthz"],
             ota1_noise_1khz=figures["ota1_noise_1khz_v_rthz"], ota1_held_phase1=figures["ota1_sampled_phase1_v"],
             ota1_held_phase2=figures["ota1_sampled_phase2_v"], ota2_gain=10 ** (figures["ota2_gain_db"] / 20),
             ota2_tau=figures["ota2_tau_s"], ota2_slew=figures["ota2_slew_v_per_s"])
