@@ -606,6 +606,44 @@ ac run. ota1_dc passes each point's figures to the const plot as text.
 zoom_tone now reads the input at phi1e's fall: 0.654 LSB at tt against
 0.630 at phi1's fall (signoff sim runs).
 
+**The flow dropped the comparator's setup check.** The first full flow run
+had no setup check of cmp against ready and took its hold check on the
+wrong edge, through a slip in the first constraints. cmp is now timed
+against a virtual copy of ready that it leads by the comparator's or2_2
+(0.09 ns in the fast Liberty), with its hold taken from go falling at its
+own pin; the constraints were checked through a write_sdc and read_sdc
+round trip. The setup slack that it leaves, 0.015 ns at the slow corner in
+the CI run of 9bd2f69, rests on that lead, which is about 0.22 ns at the
+slow corner.
+
+**Clock nets without parasitics.** The clock tree named its buffers after
+the bracketed port pins_in[3], and those names were lost on the way through
+SPEF, so the final timing took the clock nets as ideal wires. A script after
+the tree renames its cells and nets, and the report fails if any loaded
+driver has no parasitics.
+
+**Router shorts on nets that carry clk as data.** The tree builder grew
+trees with wide spacing on nets that carry clk as data, such as go's
+gate, and the router could not clear their shorts. The tree is
+built without non-default rules (``-apply_ndr none``).
+
+**The kit's adder cells slowed K to sel.** Mapped to the kit's half and full
+adders, the clamp and DWA adders took 11.3 ns from ready to the sel
+registers at the slow corner against 8.0 ns as plain gates. The flow leaves
+the adder map empty.
+
+**The SAR register is unknown for up to a period after reset.** The reset
+test found trial and go unknown from rst_n falling until clk next falls,
+because the SAR register is cleared only while clk is low, not by the reset.
+No switch acts on them in that time (the integrators are held and go only
+clocks the comparator), so the reset test checks every output from one
+period after rst_n falls, and the RTL is unchanged.
+
+**The spectrum file's header broke the plot.** The model bench wrote the
+tone's frequency on the line that names the columns, and doc/plots.py read
+a column name with a comma in it. The tone is now on a comment line of its
+own.
+
 1.9 Open failures
 -----------------
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zoomadc import spice
+from zoomadc import measure, spice
 from zoomadc.measure import MeasureError, column, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -282,25 +282,12 @@ def positive(log, name):
 
 
 def read_table(path, names):
-    """Named columns of a text table whose first line holds the column names."""
-    try:
-        with open(path) as stream:
-            header = [word.lower() for word in stream.readline().split()]
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    missing = [name for name in names if name.lower() not in header]
+    """The named columns of a text table whose first line holds the column names."""
+    table = measure.read_table(path)
+    missing = [name for name in names if name.lower() not in table]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path} holds a line that is not numbers") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path} has {data.shape} values for {len(header)} columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    return {name: data[:, header.index(name.lower())] for name in names}
+    return {name: table[name.lower()] for name in names}
 
 
 # ---------------------------------------------------------------------------

@@ -22,27 +22,33 @@ class MeasureError(Exception):
 # ---------------------------------------------------------------------------
 # Waveform files
 # ---------------------------------------------------------------------------
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """Columns of a text table whose first line names them, by lower-case name."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
             rows = [line.split() for line in stream if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if len(header) < 2 or header[0] != "time":
-        raise MeasureError(f"{path} has no 'time ...' header")
     try:
         data = np.array(rows, dtype=float)
     except ValueError:
         raise MeasureError(f"{path} holds a line that is not numbers") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+    if not header or data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
         raise MeasureError(f"{path} has {data.shape} values for {len(header)} columns")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path} has time that does not rise")
     return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    waves = read_table(path)
+    if len(waves) < 2 or next(iter(waves)) != "time":
+        raise MeasureError(f"{path} has no 'time ...' header")
+    if np.any(np.diff(waves["time"]) <= 0):
+        raise MeasureError(f"{path} has time that does not rise")
+    return waves
 
 
 def column(waves, name):
