@@ -14,7 +14,7 @@ PLOT_RUNS := build/plots
 
 VVP     := build/rtl/zoom_ctrl.vvp
 BENCHES := ota1_dc ota1_loop cmfb1_loop cds_offset ota1_op ota1_cds_pm vcmo_mc \
-           ota2_loop cmfb2_loop comp_offset comp_speed clkgen_timing \
+           ota2_loop cmfb2_loop comp_offset comp_speed clkgen_timing fine_hold \
            switch_ron sar_codes comp_tolerance startup zoom_dc zoom_tone \
            model logic_bench logic_reset logic_flow
 TONE    := build/signoff/tone
@@ -98,7 +98,7 @@ CROSSED_RUNS    := build/crossed/runs
 CROSSED_CORNERS := sf_cold fs_cold ff_hot_low ss_hot ss_cold_low_rc ff_hot_high_rc
 CROSSED_BENCHES := ota1_op ota1_dc ota1_loop cmfb1_loop ota1_cds_pm cds_offset \
                    vcmo_mc ota2_loop cmfb2_loop comp_speed comp_offset \
-                   switch_ron sar_short clkgen_timing
+                   switch_ron sar_short clkgen_timing fine_hold
 CROSSED_SAMPLED := cds_offset vcmo_mc comp_offset
 SAR_SHORT_CODES := 0 1 15 16 29 31
 

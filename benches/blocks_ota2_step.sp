@@ -47,7 +47,7 @@ Lsb     fb    sb    1e9
 Ecm     tset  0     vol='v(xota.vbn) + (v(outp) + v(outn))/2 - v(vcm)'
 Lcm     tset  cm    1e9
 
-* wiring, and comp_fine on the outputs
+* wiring, and the switches of comp_fine's pair, which holds in phi1
 Cwsa    sa    0     3f
 Cwsb    sb    0     3f
 Cwp     outp  0     20f

@@ -5,6 +5,7 @@ cmfb2_loop
 * The int2 network is rebuilt around ota2 with the same capacitors, switches
 * and comparator load. The loop is broken between the CMFB output and the
 * tail gate, which ota2 brings out as separate pins.
+.include $ROOT/circuits/fine.sp
 
 * ---------------------------------------------------------------------------
 * Supplies, references and bias
@@ -40,6 +41,10 @@ rp1   p1src  phi1  1k
 rp1b  p1bsrc phi1b 1k
 rp2   p2src  phi2  1k
 rp2b  p2bsrc phi2b 1k
+vp2e  p2esrc 0 0
+vp2eb p2ebsrc 0 {vddd}
+rp2e  p2esrc  phi2e  1k
+rp2eb p2ebsrc phi2eb 1k
 vrst  rst  0 0
 vrstb rstb 0 {vddd}
 
@@ -62,12 +67,12 @@ xcsn  ln    rn    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 
 xslpn lp   phi2  in1p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xslpp lp   phi2b in1p vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrpn rp   phi2  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrpp rp   phi2b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrpn rp   phi2e vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrpp rp   phi2eb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xslnn ln   phi2  in1n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xslnp ln   phi2b in1n vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrnn rn   phi2  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrnp rn   phi2b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrnn rn   phi2e vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrnp rn   phi2eb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlpn lp   phi1  vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlpp lp   phi1b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrpn rp   phi1  sb   vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,10 +97,10 @@ cwsa  sa   0 3f
 cwsb  sb   0 3f
 
 * ---------------------------------------------------------------------------
-* comp_fine on the outputs, in reset
+* comp_fine with its sampling pair on the outputs, in reset
 * ---------------------------------------------------------------------------
 vckf  ckf 0 0
-xfine outp outn ckf fop fon frdy vddd vssd strongarm
+xfine outp outn ckf phi2e phi2eb fop fon frdy vddd vssd fine
 cfop  fop  0 20f
 cfon  fon  0 20f
 cfrdy frdy 0 20f
@@ -131,6 +136,8 @@ while ph < 2
     alter vp1b dc = $&const.vdl
     alter vp2  dc = $&const.vdl
     alter vp2b dc = 0
+    alter vp2e  dc = $&const.vdl
+    alter vp2eb dc = 0
   end
   * operating point with the output common mode at vcm
   let lo = 0.2

@@ -5,6 +5,7 @@
 .include $ROOT/circuits/dac31.sp
 .include $ROOT/circuits/int1.sp
 .include $ROOT/circuits/int2.sp
+.include $ROOT/circuits/fine.sp
 .include $ROOT/circuits/sar.sp
 .include $ROOT/circuits/ctrl.sp
 .include $ROOT/circuits/zoom_adc.sp

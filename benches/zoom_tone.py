@@ -16,7 +16,7 @@ from zoomadc import blocks, converter, measure, model, spice  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COARSE_PARENTS = ["sar", "ctrl"]
-WHOLE_PARENTS = ["dac31", "int1", "int2", "sar", "ctrl", "zoom_adc"]
+WHOLE_PARENTS = ["dac31", "int1", "int2", "fine", "sar", "ctrl", "zoom_adc"]
 
 # ---------------------------------------------------------------------------
 # Run lengths
@@ -122,9 +122,13 @@ def coarse_figures(deck, corner):
 # Whole converter
 # ---------------------------------------------------------------------------
 WHOLE_SEL = [f"v(xdut.sel{unit})" for unit in range(31)]
+FINE_INPUTS = converter.comparator_inputs((ROOT / "circuits" / "fine.sp").read_text(),
+                                          (ROOT / "circuits" / "zoom_adc.sp").read_text(), "zoom_adc")
+HOLDS = ["v(xdut.clkf)", "v(xdut.phi2e)", *[f"v(xdut.xint2.{plate})" for plate in ("lp", "rp", "ln", "rn")],
+         *[f"v(xdut.{net})" for net in FINE_INPUTS]]
 WHOLE_VECTORS = ["v(clk)", "v(inp)", "v(inn)", "v(xdut.phi1e)", "v(xdut.phi2)", "v(xdut.rst)", "v(xdut.y1p)",
                  "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)", *converter.k_names(), *converter.dout_names(),
-                 *WHOLE_SEL]
+                 *WHOLE_SEL, *[name for name in HOLDS if name not in ("v(xdut.y2p)", "v(xdut.y2n)")]]
 SUPPLIES = {"analog": ("vsa", "vdd"), "digital": ("vsd", "vddd"), "vrefp": ("vrp", "vrefp"), "vrefn": ("vrn", "vrefn")}
 
 
@@ -165,6 +169,14 @@ def whole_figures(deck, log, corner):
         raise measure.MeasureError(f"{deck.name} gave {k.size} periods, not {WHOLE_JUDGED}")
     margins = straddle(waves, judged, k, "v(xdut.phi1e)", supply, vref)
 
+    # The values that comp_fine and Csam2 hold, as the fine_hold bench
+    # reads them, over the judged periods. At this run's tolerance the
+    # comparator's fast nodes are integrated coarsely, and its pair reads
+    # about 9 % low at clkf's midpoint though it held int2's output within
+    # 0.3 mV up to clkf's onset; the fine_hold bench, at trtol 1, judges it.
+    held = converter.held_values(waves, supply, judged, FINE_INPUTS, prefix="xdut.")
+    fine_hold, csam2_hold = converter.hold_errors_mv(held)
+
     # OTA1's output settled at the end of each phi2, just ahead of the
     # rising edge, and its whole excursion over the judged periods. The
     # state at the end of the lead-in starts the model.
@@ -180,8 +192,10 @@ def whole_figures(deck, log, corner):
                "power_reference_uw": power["vrefp"] + power["vrefn"],
                "whole_straddle_margin_lsb": float(margins.min()),
                "swing_peak_mv": 1e3 * float(np.max(np.abs(settled))),
-               "swing_transient_mv": 1e3 * float(np.max(np.abs(swing[inside])))}
-    record = {"settled": settled, "bs": (dout - k + 1) // 3, "k": k,
+               "swing_transient_mv": 1e3 * float(np.max(np.abs(swing[inside]))),
+               "whole_fine_hold_mv": fine_hold,
+               "whole_csam2_hold_mv": csam2_hold}
+    record = {"settled": settled, "bs": (dout - k + 1) // 3, "k": k, "int2": held["fine"],
               "y1": float(measure.sample(time, swing, [first])[0]),
               "y2": float(measure.sample(time, second, [first])[0])}
     return figures, record
@@ -195,25 +209,29 @@ def model_figures(figures, record, corner):
 
     The model runs noiseless and without mismatch, as the transient does,
     from int1's and int2's state at the end of the lead-in, on the tone at
-    the modulator's and the SAR's sampling instants. comp_fine's bits are
-    the transistors': it decides about 8 ns into OTA1's open-loop excursion
-    at the phase edge, which moved int2's output by up to 44 mV in a run at
-    tt, so a bit near zero can go either way, and one other bit moves int1
-    by a1 x 3 LSB. model_bs_differ counts the bits that the model's own
-    comparator would have taken otherwise.
+    the SAR's sampling instant and at the modulator's, moved earlier by
+    OTA1's lag through the CDS short (input_delay), and takes its bits from
+    its own comparator, the sign of int2's output. Each bit that differs
+    from comp_fine's is printed with the value that comp_fine held at its
+    decision and the model's int2 output; model_bs_differ counts them.
     """
     vref = corner["vrefp"] - corner["vrefn"]
     params = model.parameters(figures, vref, noise=False, mismatch=False)
     amp = measure.dbfs_amplitude(corner["amp_dbfs"], vref)
     phase = math.radians(tone_phase(WHOLE_LEAD + WHOLE_JUDGED // 2, corner["fin_hz"]))
-    sar, mod = model.tone(amp, corner["fin_hz"], WHOLE_JUDGED, phase, start=WHOLE_LEAD)
+    sar, mod = model.tone(amp, corner["fin_hz"], WHOLE_JUDGED, phase, start=WHOLE_LEAD,
+                          delay=params.input_delay)
     i2 = model.int2_state(params, record["y1"], record["y2"])
-    run = model.simulate(params, sar, mod, y1=record["y1"], i2=i2, decisions=record["bs"])
+    run = model.simulate(params, sar, mod, y1=record["y1"], i2=i2, decisions=None)
     modelled = run.y1[:record["settled"].size]
+    differ = np.nonzero(run.bs != record["bs"])[0]
+    for period in differ:
+        print(f"bit_differs: period {period} transistor {record['bs'][period]} model {run.bs[period]}"
+              f" int2 {1e3 * record['int2'][period]:.2f} mV, model {1e3 * run.y2[period]:.2f} mV")
     return {"model_swing_peak_mv": 1e3 * float(np.max(np.abs(modelled))),
             "swing_error_pct": measure.peak_error_pct(modelled, record["settled"]),
             "model_k_differ": int(np.sum(run.k != record["k"])),
-            "model_bs_differ": int(np.sum((run.y2 >= 0).astype(int) != record["bs"]))}
+            "model_bs_differ": int(differ.size)}
 
 
 def main():

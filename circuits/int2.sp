@@ -2,7 +2,7 @@
 * int2.sp  Second integrator with feed-forward capacitor
 * ---------------------------------------------------------------------------
 
-.subckt int2 in1p in1n outp outn vcm vcmo phi1 phi1b phi2 phi2b rst rstb pre ib2 vdda vssa vddd vssd
+.subckt int2 in1p in1n outp outn vcm vcmo phi1 phi1b phi2 phi2b phi2eb rst rstb pre ib2 vdda vssa vddd vssd
 
 * ---------------------------------------------------------------------------
 * OTA2
@@ -32,17 +32,23 @@ xcsn  ln    rn    sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66                      
 * Csam2 tracks only once pre has fallen. While OTA1's outputs float in the
 * CMFB preset, its charge would carry OTA1's head-tail imbalance into vcmo
 * every period and lift vcmo by up to 20 mV, against which Cc is preset.
-xtrk  phi2b pre   vssd vssd vddd vddd track  sky130_fd_sc_hd__nor2_1                $ phi2 and not pre
-xtrkb track vssd  vssd vddd vddd trackb      sky130_fd_sc_hd__inv_1
+xtrk  phi2b  pre  vssd vssd vddd vddd track  sky130_fd_sc_hd__nor2_1                $ phi2 and not pre
+xtrkb track  vssd vssd vddd vddd trackb      sky130_fd_sc_hd__inv_1
+
+* The vcmo-side plates open on phi2e, with Cint1's series switch, and fix
+* Csam2's charge there. From then on OTA1 has no feedback and its outputs
+* run off, which the input-side plates, opening with phi2, no longer see.
+xtre  phi2eb pre  vssd vssd vddd vddd tracke sky130_fd_sc_hd__nor2_1                $ phi2e and not pre
+xtreb tracke vssd vssd vddd vddd trackeb     sky130_fd_sc_hd__inv_1
 
 xslpn lp    track in1p  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
 xslpp lp    trackb in1p  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xsrpn rp    track vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xsrpp rp    trackb vcmo  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xsrpn rp    tracke vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xsrpp rp    trackeb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
 xslnn ln    track in1n  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
 xslnp ln    trackb in1n  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xsrnn rn    track vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
-xsrnp rn    trackb vcmo  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xsrnn rn    tracke vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
+xsrnp rn    trackeb vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
 
 xdlpn lp    phi1  vcmo  vssa sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
 xdlpp lp    phi1b vcmo  vdda sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 150 fF, settles well inside a phase
@@ -70,7 +76,7 @@ xronp outn  rstb  vcm   vdda sky130_fd_pr__pfet_01v8_lvt w=0.42  l=0.35 ad=0.121
 * ---------------------------------------------------------------------------
 * Wire load
 * ---------------------------------------------------------------------------
-* estimated routing to comp_fine and OTA1
+* estimated routing to comp_fine's sampling pair and OTA1
 cwop  outp  vssa  5f
 cwon  outn  vssa  5f
 cwsa  sa    vssa  3f

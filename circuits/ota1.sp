@@ -13,26 +13,28 @@
 * Core
 * ---------------------------------------------------------------------------
 * head source, 40 units of the vbp diode's 0.5 uA unit in ten groups.
-* Wide for a small Vdsat at ss_cold.
-XMhead0  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMhead1  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMhead2  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMhead3  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMhead4  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMhead5  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMhead6  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMhead7  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMhead8  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMhead9  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=4  l=2   m=4  ad=1.16 as=1.16 pd=8.58  ps=8.58
+* 8/1 units for a Vdsat of 51 mV at ss_cold (78 mV at 4/2), which pays
+* for the P pair's 41 mV more Vsg there.
+XMhead0  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMhead1  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMhead2  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMhead3  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMhead4  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMhead5  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMhead6  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMhead7  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMhead8  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMhead9  top  vbp  vdda vdda sky130_fd_pr__pfet_01v8     w=8  l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * P pair, well on vdda: the reverse body bias raises Vsg at ff_hot for headroom.
-* At equal Vsg at ss_cold, L = 1 leaves more Vsg - Vdsat at ff_hot than L = 0.5.
-XMpa    pa    inp  top  vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1        ad=23.2 as=23.2 pd=160.6 ps=160.6
-XMpb    pb    inn  top  vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1        ad=23.2 as=23.2 pd=160.6 ps=160.6
+* At ff, 85 C, 1.62 V the 32/1 pair has 56 mV more Vsg than an 80/1 pair
+* and 37 mV more Vdsat, which leaves 19 mV more for the pair and cascode.
+XMpa    pa    inp  top  vdda sky130_fd_pr__pfet_01v8_lvt w=32  l=1       ad=9.28 as=9.28 pd=64.58  ps=64.58
+XMpb    pb    inn  top  vdda sky130_fd_pr__pfet_01v8_lvt w=32  l=1       ad=9.28 as=9.28 pd=64.58  ps=64.58
 
-* P cascodes, same density as the pair so vcp tracks it
-XMpca   outn  vcp  pa   vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1        ad=23.2 as=23.2 pd=160.6 ps=160.6
-XMpcb   outp  vcp  pb   vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1        ad=23.2 as=23.2 pd=160.6 ps=160.6
+* P cascodes, ten times the pair's width: 33 mV less Vdsat than at 80/1
+XMpca   outn  vcp  pa   vdda sky130_fd_pr__pfet_01v8_lvt w=320 l=1       ad=92.8 as=92.8 pd=640.58 ps=640.58
+XMpcb   outp  vcp  pb   vdda sky130_fd_pr__pfet_01v8_lvt w=320 l=1       ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * N cascodes, same density as the pair so vcn tracks it
 XMnca   outn  vcn  na   vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5      ad=11.6 as=11.6 pd=80.58 ps=80.58

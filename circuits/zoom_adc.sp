@@ -18,12 +18,12 @@ xint1  inp inn vrefp vrefn vcmo
 +      sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30
 +      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb pre preb
 +      vbp vcp vcn vbn y1p y1n vdda vssa vddd vssd int1
-xint2  y1p y1n y2p y2n vcm vcmo phi1 phi1b phi2 phi2b rst rstb pre ib2 vdda vssa vddd vssd int2
+xint2  y1p y1n y2p y2n vcm vcmo phi1 phi1b phi2 phi2b phi2eb rst rstb pre ib2 vdda vssa vddd vssd int2
 
 * ---------------------------------------------------------------------------
 * Quantizers
 * ---------------------------------------------------------------------------
-xfine  y2p y2n clkf finep finen fready vdda vssa strongarm
+xfine  y2p y2n clkf phi2e phi2eb finep finen fready vdda vssa fine
 xsar   inp inn vrefp vrefn vcm d4 d3 d2 d1 d0 go phi2 phi2b phi2e phi2eb
 +      coutp coutn cready vdda vssa vddd vssd sar
 

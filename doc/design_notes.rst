@@ -644,8 +644,106 @@ tone's frequency on the line that names the columns, and doc/plots.py read
 a column name with a comma in it. The tone is now on a comment line of its
 own.
 
-1.9 Open failures
------------------
+1.9 Fine decision, OTA1 headroom and model fidelity
+---------------------------------------------------
+
+**comp_fine decided on OTA1's open-loop excursion.** clkf rises about
+7.6 ns after the edge, between phi2e falling and phi1e rising, while OTA1
+has no feedback and int2's output follows its outputs through Cadd2. In
+``make tone`` at tt int2's output had moved by up to 44 mV before the
+decision and once crossed zero. comp_fine now decides on its own sampling
+pair (circuits/fine.sp, 200 fF a side), which tracks int2's output in phi2
+and opens on phi2e, and Csam2's vcmo-side plates open on phi2e too. The
+fine_hold bench reads the pair within 0.69, 0.41 and 0.43 mV of int2's
+settled output and Csam2 within 0.10, 1.00 and 0.10 mV at tt, ss_cold and
+ff_hot (signoff sim runs of the schematic with OTA1 extracted).
+
+**The held pair read low at the converter's tolerance.** At the default
+truncation tolerance, and on gear at xtrtol 7 as the whole converter runs,
+the held pair seemed to lose 3 to 15 % of its value by clkf's midpoint, and
+2 of 6 bits went against the held sign. Both were integration error of the
+comparator's fast nodes: at trtol 1 the pair moves under 0.4 mV and every
+bit follows it, so fine_hold runs at trtol 1. zoom_tone prints the same
+figures over its judged periods (6.72 mV for the pair at tt), which no row
+judges for that reason.
+
+**Csam2 was read after its input plates had opened.** Read after phi2
+falls, the voltage across Csam2 was about 1.6 mV off at tt, because the
+input-side switches kick the floating plates by about 96 mV. The charge
+that phi1 passes on is fixed at phi2e, so Csam2 is read 1 ns before phi2
+falls.
+
+**A hold figure must follow the comparator's wiring.** Read on the pair's
+own nodes, the figure would not catch a comparator wired past the pair,
+because the pair still holds well. The bench takes the nets that the
+comparator's inputs are wired to from circuits/fine.sp and reads the figure
+there, so the planted fault fine_past_pair reads 38.6 mV at tt.
+
+**The model's MIM matching came from the other model set.** The model took
+0.47 % over the square root of the unit area, the mismatch of the continuous
+MIM models that the benches load. The kit's ngspice models give 2.8 % for
+cap_mim_m3_1, so a 7 x 7 um unit varies by 0.40 % at one sigma. The model
+now draws its units from the larger figure, and copies made with m count as
+one draw. It prints SNDR with DWA off from the same draws: 69.5 dB at every
+corner, against 102.2, 104.1 and 100.7 dB with DWA (signoff sim runs of the
+model before the OTA1 change of this section).
+
+**The model's int1 ran about 1.2 mV a period above the transistors'.** In
+phi1 OTA1 carries the DAC's tracking current through the CDS short, so its
+summing nodes stood 0.70 mV off their rest when phi1e fell (Cs/gm = 8.3 ns
+times the input's slope at tt). With the tone's phase turned by 180
+degrees, both that offset and the drift changed sign (zoom_tone runs at tt
+with the summing nodes saved). The capacitor deck now measures the lag and
+the bottom plates' delay, and the model holds the input 9.6 ns before phi1e
+falls at tt. With the transistors' bits, the agreement then read 0.10 % at
+tt and 0.05 % at ss_cold, against 2.29 and 3.95 % before.
+
+**int2's common mode depended on the integration method (R30).** The
+startup bench was run at ff_hot for 30 periods at trtol 1, on the
+trapezoidal rule at xtrtol 7 and (for 14 periods) on gear, with int2's
+summing nodes and CMFB node saved (circuits of e18f8f7). Released from
+reset with a zero input, int2's output common mode settled to -10 to
+-15 mV at trtol 1, to +4 to +9 mV on the trapezoidal rule, and was still at
+9 to 15 mV after 6 periods on gear. The CMFB node differed by under 0.5 mV
+between the methods. Both the summing nodes and the CMFB node hold only
+capacitors and are restored by switched capacitors (Csam2 pulls the summing
+nodes toward vcmo by about an eighth a period, the CMFB capacitors the
+output by a third), so the level at which they settle is set by the
+charge that the minimum switches inject, which each method integrates
+differently. At trtol 1 the summing nodes' common mode still rose about
+0.3 mV a period after 20 periods toward that level. No node drifts without
+bound, the common mode stays within 15 mV of vcm in every method, inside
+OTA2's input range and comp_fine's, and the circuit is unchanged. The
+startup row judges int2's common mode within 20 mV on the trapezoidal rule.
+The reference settles 10 to 15 mV below vcm, inside that band, and the
+trapezoidal rule puts it up to 24 mV higher, above vcm.
+
+**OTA1's P side had no headroom at ff, 85 C, 1.62 V (R28).** The 80/1 LVT P
+pair had only 0.43 V of source-gate voltage there, which left 83 mV for the
+pair and its cascode above their 0.10 V saturation voltages (headroom
+11.3 mV, vcmo_mc 1.8 to 31 mV). The pair is now 32/1 um, with 56 mV more
+source-gate voltage, and the cascode 320/1 um with 33 mV less saturation
+voltage, each drawn as its own island in the common-centroid row. The head
+units went from 4/2 to 8/1 um (saturation voltage 78 to 51 mV at ss_cold)
+to pay for the pair's 41 mV more source-gate voltage at ss_cold. The cell
+grew from 50 x 116 um to 90 x 133 um. The model's SNDR at ff_hot moved from
+100.71 to 100.77 dB: OTA1's white noise rose 5 %, and its input
+capacitance fell from 362 to 271 fF.
+
+**Bias mismatch ate the cold margins.** With 4/2 units in the 1 uA mirror,
+vcmo spread by 11.6 mV (one sigma) at ss_cold, and 8/4 units bring it to
+8.2 mV. Long devices in the vcp follower and its diodes (L = 8) gained
+about 3 mV of the P pair's drain-source voltage in the worst sample, and a
+2 % shorter replica tail resistor balances the head at ss_cold against the
+tail at ss, -40 C with low passives. The least vcmo_mc sample over the
+three locked and six crossed corners is 52.0 mV.
+
+**Latch-up distance in the taller head rows.** At 8 um tall, the upper
+pair of head rows lay more than 15 um from a well tap (LU.3 in Magic's
+rules). A tap strip now follows each pair of head rows.
+
+1.10 Open failures
+------------------
 
 In the CI run of 9bd2f69 (pinned to two cores, 87.1 minutes, 170 CPU
 minutes), with OTA1 simulated from its extracted layout, both configurations

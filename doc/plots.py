@@ -8,6 +8,7 @@ Usage: python3 doc/plots.py RUNS TONE OUT
 RUNS holds the signoff sim folders loop/, startup/ and model/, TONE the
 folder of `make tone`, and OUT receives the PNG files.
 """
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,6 +21,7 @@ import numpy as np  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SIZE = (6.0, 3.6)
 DPI = 110
+REVISION = "unknown"
 
 
 def table(path):
@@ -40,8 +42,24 @@ def one(folder, pattern):
     return found[0]
 
 
+def revision():
+    """Short hash of the checkout, marked when circuits, benches or the model differ from it."""
+    run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise SystemExit("plots: the revision cannot be read (git rev-parse failed)")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "zoomadc", "layout"],
+                             capture_output=True, text=True).stdout.strip()
+    return run.stdout.strip() + (" with uncommitted changes" if changed else "")
+
+
+def source(figure, view, run):
+    """Names the view and the run that made a curve, under the axes."""
+    figure.text(0.01, 0.005, f"{view}; {run}; revision {REVISION}", fontsize=6.5, color="dimgrey",
+                ha="left", va="bottom")
+
+
 def save(figure, path):
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     print(f"plots: wrote {path}")
@@ -61,6 +79,7 @@ def spectrum(runs, out):
     axes.set_ylabel("PSD (dBV$^2$/Hz)")
     axes.set_title("Model output, -1.5 dBFS tone, tt, 2$^{18}$ periods")
     axes.grid(True, which="both", linewidth=0.3)
+    source(figure, "Model, parameters simulated at tt with OTA1 extracted", "signoff sim model --corner tt")
     save(figure, out / "spectrum.png")
 
 
@@ -78,6 +97,7 @@ def loop_gain(runs, out):
     for axes in (magnitude, phase):
         axes.grid(True, which="both", linewidth=0.3)
     magnitude.legend()
+    source(figure, "Schematic with OTA1 extracted", "signoff sim ota1_loop --corner tt,ss_cold,ff_hot")
     save(figure, out / "ota1_loop.png")
 
 
@@ -91,6 +111,7 @@ def straddle(tone, out):
     axes.set_ylabel("Straddle margin (LSB)")
     axes.set_title("Coarse path, -1.5 dBFS 20 kHz tone, tt")
     axes.grid(True, linewidth=0.3)
+    source(figure, "Schematic of the coarse path (no OTA1)", "make tone (zoom_tone at tt)")
     save(figure, out / "straddle.png")
 
 
@@ -108,6 +129,7 @@ def startup(runs, out):
     axes.set_ylabel("Output common mode (mV)")
     axes.set_title("Start-up from a 0 to VDD ramp, tt")
     axes.grid(True, linewidth=0.3)
+    source(figure, "Schematic with OTA1 extracted", "signoff sim startup --corner tt")
     axes.legend()
     save(figure, out / "startup.png")
 
@@ -121,6 +143,7 @@ def noise(runs, out):
     axes.set_ylabel("Input noise (nV/$\\sqrt{Hz}$)")
     axes.set_title("OTA1 differential input-referred noise, tt (.noise)")
     axes.grid(True, which="both", linewidth=0.3)
+    source(figure, "OTA1 extracted, in its integrator feedback", "signoff sim model --corner tt")
     save(figure, out / "ota1_noise.png")
 
 
@@ -128,6 +151,8 @@ def main():
     if len(sys.argv) != 4:
         raise SystemExit("usage: plots.py RUNS TONE OUT")
     runs, tone, out = (Path(arg) for arg in sys.argv[1:])
+    global REVISION
+    REVISION = revision()
     out.mkdir(parents=True, exist_ok=True)
     spectrum(runs, out)
     loop_gain(runs, out)

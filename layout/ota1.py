@@ -15,16 +15,21 @@
 #
 # Rows, bottom to top:
 #   R2 N pair    N pair and N cascode in four 4-finger units A B B A
-#   R3 P pair    P pair and P cascode in four 4-finger units A B B A
-#   R4..R7 head  40 units of 4/2 in four equal rows with dummies
+#   R3 P pair    P pair and P cascode in four units A B B A, each a
+#                2-finger pair island and an 8-finger cascode island
+#   R4..R7 head  40 units of 8/1 in four equal rows with dummies
 #   R8, R9       CMFB switches: P and N halves of each transmission gate in
 #                one column, sharing their source/drain stripes
 #   R1 tail      the tail units and 2 dummies, beside the CMFB that drives
 #                their gates, so that the tail and cmfb nets stay short
-# Unit A holds inp's pair finger pair and outn's cascode pair, unit B the
-# inn/outp ones; pair and cascode share a diffusion (same W and L), so the
-# cascodes are matched like the pairs. Tap strips across the array keep
-# every diffusion within 15 um of a tap of its well.
+# In the N row, unit A holds inp's pair finger pair and outn's cascode pair,
+# unit B the inn/outp ones, and pair and cascode share a diffusion. The P
+# cascode is ten times the width of the P pair for a small saturation
+# voltage, so each P unit is two islands of their own width joined by the
+# pa or pb bus. Tap strips across the array keep every diffusion within
+# 15 um of a tap of its well.
+import json
+import os
 import sys
 import klayout.db as db
 
@@ -211,6 +216,29 @@ def units(a, b, pattern, drain_a, drain_b, src, casc_gate, mid_a, mid_b):
     return [(terms, gates)]
 
 
+def split_units(a, b, pattern, drain_a, drain_b, src, casc_gate, mid_a, mid_b,
+                pair_w, casc_w, casc_fingers):
+    """Islands of a pair row whose cascode is wider than its pair.
+
+    Unit A: a pair island src a mid_a a src and a cascode island mid_a casc
+    drain_a ... mid_a; unit B alike. The second half of the pattern puts the
+    cascode first, so both pairs and both cascodes share one centroid. The
+    outer pair islands carry an off dummy on the row ends.
+    """
+    islands = []
+    half = len(pattern) // 2
+    for k, u in enumerate(pattern):
+        g, mid, dr = (a, mid_a, drain_a) if u == "A" else (b, mid_b, drain_b)
+        pair = [[src, mid, src], [g, g], pair_w]
+        casc = [[mid] + [dr, mid] * (casc_fingers // 2), [casc_gate] * casc_fingers, casc_w]
+        islands += [pair, casc] if k < half else [casc, pair]
+    islands[0][0].insert(0, src)
+    islands[0][1].insert(0, src)
+    islands[-1][0].append(src)
+    islands[-1][1].append(src)
+    return [tuple(i) for i in islands]
+
+
 def mirror(rail, out, gate, n):
     """A row of n equal units sharing source and drain, one dummy each end.
 
@@ -252,9 +280,10 @@ def build(path):
                   units("inp", "inn", "ABBA", "outn", "outp", "bot", "vcn", "na", "nb"),
                   gates_up=False)
     r_ppair = Row("p", True, 20, 1.0, 0.36,
-                  units("inp", "inn", "ABBA", "outn", "outp", "top", "vcp", "pa", "pb"),
+                  split_units("inp", "inn", "ABBA", "outn", "outp", "top", "vcp", "pa", "pb",
+                              8, 20, 8),
                   gates_up=False)
-    heads = [Row("p", False, 4, 2.0, 0.36, mirror("vdda", "top", "vbp", 10), gates_up=(i % 2 == 0))
+    heads = [Row("p", False, 8, 1.0, 0.36, mirror("vdda", "top", "vbp", 10), gates_up=(i % 2 == 0))
              for i in range(4)]
     # switches: equal pitch (0.8) so that each P column sits on its N column
     r_psw = Row("p", True, 1.68, 0.35, 0.45, switches("phi1b", "phi2b", "preb", "pre", 2.0), gates_up=False)
@@ -313,14 +342,13 @@ def build(path):
     for k in (0, 2):
         y += ENDCAP + 0.2
         heads[k].place(centre(heads[k]), y)
-        y += 4 + HEAD_GAP + HEAD_H + 0.3
+        y += heads[k].w + HEAD_GAP + HEAD_H + 0.3
         g = add_group(["vbp", "vdda"])
         y += HEAD_GAP + HEAD_H + 0.3
         heads[k + 1].place(centre(heads[k + 1]), y)
-        y += 4 + ENDCAP + 0.4
-        if k == 0:
-            strips.append(("n", y + 0.1))    # well taps between the head rows
-            y += TAP_W + 0.4
+        y += heads[k + 1].w + ENDCAP + 0.4
+        strips.append(("n", y + 0.1))        # well taps after each pair of head rows
+        y += TAP_W + 0.4
         s_above = add_group(["top", "vdda"])
         bus_rows += [(heads[k], s_below, g), (heads[k + 1], s_above, g)]
         s_below = s_above
@@ -424,6 +452,18 @@ def build(path):
     d.box("boundary", -p_out - 0.5, ring_p_bottom - 0.5, cx0 + 13.0, y_top)
 
     d.ly.write(path)
+
+    # block outlines for the datasheet's picture, beside the GDS
+    def extent(rows):
+        return [min(r.spans[0][0] for r in rows) - 0.5, min(r.y0 for r in rows) - 0.5,
+                max(r.spans[-1][1] for r in rows) + 0.5, max(r.y0 + r.w for r in rows) + 0.5]
+    cap_y0 = min(r_psw.y0 - 8.0, y_top - 37.0)
+    blocks = {"tail": extent([r_tail]), "N pair, cascodes": extent([r_npair]),
+              "P pair, cascodes": extent([r_ppair]), "head": extent(heads),
+              "CMFB switches": extent([r_psw, r_nsw]),
+              "CMFB capacitors": [cx0 - 1.5, cap_y0 - 1.0, cx0 + 12.5, cap_y0 + 34.0]}
+    with open(os.path.splitext(path)[0] + ".blocks.json", "w") as stream:
+        json.dump({name: [round(v, 3) for v in box] for name, box in blocks.items()}, stream, indent=1)
 
 
 def ring(d, kind, x1, y1, x2, y2):

@@ -3,7 +3,12 @@
 # ---------------------------------------------------------------------------
 # Usage: klayout -zz -r layout/plot_layout.py -rd gds=IN.gds -rd png=OUT.png
 # Draws the layers that show the floorplan (wells, diffusion, poly, metals
-# 1 to 4 and the MIM) with fixed colours on a white background.
+# 1 to 4 and the MIM) with fixed colours on a white background, a scale bar,
+# and a box with its name around each block that the layout script lists
+# beside the GDS (IN.blocks.json).
+import json
+import os
+
 import pya
 
 LAYERS = [  # (layer, datatype, fill colour, name)
@@ -12,11 +17,19 @@ LAYERS = [  # (layer, datatype, fill colour, name)
     (69, 20, 0xec407a, "met2"), (70, 20, 0x26a69a, "met3"), (89, 44, 0xffa000, "capm"),
     (71, 20, 0x5d4037, "met4"),
 ]
+SCALE_UM = 20
+
+blocks_path = os.path.splitext(gds)[0] + ".blocks.json"
+if not os.path.isfile(blocks_path):
+    raise SystemExit(f"plot_layout: missing {blocks_path}; run the layout script again")
+with open(blocks_path) as stream:
+    blocks = json.load(stream)
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
+view.set_config("ruler-color", "#000000")
 index = view.load_layout(gds, False)
 view.clear_layers()
 for layer, datatype, colour, name in LAYERS:
@@ -28,5 +41,26 @@ for layer, datatype, colour, name in LAYERS:
     props.name = name
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
-view.zoom_fit()
+
+# block outlines, named at their lower left corner
+for name, (x1, y1, x2, y2) in blocks.items():
+    box = pya.Annotation()
+    box.p1, box.p2 = pya.DPoint(x1, y1), pya.DPoint(x2, y2)
+    box.outline = pya.Annotation.OutlineBox
+    box.style = pya.Annotation.StyleLine
+    box.fmt = name
+    box.fmt_x = ""
+    box.fmt_y = ""
+    view.insert_annotation(box)
+
+# scale bar below the cell
+bbox = view.active_cellview().cell.dbbox()
+bar = pya.Annotation()
+bar.p1 = pya.DPoint(bbox.left, bbox.bottom - 4)
+bar.p2 = pya.DPoint(bbox.left + SCALE_UM, bbox.bottom - 4)
+bar.style = pya.Annotation.StyleRuler
+bar.fmt = f"{SCALE_UM} um"
+view.insert_annotation(bar)
+
+view.zoom_box(pya.DBox(bbox.left - 3, bbox.bottom - 9, bbox.right + 3, bbox.top + 3))
 view.save_image(png, 900, 1100)

@@ -24,6 +24,7 @@ BLOCKS = {
     "switch_ron":    "dac_in",
     "sar_short":     "sar_dac, sar_delay",
     "clkgen_timing": "clkgen",
+    "fine_hold":     "fine, int2, clkgen",
 }
 
 HEADER = ["row", "where", "value", "unit", "netlist"]

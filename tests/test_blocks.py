@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zoomadc import blocks
+from zoomadc import blocks, spice
 from zoomadc.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +41,31 @@ def test_counts_instances_with_their_multipliers_and_parameters():
     sizes = [(w, l, m * k) for k, given in found
              for w, l, m in blocks.mim_sizes(NETLIST, "unit", ("topp", "botp"), given)]
     assert blocks.merged(sizes) == [(5.0, 6.0, 7.0)]
+
+
+@pytest.mark.parametrize("sizes, area", [
+    ([(7.0, 7.0, 1.0)], 49.0),
+    ([(7.0, 7.0, 4.0)], 49.0),                       # m copies share one draw
+    ([(7.0, 7.0, 1.0)] * 4, 196.0),                  # separate instances average
+    ([(2.0, 2.0, 3.0), (4.0, 4.0, 1.0)], 28.0 ** 2 / 52.0),
+])
+def test_matching_area_of_instances_and_copies(sizes, area):
+    assert blocks.matching_area(sizes) == pytest.approx(area)
+
+
+def test_project_units_draw_their_own_mismatch():
+    netlist = (ROOT / "circuits" / "dac_in.sp").read_text()
+    assert blocks.unit_matching_area(netlist) == pytest.approx(49.0)
+
+
+@pytest.mark.parametrize("change", ["units=2", "m=2"])
+def test_lumped_dac_units_are_refused(tmp_path, change):
+    text = (ROOT / "circuits" / "dac31.sp").read_text()
+    line = "xi7  inp inn topp topn bp7  bn7  phi1i phi1b vdda vssa dac_in"
+    assert line in text
+    (tmp_path / "dac31.sp").write_text(text.replace(line, f"{line} {change}"))
+    with pytest.raises(MeasureError):
+        blocks.unit_matching_area((ROOT / "circuits" / "dac_in.sp").read_text(), tmp_path)
 
 
 def test_library_holds_one_subcircuit_per_array():
@@ -103,6 +128,49 @@ def test_every_template_is_filled(tmp_path):
         lines = deck.read_text().splitlines()
         assert lines[1] == ".include header.spice"
         assert "@" not in deck.read_text()
+
+
+STAND_IN = """
+.param vdd=1.8 vcm=0.9
+.subckt dac_in inp inn topp topn botp botn phi1 phi1b vdda vssa units=1
+rp inp botp {1k/units}
+rn inn botn {1k/units}
+cp botp topp {1p*units}
+cn botn topn {1p*units}
+.ends dac_in
+.subckt bias ibias vcmo ib2 vbp vcp vcn vbn vdda vssa
+r1 ibias 0 1k
+r2 vcmo 0 1k
+r3 vbp 0 1k
+r4 vcp 0 1k
+r5 vcn 0 1k
+r6 vbn 0 1k
+r7 ib2 0 1k
+.ends bias
+.subckt ota1 inp inn outp outn cmfb tail vcmo vbp vcp vcn vbn
++ phi1 phi1b phi2 phi2b rst rstb pre preb vdda vssa
+gp outp 0 inn 0 1m
+gn outn 0 inp 0 1m
+rt tail 0 1k
+.ends ota1
+"""
+
+
+def test_caps_deck_reads_capacitance_and_tracking_lag(tmp_path):
+    # Every array 1 pF, a 1 mS transconductor per side for OTA1, and 31
+    # units of 1 pF behind 1 kOhm: the summing nodes stand off by Cs/gm =
+    # 31 ns times the slope, and the bottom plates trail by 1 ns.
+    names = [f"{name}_{side}" for name in ("cs", "cint1", "csam2", "cadd2", "cint2") for side in "pn"]
+    library = tmp_path / "arrays.spice"
+    library.write_text("".join(f".subckt {name} a b\nc1 a b 1p\n.ends {name}\n" for name in names))
+    cells = tmp_path / "cells.spice"
+    cells.write_text(STAND_IN)
+    deck = blocks.write_deck(tmp_path, "blocks_caps", [cells, library])
+    (log,), _ = spice.run_many([deck])
+    assert blocks.positive(log, "cs_p_f") == pytest.approx(1e-12, rel=1e-3)
+    assert blocks.positive(log, "cint2_n_f") == pytest.approx(1e-12, rel=1e-3)
+    assert blocks.positive(log, "ota1_track_s") == pytest.approx(31e-9, rel=0.01)
+    assert blocks.positive(log, "dac_bottom_lag_s") == pytest.approx(1e-9, rel=0.01)
 
 
 def test_a_marker_without_value_fails(tmp_path):

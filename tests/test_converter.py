@@ -2,6 +2,7 @@
 # test_converter.py  Known-answer tests of period reading and ngspice runs
 # ---------------------------------------------------------------------------
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -141,3 +142,127 @@ def test_progress_init_keeps_all_but_norefvalue(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
     with pytest.raises(MeasureError):
         spice.progress_init(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Held values
+# ---------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def hold_waves(y2, y1, pair_error, csam2_error, step=0.05e-9):
+    """Three periods in which int2's and int1's outputs run off after phi2e, as OTA1 does.
+
+    clk rises 1 ns into each period, phi2e falls 1 ns later, phi2 at 4 ns and
+    clkf rises at 8 ns. Each period's settled values arrive 300 ns into the
+    period before, and run off at 5 mV/ns for 10 ns after phi2e. The pair
+    holds y2 plus pair_error from phi2e on; Csam2 holds y1 plus csam2_error,
+    then jumps 50 mV at phi2's fall.
+    """
+    time = np.arange(0.0, 3 * converter.PERIOD, step)
+    phase = np.mod(time, converter.PERIOD)
+    index = (time // converter.PERIOD).astype(int) + (phase > 300e-9)
+    waves = {"time": time,
+             "v(clk)": np.where((phase > 1e-9) & (phase < 251e-9), SUPPLY, 0.0),
+             "v(phi2e)": np.where((phase < 2e-9) | (phase > 258e-9), SUPPLY, 0.0),
+             "v(phi2)": np.where((phase < 4e-9) | (phase > 258e-9), SUPPLY, 0.0),
+             "v(clkf)": np.where((phase > 8e-9) & (phase < 262e-9), SUPPLY, 0.0)}
+    holding = (phase > 2e-9) & (phase < 258e-9)
+    runoff = np.where(phase < 100e-9, 5e6 * np.clip(phase - 2e-9, 0.0, 10e-9), 0.0)
+
+    def padded(values):
+        return np.append(values, values[-1])[index]
+
+    second, first = padded(y2) + runoff, padded(y1) - runoff
+    waves["v(y2p)"], waves["v(y2n)"] = 0.9 + second / 2, 0.9 - second / 2
+    waves["v(y1p)"], waves["v(y1n)"] = 0.75 + first / 2, 0.75 - first / 2
+    held = np.where(holding, padded(y2) + padded(pair_error), second)
+    waves["v(xfine.hp)"], waves["v(xfine.hn)"] = 0.9 + held / 2, 0.9 - held / 2
+    on_csam2 = np.where(holding, padded(y1) + padded(csam2_error), first)
+    on_csam2 = on_csam2 + np.where(holding & (phase > 4e-9), 0.05, 0.0)
+    waves["v(xint2.lp)"], waves["v(xint2.ln)"] = 0.75 + on_csam2 / 2, 0.75 - on_csam2 / 2
+    waves["v(xint2.rp)"] = waves["v(xint2.rn)"] = np.full_like(time, 0.75)
+    return waves
+
+
+def edges_of(waves):
+    return converter.rising_edges(waves, SUPPLY)[:2]
+
+
+def test_held_values_give_the_errors_of_both_holds():
+    y2, y1 = [0.1, -0.2, 0.05], [0.3, -0.1, 0.2]
+    waves = hold_waves(y2, y1, [0.001, -0.003, 0.0], [-0.0005, 0.0002, 0.0])
+    held = converter.held_values(waves, SUPPLY, edges_of(waves), ["xfine.hp", "xfine.hn"])
+    assert held["y2"] == pytest.approx(y2[:2], abs=1e-6)
+    assert held["y1"] == pytest.approx(y1[:2], abs=1e-6)
+    assert held["fine"] - held["y2"] == pytest.approx([0.001, -0.003], abs=1e-6)
+    assert held["csam2"] - held["y1"] == pytest.approx([-0.0005, 0.0002], abs=1e-6)
+    assert converter.hold_errors_mv(held) == pytest.approx((3.0, 0.5), abs=1e-3)
+
+
+def test_a_comparator_past_its_pair_reads_the_runoff():
+    waves = hold_waves([0.1, -0.2, 0.05], [0.3, -0.1, 0.2], [0.0] * 3, [0.0] * 3)
+    held = converter.held_values(waves, SUPPLY, edges_of(waves), ["y2p", "y2n"])
+    # 5 mV/ns for the 6 ns from phi2e's fall to clkf's rise
+    assert held["fine"] - held["y2"] == pytest.approx([0.030, 0.030], abs=5e-4)
+
+
+def test_hold_errors_pick_the_worst_in_either_order():
+    base = {"y2": np.zeros(2), "y1": np.zeros(2)}
+    first = converter.hold_errors_mv({**base, "fine": np.array([0.001, -0.004]), "csam2": np.array([0.002, 0.0])})
+    second = converter.hold_errors_mv({**base, "fine": np.array([-0.004, 0.001]), "csam2": np.array([0.0, 0.002])})
+    assert first == second == pytest.approx((4.0, 2.0))
+
+
+@pytest.mark.parametrize("held", [
+    {"fine": np.zeros(2), "y2": np.zeros(2), "csam2": np.zeros(2)},
+    {"fine": np.zeros(2), "y2": np.zeros(3), "csam2": np.zeros(2), "y1": np.zeros(2)},
+    {"fine": np.array([0.0, np.nan]), "y2": np.zeros(2), "csam2": np.zeros(2), "y1": np.zeros(2)},
+    {"fine": np.zeros(0), "y2": np.zeros(0), "csam2": np.zeros(0), "y1": np.zeros(0)},
+])
+def test_hold_errors_refuse_garbled_values(held):
+    with pytest.raises(MeasureError):
+        converter.hold_errors_mv(held)
+
+
+def test_held_values_refuse_a_missing_clkf_or_net():
+    waves = hold_waves([0.1, -0.2, 0.05], [0.3, -0.1, 0.2], [0.0] * 3, [0.0] * 3)
+    edges = edges_of(waves)
+    with pytest.raises(MeasureError):
+        converter.held_values(waves, SUPPLY, edges, ["xfine.cp", "xfine.cn"])
+    waves["v(clkf)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        converter.held_values(waves, SUPPLY, edges, ["xfine.hp", "xfine.hn"])
+
+
+def test_held_values_refuse_clkf_before_phi2e():
+    waves = hold_waves([0.1, -0.2, 0.05], [0.3, -0.1, 0.2], [0.0] * 3, [0.0] * 3)
+    waves["v(clkf)"], waves["v(phi2e)"] = waves["v(phi2e)"].copy(), waves["v(clkf)"].copy()
+    waves["v(clkf)"] = SUPPLY - waves["v(clkf)"]
+    waves["v(phi2e)"] = SUPPLY - waves["v(phi2e)"]
+    with pytest.raises(MeasureError):
+        converter.held_values(waves, SUPPLY, edges_of(waves), ["xfine.hp", "xfine.hn"])
+
+
+def test_comparator_inputs_follow_the_wiring():
+    fine = (ROOT / "circuits" / "fine.sp").read_text()
+    top = (ROOT / "circuits" / "zoom_adc.sp").read_text()
+    bench = (ROOT / "benches" / "fine_hold.sp").read_text()
+    assert converter.comparator_inputs(fine, top, "zoom_adc") == ["xfine.hp", "xfine.hn"]
+    assert converter.comparator_inputs(fine, bench) == ["xfine.hp", "xfine.hn"]
+    past = fine.replace("xcmp  hp    hn ", "xcmp  inp   inn ")
+    assert converter.comparator_inputs(past, bench) == ["y2p", "y2n"]
+    swapped = fine.replace("xcmp  hp    hn ", "xcmp  inn   inp ")
+    assert converter.comparator_inputs(swapped, bench) == ["y2n", "y2p"]
+
+
+def test_comparator_inputs_refuse_an_unclear_netlist():
+    fine = (ROOT / "circuits" / "fine.sp").read_text()
+    bench = (ROOT / "benches" / "fine_hold.sp").read_text()
+    doubled = fine.replace(".ends fine", "xcmp2 hp hn clk a b c vdda vssa strongarm\n.ends fine")
+    with pytest.raises(MeasureError):
+        converter.comparator_inputs(doubled, bench)
+    with pytest.raises(MeasureError):
+        converter.comparator_inputs(fine, bench.replace(" fine\n", " strongarm\n"))
+    with pytest.raises(MeasureError):
+        converter.comparator_inputs(fine, (ROOT / "circuits" / "zoom_adc.sp").read_text())

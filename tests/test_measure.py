@@ -296,3 +296,19 @@ def test_sampled_at_falls_needs_one_fall_a_period():
     doubled[(time > 100e-9) & (time < 101e-9)] = 0.0
     with pytest.raises(MeasureError):
         measure.sampled_at_falls(time, vin, doubled, np.array([0.0]), 1.8, 500e-9)
+
+
+def test_one_per_period_takes_the_event_inside_each_period():
+    events = np.array([3e-9, 504e-9, 1007e-9])
+    found = measure.one_per_period(events, np.array([0.0, 500e-9, 1000e-9]), 500e-9, "edges")
+    assert found == pytest.approx(events)
+    # the same events against edges a period later are one short
+    with pytest.raises(MeasureError):
+        measure.one_per_period(events, np.array([500e-9, 1000e-9, 1500e-9]), 500e-9, "edges")
+
+
+def test_one_per_period_refuses_two_events_or_none():
+    with pytest.raises(MeasureError):
+        measure.one_per_period(np.array([3e-9, 9e-9]), np.array([0.0]), 500e-9, "edges")
+    with pytest.raises(MeasureError):
+        measure.one_per_period(np.array([]), np.array([0.0]), 500e-9, "edges")

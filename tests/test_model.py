@@ -16,9 +16,9 @@ UNIT = 66e-15
 def params(**changes):
     base = model.Parameters(
         vref=0.8, temp_c=27.0, cs=31 * UNIT, cint1=21 * UNIT, cp1=0.3e-12, csam2=150e-15, cadd2=450e-15,
-        cint2=600e-15, unit_area_um2=31.36, ota1_gain=((-0.8, 1e5), (0.0, 1e5), (0.8, 1e5)), ota1_tau=20e-9,
-        ota1_slew=10e6, ota1_noise_white=10e-9, ota1_noise_1khz=10e-9,
-        ota1_held_phase1=60e-6, ota1_held_phase2=50e-6, ota2_gain=1e5,
+        cint2=600e-15, unit_matching_area_um2=31.36, ota1_gain=((-0.8, 1e5), (0.0, 1e5), (0.8, 1e5)),
+        ota1_tau=20e-9, ota1_slew=10e6, ota1_noise_white=10e-9, ota1_noise_1khz=10e-9,
+        ota1_held_phase1=60e-6, ota1_held_phase2=50e-6, ota1_track=0.0, dac_lag=0.0, ota2_gain=1e5,
         ota2_tau=20e-9, ota2_slew=10e6, noise=False, mismatch=False)
     return replace(base, **changes)
 
@@ -82,6 +82,24 @@ def test_dac_levels_and_rotation():
     assert first < second
     with pytest.raises(ModelError):
         model.Dac(np.zeros(30), 0.8)
+
+
+def test_dac_without_rotation_takes_units_from_zero():
+    errors = np.zeros(31)
+    errors[0] = 0.01
+    dac = model.Dac(errors, 0.8, rotate=False)
+    first = dac.apply(3)
+    assert dac.pointer == 0
+    assert dac.apply(3) == first
+    assert first == pytest.approx(0.8 * (2 * 3.01 - 31.01) / 31.01)
+    # the raised unit stays in every level, so a later count never avoids it
+    assert dac.apply(20) - model.level(20, 0.8) > 0
+
+
+def test_unit_sigma_follows_the_kit():
+    # 2.8 % over 7 um for one capacitor, and two independent capacitors per unit
+    assert params(unit_matching_area_um2=49.0).unit_sigma == pytest.approx(0.004 / math.sqrt(2))
+    assert params(unit_matching_area_um2=16.0).unit_sigma == pytest.approx(0.007 / math.sqrt(2))
 
 
 def test_dwa_uses_every_unit_alike():
@@ -157,6 +175,18 @@ def test_records_share_mismatch_and_differ_in_noise():
     assert first.dac_error[0] == pytest.approx(other.dac_error[0])
 
 
+def test_delay_moves_only_the_modulators_instant():
+    frequency = 20e3
+    sar, mod = model.tone(1.0, frequency, 4, start=3)
+    sar_again, mod_early = model.tone(1.0, frequency, 4, start=3, delay=10e-9)
+    assert np.array_equal(sar, sar_again)
+    n = np.arange(3, 7)
+    assert mod_early == pytest.approx(np.sin(2 * np.pi * frequency * (n * model.PERIOD + model.MOD_SAMPLE - 10e-9)))
+    # earlier on a rising slope means lower
+    assert np.all(mod_early[np.cos(2 * np.pi * frequency * (n * model.PERIOD + model.MOD_SAMPLE)) > 0]
+                  < mod[np.cos(2 * np.pi * frequency * (n * model.PERIOD + model.MOD_SAMPLE)) > 0])
+
+
 def test_sndr_of_a_known_tone():
     periods = 2 ** 17
     frequency = model.coherent(333.0, periods)
@@ -179,10 +209,11 @@ def test_spectrum_refuses_bad_records():
 
 def test_parameters_from_figures():
     figures = {"temp_c": 27.0, "cs_f": 2e-12, "cint1_f": 1.4e-12, "ota1_input_cap_f": 0.2e-12,
-               "csam2_f": 150e-15, "cadd2_f": 450e-15, "cint2_f": 600e-15, "unit_area_um2": 31.36,
+               "csam2_f": 150e-15, "cadd2_f": 450e-15, "cint2_f": 600e-15, "unit_matching_area_um2": 31.36,
                "ota1_gain_curve": [(-0.5, 900.0), (0.0, 1000.0), (0.5, 900.0)], "ota1_tau_s": 2e-8,
                "ota1_slew_v_per_s": 1e7, "ota1_cm_error_v": -0.005, "ota1_noise_white_v_rthz": 1e-8,
                "ota1_noise_1khz_v_rthz": 5e-8, "ota1_sampled_phase1_v": 6e-5, "ota1_sampled_phase2_v": 5e-5,
+               "ota1_track_s": 8e-9, "dac_bottom_lag_s": 0.5e-9,
                "ota2_gain_db": 50.0, "ota2_tau_s": 2e-8,
                "ota2_slew_v_per_s": 5e6}
     p = model.parameters(figures, 0.8)
@@ -193,6 +224,12 @@ def test_parameters_from_figures():
         model.parameters({**figures, "ota1_tau_s": -1.0}, 0.8)
     with pytest.raises(ModelError):
         model.parameters({**figures, "ota1_gain_curve": [(0.5, 900.0), (0.0, 1000.0), (-0.5, 900.0)]}, 0.8)
+    # the summing nodes' offset returns through Cs and Cp: 8 ns x 1.1, plus the plates' 0.5 ns
+    assert p.input_delay == pytest.approx(9.3e-9)
+    for name in ("ota1_track_s", "dac_bottom_lag_s"):
+        for lag in (-1e-9, float("nan"), 1e-6):
+            with pytest.raises(ModelError):
+                model.parameters({**figures, name: lag}, 0.8)
 
 
 def test_int2_state_from_its_output():
@@ -216,6 +253,16 @@ def test_tone_case_takes_the_least_record():
     expected = 20 * math.log10(model.dbfs(-1.5, p.vref) / math.sqrt(2) / model.inband(total))
     assert figures["sndr_mean_db"] == pytest.approx(expected, abs=1.5)
     assert output.size == 2 ** 17 and frequency == pytest.approx(model.coherent(333.0, 2 ** 17))
+    # without mismatch the rotation changes nothing on the same draws
+    assert figures["sndr_nodwa_db"] == pytest.approx(figures["sndr_db"], abs=1e-9)
+    assert figures["unit_sigma_pct"] == pytest.approx(2.8 / 5.6 / math.sqrt(2))
+
+
+def test_dwa_shapes_the_unit_mismatch_that_a_fixed_order_leaves_in_band():
+    p = params(noise=True, mismatch=True, unit_matching_area_um2=1.0)
+    figures, _, _ = model.tone_case(p, -1.5, periods=2 ** 17, records=2)
+    assert figures["noise_dac_nodwa_uv"] > 30 * figures["noise_dac_uv"]
+    assert figures["sndr_nodwa_db"] < figures["sndr_db"] - 10.0
 
 
 def test_interferer_case_sees_an_overloading_interferer():

@@ -57,3 +57,31 @@ def test_refuses_a_missing_subcircuit():
 def test_refuses_a_continuation_that_opens_a_subcircuit():
     with pytest.raises(MeasureError):
         spice.devices(".subckt ota1 a b\n+ w=1\n.ends\n", "ota1", "a", "b", "a")
+
+
+# ---------------------------------------------------------------------------
+# Instances and ports
+# ---------------------------------------------------------------------------
+PARENT = """* parent
+.subckt fine inp inn clk
++ outp outn
+xcmp  hp hn clk outp outn strongarm  $ comparator
+xsw   hp clk inp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends fine
+xfine y2p y2n
++ clkf fp fn fine
+"""
+
+
+def test_reads_instances_and_ports_across_continuations():
+    assert spice.ports(PARENT, "fine") == ["inp", "inn", "clk", "outp", "outn"]
+    assert spice.instances(PARENT, "fine", "strongarm") == [("xcmp", ["hp", "hn", "clk", "outp", "outn"])]
+    assert spice.instances(PARENT, None, "fine") == [("xfine", ["y2p", "y2n", "clkf", "fp", "fn"])]
+    assert spice.instances(PARENT, None, "strongarm") == []
+
+
+def test_instances_refuse_a_missing_subcircuit():
+    with pytest.raises(MeasureError):
+        spice.instances(PARENT, "coarse", "strongarm")
+    with pytest.raises(MeasureError):
+        spice.instances("+ xcmp a b strongarm\n", None, "strongarm")

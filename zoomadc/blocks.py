@@ -220,6 +220,34 @@ def unit_area(netlist):
     return sum(w * l * m for w, l, m in mim_sizes(netlist, cell, p_nets))
 
 
+def matching_area(sizes):
+    """Area in um2 whose mismatch matches that of the capacitors (w, l, m) in parallel.
+
+    Each instance draws once with a sigma over sqrt(w x l), and its m copies
+    share that draw, so m copies match no better than one.
+    """
+    total = sum(w * l * m for w, l, m in sizes)
+    spread = sum(w * l * m * m for w, l, m in sizes)
+    if total <= 0:
+        raise MeasureError("no capacitor area to match")
+    return total * total / spread
+
+
+def unit_matching_area(netlist, circuits=CIRCUITS):
+    """Matching area of one DAC unit on the P side, once every unit is its own instance.
+
+    The model draws each unit's error on its own. An instance of the unit
+    cell with m or units above 1 lumps units that share one draw, which the
+    model cannot represent, so it is refused.
+    """
+    cell, p_nets, _ = DAC_UNIT
+    for multiplier, given in instances(read(Path(circuits) / f"{DAC_ARRAY}.sp"), DAC_ARRAY, cell):
+        copies = multiplier * number(given.get("units", "1"), {})
+        if copies != 1:
+            raise MeasureError(f"an instance of {cell} in {DAC_ARRAY} holds {copies:g} units, which share one draw")
+    return matching_area(mim_sizes(netlist, cell, p_nets))
+
+
 def total_area(sizes):
     return sum(w * l * m for w, l, m in sizes)
 
@@ -470,7 +498,7 @@ def characterise(folder, header, netlist, environ):
     a2 = total_area(arrays["csam2_p"]) / total_area(arrays["cint2_p"])
 
     cells = [header, netlist, library]
-    decks = [write_deck(folder, "blocks_caps", [header, library]),
+    decks = [write_deck(folder, "blocks_caps", cells),
              write_deck(folder, "blocks_ota1_dc", cells),
              write_deck(folder, "blocks_ota1_noise", cells),
              write_deck(folder, "blocks_ota1_step", cells, step_values(OTA1_STEPS, a1)),
@@ -483,6 +511,9 @@ def characterise(folder, header, netlist, environ):
     for name in ("cs", "cint1", "csam2", "cadd2", "cint2"):
         figures[f"{name}_f"] = (positive(caps, f"{name}_p_f") + positive(caps, f"{name}_n_f")) / 2
     figures["unit_area_um2"] = unit_area(netlist_text)
+    figures["unit_matching_area_um2"] = unit_matching_area(netlist_text)
+    figures["ota1_track_s"] = positive(caps, "ota1_track_s")
+    figures["dac_bottom_lag_s"] = positive(caps, "dac_bottom_lag_s")
 
     # OTA1 at DC
     table = read_table(folder / "ota1_dc.txt", ["vod", "vinput", "cm"])

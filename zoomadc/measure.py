@@ -110,16 +110,22 @@ def level(units, vref):
     return (2.0 * np.asarray(units, dtype=float) - UNITS) / UNITS * vref
 
 
+def one_per_period(events, edges, period, what):
+    """The one event inside each period that starts at an edge."""
+    events = np.asarray(events, dtype=float)
+    found = []
+    for edge in edges:
+        inside = events[(events > edge) & (events < edge + period)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} {what} in the period at {edge:.4g} s")
+        found.append(inside[0])
+    return np.array(found)
+
+
 def sampled_at_falls(time, value, phase, edges, supply, period):
     """value at the one falling edge of `phase` inside each period that starts at an edge."""
     falls = crossings(time, phase, supply / 2, "fall")
-    instants = []
-    for edge in edges:
-        inside = falls[(falls > edge) & (falls < edge + period)]
-        if inside.size != 1:
-            raise MeasureError(f"{inside.size} falling edges of the sampling phase in the period at {edge:.4g} s")
-        instants.append(inside[0])
-    return sample(time, value, instants)
+    return sample(time, value, one_per_period(falls, edges, period, "falling edges of the sampling phase"))
 
 
 def straddle_margins(vin, k, vref):

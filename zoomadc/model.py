@@ -8,7 +8,8 @@ output, which holds I2[n] + b y1[n]. The SAR converts the input sampled as
 phi2 falls into K[n], the logic clamps it to 1..29 and applies
 n = K - 1 + 3 bs units, rotated by data-weighted averaging. In phi1 Csam2
 dumps y1[n] into int2 and the DAC units track the input, which the modulator
-holds at the fall of phi1e. In phi2 int1 integrates the residue:
+holds at the fall of phi1e, in effect a few ns earlier because OTA1 lags the
+tracking current through the CDS short. In phi2 int1 integrates the residue:
 
     I2[n+1] = p2 I2[n] + g2 y1[n]
     y1[n+1] = p1 y1[n] + g1 (u[n] - V(n))
@@ -41,8 +42,13 @@ SAR_SAMPLE = 3e-9
 MOD_SAMPLE = 251e-9
 PHASE = 240e-9
 
-# MIM matching of the kit: 0.47 % over sqrt(area in um2)
-MIM_MATCH = 0.0047
+# One sky130_fd_pr__cap_mim_m3_1 instance varies by 2.8 % over sqrt(w x l in
+# um2) at one sigma in the MC_MM_SWITCH term of czero (libs.tech/ngspice), and
+# its m copies share that draw. The continuous models in libs.tech/combined,
+# which the benches load, give 0.47 % (sw_mm_cmim). The larger figure is
+# taken, so that the case without DWA is not flattered. The edge bias m3_dw
+# (-0.025 um) is left out.
+MIM_MISMATCH = 0.028
 
 # SAR comparator and sampling noise, 0.05 LSB at 3.5 sigma
 SAR_NOISE_LSB = 0.05 / 3.5
@@ -67,7 +73,7 @@ class Parameters:
     csam2: float
     cadd2: float
     cint2: float
-    unit_area_um2: float
+    unit_matching_area_um2: float   # area that draws one DAC unit's mismatch, one side
     ota1_gain: tuple                # (differential output, gain) pairs
     ota1_tau: float
     ota1_slew: float
@@ -75,6 +81,8 @@ class Parameters:
     ota1_noise_1khz: float
     ota1_held_phase1: float         # summing nodes' white noise at the end of phi1, V rms
     ota1_held_phase2: float         # and at the end of phi2
+    ota1_track: float               # summing nodes' offset in phi1 over the input's slope, s
+    dac_lag: float                  # bottom plates' delay behind the input in phi1, s
     ota2_gain: float                # V/V
     ota2_tau: float
     ota2_slew: float
@@ -83,6 +91,7 @@ class Parameters:
     seed: int = 1
     noise: bool = True
     mismatch: bool = True
+    dwa: bool = True
 
     @property
     def a1(self):
@@ -104,7 +113,19 @@ class Parameters:
     @property
     def unit_sigma(self):
         """Relative error of one DAC unit in the differential level (two capacitors)."""
-        return MIM_MATCH / math.sqrt(self.unit_area_um2) / math.sqrt(2.0)
+        return MIM_MISMATCH / math.sqrt(self.unit_matching_area_um2) / math.sqrt(2.0)
+
+    @property
+    def input_delay(self):
+        """How much earlier than phi1e's fall the modulator effectively holds the input.
+
+        In phi1 OTA1 carries the DAC's tracking current through the CDS
+        short, so the summing nodes stand off their rest by ota1_track times
+        the input's slope when phi1e falls. That offset returns through
+        Cs + Cp in phi2, as the input of ota1_track (1 + Cp/Cs) earlier would.
+        The bottom plates trail the input by dac_lag on top of that.
+        """
+        return self.dac_lag + self.ota1_track * (1.0 + self.cp1 / self.cs)
 
     @property
     def ota1_swing(self):
@@ -119,11 +140,13 @@ def parameters(figures, vref, **options):
         values = dict(
             vref=vref, temp_c=figures["temp_c"], cs=figures["cs_f"], cint1=figures["cint1_f"],
             cp1=figures["ota1_input_cap_f"], csam2=figures["csam2_f"], cadd2=figures["cadd2_f"],
-            cint2=figures["cint2_f"], unit_area_um2=figures["unit_area_um2"], ota1_gain=curve,
+            cint2=figures["cint2_f"], unit_matching_area_um2=figures["unit_matching_area_um2"], ota1_gain=curve,
             ota1_tau=figures["ota1_tau_s"], ota1_slew=figures["ota1_slew_v_per_s"],
             ota1_noise_white=figures["ota1_noise_white_v_rthz"],
             ota1_noise_1khz=figures["ota1_noise_1khz_v_rthz"], ota1_held_phase1=figures["ota1_sampled_phase1_v"],
-            ota1_held_phase2=figures["ota1_sampled_phase2_v"], ota2_gain=10 ** (figures["ota2_gain_db"] / 20),
+            ota1_held_phase2=figures["ota1_sampled_phase2_v"], ota1_track=figures["ota1_track_s"],
+            dac_lag=figures["dac_bottom_lag_s"],
+            ota2_gain=10 ** (figures["ota2_gain_db"] / 20),
             ota2_tau=figures["ota2_tau_s"], ota2_slew=figures["ota2_slew_v_per_s"])
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"block figures unusable: {error}") from None
@@ -135,11 +158,14 @@ def parameters(figures, vref, **options):
 
 def check(params):
     scalars = [params.vref, params.cs, params.cint1, params.csam2, params.cadd2, params.cint2,
-               params.unit_area_um2, params.ota1_tau, params.ota1_slew, params.ota1_noise_white,
+               params.unit_matching_area_um2, params.ota1_tau, params.ota1_slew, params.ota1_noise_white,
                params.ota1_noise_1khz, params.ota1_held_phase1, params.ota1_held_phase2, params.ota2_gain,
                params.ota2_tau, params.ota2_slew]
     if not all(math.isfinite(x) and x > 0 for x in scalars) or params.cp1 < 0:
         raise ModelError("a circuit figure is missing, negative or not finite")
+    for lag in (params.ota1_track, params.dac_lag):
+        if not (math.isfinite(lag) and 0 <= lag < PHASE):
+            raise ModelError("a tracking lag in phi1 is negative, not finite or longer than a phase")
     curve = np.asarray(params.ota1_gain, dtype=float)
     if curve.ndim != 2 or curve.shape[0] < 3 or curve.shape[1] != 2 or not np.all(np.isfinite(curve)):
         raise ModelError("OTA1's gain curve needs at least three (output, gain) pairs")
@@ -217,23 +243,25 @@ def clamp(k):
 
 
 class Dac:
-    """31 mismatched units selected by data-weighted averaging."""
+    """31 mismatched units selected by data-weighted averaging, or from unit 0 on without it."""
 
-    def __init__(self, errors, vref):
+    def __init__(self, errors, vref, rotate=True):
         weights = 1.0 + np.asarray(errors, dtype=float)
         if weights.shape != (UNITS,):
             raise ModelError("the DAC needs 31 unit errors")
         self.vref = vref
+        self.rotate = rotate
         self.total = float(weights.sum())
         twice = np.concatenate(([0.0], np.cumsum(np.concatenate((weights, weights)))))
         self.cumulative = twice.tolist()
         self.pointer = 0
 
     def apply(self, count):
-        """Level of `count` units from the pointer on, which then moves past them."""
+        """Level of `count` units from the pointer on, which then moves past them if rotating."""
         start = self.pointer
         chosen = self.cumulative[start + count] - self.cumulative[start]
-        self.pointer = (start + count) % UNITS
+        if self.rotate:
+            self.pointer = (start + count) % UNITS
         return self.vref * (2.0 * chosen - self.total) / self.total
 
 
@@ -310,7 +338,7 @@ def simulate(params, vin_sar, vin_mod, y1=0.0, i2=0.0, record=0, decisions=None)
 
     # mismatch, then the noise of each period
     errors = np.random.default_rng(params.seed).normal(0.0, params.unit_sigma, UNITS)
-    dac = Dac(errors if params.mismatch else np.zeros(UNITS), vref)
+    dac = Dac(errors if params.mismatch else np.zeros(UNITS), vref, rotate=params.dwa)
     rng = np.random.default_rng([params.seed, record])
     sar_noise = rng.normal(0.0, SAR_NOISE_LSB * lsb, periods) if params.noise else None
     k = clamp(sar_codes(vin_sar, vref, params.sar_offset, sar_noise)).tolist()
@@ -371,12 +399,15 @@ def coherent(frequency, periods):
     return bin_ / (periods * PERIOD)
 
 
-def tone(amplitude, frequency, periods, phase=0.0, start=0):
-    """A sine's values at the SAR's and the modulator's sampling instants."""
+def tone(amplitude, frequency, periods, phase=0.0, start=0, delay=0.0):
+    """A sine's values at the SAR's and the modulator's sampling instants.
+
+    delay moves the modulator's instant earlier (Parameters.input_delay).
+    """
     n = np.arange(start, start + periods)
     def at(offset):
         return amplitude * np.sin(2 * np.pi * frequency * (n * PERIOD + offset) + phase)
-    return at(SAR_SAMPLE), at(MOD_SAMPLE)
+    return at(SAR_SAMPLE), at(MOD_SAMPLE - delay)
 
 
 def dbfs(value, vref):
@@ -467,11 +498,13 @@ def tone_case(params, amplitude_dbfs, periods=RECORD, records=RECORDS):
 
     sndr_db is the least of the records and sndr_mean_db their mean, because
     one record's in-band noise varies by about 0.5 dB (one sigma) from draw
-    to draw. Returns the figures, the first record's output and the tone's
+    to draw. The same draws run again with data-weighted averaging off
+    (sndr_nodwa_db), which shows what the rotation buys against the units'
+    mismatch. Returns the figures, the first record's output and the tone's
     frequency.
     """
     frequency = coherent(TONE_HZ, periods)
-    sar, mod = tone(dbfs(amplitude_dbfs, params.vref), frequency, periods)
+    sar, mod = tone(dbfs(amplitude_dbfs, params.vref), frequency, periods, delay=params.input_delay)
     ratios, noise, first = [], [], None
     for record in range(records):
         run = simulate(params, sar, mod, record=record)
@@ -480,9 +513,22 @@ def tone_case(params, amplitude_dbfs, periods=RECORD, records=RECORDS):
         noise.append(inband_noise(output, frequency))
         if first is None:
             first = run
+
+    # same capacitors and noise, units taken from unit 0 on
+    fixed = Parameters(**{**params.__dict__, "dwa": False})
+    fixed_ratios, fixed_first = [], None
+    for record in range(records):
+        run = simulate(fixed, sar, mod, record=record)
+        fixed_ratios.append(sndr_db(run.output(params.vref), frequency))
+        if fixed_first is None:
+            fixed_first = run
+
     figures = {"sndr_db": min(ratios), "sndr_mean_db": float(np.mean(ratios)), "sndr_first_db": ratios[0],
+               "sndr_nodwa_db": min(fixed_ratios), "sndr_nodwa_mean_db": float(np.mean(fixed_ratios)),
                "noise_total_uv": 1e6 * math.sqrt(float(np.mean(noise))),
                "noise_dac_uv": 1e6 * inband_rms(first.dac_error),
+               "noise_dac_nodwa_uv": 1e6 * inband_rms(fixed_first.dac_error),
+               "unit_sigma_pct": 100 * params.unit_sigma,
                "y1_peak_mv": 1e3 * float(np.max(np.abs(first.y1))),
                "y2_peak_mv": 1e3 * float(np.max(np.abs(first.y2)))}
     for name, sigma in noise_terms(params).items():
@@ -497,9 +543,9 @@ def interferer_case(params, periods=RECORD):
     """Rise of the in-band noise when a -6 dBFS 40 kHz interferer joins a wanted tone."""
     wanted = coherent(TONE_HZ, periods)
     interferer = coherent(INTERFERER_HZ, periods)
-    sar, mod = tone(dbfs(WANTED_DBFS, params.vref), wanted, periods)
+    sar, mod = tone(dbfs(WANTED_DBFS, params.vref), wanted, periods, delay=params.input_delay)
     alone = simulate(params, sar, mod).output(params.vref)
-    sar_i, mod_i = tone(dbfs(-6.0, params.vref), interferer, periods)
+    sar_i, mod_i = tone(dbfs(-6.0, params.vref), interferer, periods, delay=params.input_delay)
     joined = simulate(params, sar + sar_i, mod + mod_i).output(params.vref)
     quiet, loud = inband_noise(alone, wanted), inband_noise(joined, wanted)
     return {"interferer_rise_db": 10 * math.log10(loud / quiet),
@@ -519,7 +565,7 @@ def overload_case(params, segment=8192):
     frequency = coherent(1e3, 3 * segment)
     amplitude = np.concatenate([np.full(segment, dbfs(-1.5, params.vref)), np.full(segment, params.vref),
                                 np.full(segment, dbfs(-1.5, params.vref))])
-    sar, mod = tone(1.0, frequency, 3 * segment)
+    sar, mod = tone(1.0, frequency, 3 * segment, delay=params.input_delay)
     record = simulate(params, amplitude * sar, amplitude * mod)
     normal = float(np.max(np.abs(record.y1[:segment])))
     after = np.abs(record.y1[2 * segment:])

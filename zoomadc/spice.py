@@ -167,3 +167,53 @@ def devices(netlist, subckt, drain, gate, source):
         if ("fet" in model) and g == gate.lower() and {d, s} == wanted and (d != s or len(wanted) == 1):
             matches.append((name, model))
     return matches
+
+
+def _statements(text):
+    """Netlist statements with continuations joined and comments dropped, lower case."""
+    statements = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise MeasureError("a continuation line opens the netlist")
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line)
+    return statements
+
+
+def _body(text, subckt):
+    """Statements of one subcircuit, or of the top level when subckt is None, and its ports."""
+    inside, found, ports, body = subckt is None, subckt is None, [], []
+    for statement in _statements(text):
+        words = statement.split()
+        if words[0] == ".subckt":
+            inside = subckt is not None and len(words) > 1 and words[1] == subckt.lower()
+            if inside:
+                found, ports = True, [word for word in words[2:] if "=" not in word]
+            continue
+        if words[0] == ".ends":
+            inside = subckt is None
+            continue
+        if inside:
+            body.append(words)
+    if not found:
+        raise MeasureError(f"the netlist has no subcircuit {subckt}")
+    return ports, body
+
+
+def ports(text, subckt):
+    return _body(text, subckt)[0]
+
+
+def instances(text, subckt, cell):
+    """Instances of `cell` in a subcircuit (None for the top level), as (name, nets) pairs."""
+    found = []
+    for words in _body(text, subckt)[1]:
+        words = [word for word in words if "=" not in word]
+        if words[0].startswith("x") and len(words) > 2 and words[-1] == cell.lower():
+            found.append((words[0], words[1:-1]))
+    return found

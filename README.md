@@ -15,10 +15,19 @@ file in `circuits/`, and the conversion control in `rtl/`. The datasheet,
 `doc/datasheet.rst`, describes the IP, its ports, results and known limits.
 
 ```
- inp,inn --+--> dac31 (31 x dac_in + dac_ref) --> int1 (ota1, CDS, Cint1) --> int2 (ota2, Csam2, Cadd2, Cint2) --> comp_fine --+
-           |        ^ sel[30:0]                                                                                   clkf       bs |
-           +--> sar (sar_dac 16-8-4-2-1, strongarm, sar_delay) --outp,ready--> ctrl (zoom_ctrl, d_cosim) <---------------------+
- clk --> clkgen (phi1, phi1e, phi2, phi2e, clkf)       bias (ibias mirrors, vcmo replica)   --> k, bs, dout, late, rst, pre
+              +---------------------------------------------------------------------------------------+
+              | zoom_adc                                                                              |
+ inp, inn ----+--+--> dac31 (31 x dac_in, dac_ref) --> int1 (ota1, CDS) --> int2 (ota2) --> fine --+   |
+              |  |        ^ sel[30:0] from ctrl                                 (pair, strongarm)  | bs|
+              |  +--> sar (sar_dac, strongarm, sar_delay) --> ctrl (zoom_ctrl) <-------------------+   |
+              |                                                  |                                     |
+ vrefp, vrefn,|                                                  +-------------------------------------+--> k[4:0], bs,
+ vcm ---------+--> dac31, sar                                                                          |    dout[4:0], late
+ clk, rst_n --+--> clkgen (phi1, phi1e, phi2, phi2e, clkf), ctrl                                       |
+ ibias -------+--> bias (mirrors, vcmo replica)                                                        |
+ vdda, vssa,  |                                                                                        |
+ vddd, vssd --+                                                                                        |
+              +---------------------------------------------------------------------------------------+
 ```
 
 ## 2 Results
