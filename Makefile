@@ -76,8 +76,7 @@ bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The tone at tt: the coarse path's 103 periods and the whole converter's
-# 13 side by side, about 9 minutes on two cores, set by the coarse path's
-# single run.
+# 13 side by side, about 4 minutes on two cores.
 # The bench's progress lines are shown while it runs, then its figures.
 tone: build
 	@echo "zoom_tone at tt: coarse path and whole converter on a -1.5 dBFS 20 kHz tone"

@@ -718,6 +718,15 @@ startup row judges int2's common mode within 20 mV on the trapezoidal rule.
 The reference settles 10 to 15 mV below vcm, inside that band, and the
 trapezoidal rule puts it up to 24 mV higher, above vcm.
 
+**The overload recovery read 4087 periods at tt.** The model judged int1's
+return after a 0 dBFS tone against the peak of the first segment, whose
+8192 periods hold only eight cycles of the 1 kHz tone. With the kit's larger
+MIM mismatch a later cycle at -1.5 dBFS peaked a few percent higher, so the
+CI run of 68e39a1 read 4087 periods at tt, 9 periods short of the model's
+own error bound, though int1 never left its normal range. int1 has now
+returned once it stays within the swing over which OTA1's gain was
+measured (300 mV), and a signoff sim run at tt reads 0 periods.
+
 **OTA1's P side had no headroom at ff, 85 C, 1.62 V (R28).** The 80/1 LVT P
 pair had only 0.43 V of source-gate voltage there, which left 83 mV for the
 pair and its cascode above their 0.10 V saturation voltages (headroom
@@ -736,7 +745,9 @@ vcmo spread by 11.6 mV (one sigma) at ss_cold, and 8/4 units bring it to
 about 3 mV of the P pair's drain-source voltage in the worst sample, and a
 2 % shorter replica tail resistor balances the head at ss_cold against the
 tail at ss, -40 C with low passives. The least vcmo_mc sample over the
-three locked and six crossed corners is 52.0 mV.
+three locked and six crossed corners is 52.0 mV. ``make crossed`` at
+68e39a1 met all 108 figures at the six crossed corners, with OTA1's
+extracted gain at least 54.47 dB (doc/crossed_corners.md).
 
 **Latch-up distance in the taller head rows.** At 8 um tall, the upper
 pair of head rows lay more than 15 um from a well tap (LU.3 in Magic's
@@ -745,15 +756,17 @@ rules). A tap strip now follows each pair of head rows.
 1.10 Open failures
 ------------------
 
-In the CI run of 9bd2f69 (pinned to two cores, 87.1 minutes, 170 CPU
+In the CI run of 68e39a1 (pinned to two cores, 38.6 minutes, 73.2 CPU
 minutes), with OTA1 simulated from its extracted layout, both configurations
 sign off: every row of the specification is met at every corner that it
-names, the model's included (SNDR 102.21, 104.07 and 100.71 dB at tt,
-ss_cold and ff_hot, the least of eight noise draws), and all four planted
-faults are caught. Still open: OTA1's headroom at ff, 85 C, 1.62 V and one
-vcmo_mc sample at ss, -40 C, 1.62 V with low passives, at crossed corners
-(section 1.6, design review R28); int2's common mode under gear (R30); the
-split of the offset at ff_hot by cause (R31); the cause of the model's
-1.2 mV a period on the tone (section 1.8); and comp_fine deciding during
-OTA1's phase-edge excursion (section 1.8). The whole converter costs 35.8 to
-39.8 CPU seconds a period on gear in that run, against an aim of 15.
+names, the model's included (SNDR 102.25, 104.10 and 100.76 dB at tt,
+ss_cold and ff_hot, the least of eight noise draws), the fine_hold row
+reads 0.66, 0.82 and 0.51 mV, and all five planted faults are caught.
+``make crossed`` at 68e39a1 met all 108 figures, and signoff/pending holds
+no row. Still open: the SAR register's setup margin on cmp, the flow's
+named timing checks and finished from a flop (design review R34 to R36);
+the SNDR row's 0.76 dB margin at ff_hot, which rests on OTA1's noise
+estimated from .noise; and comp_fine's held pair, which the whole
+converter's run on gear at xtrtol 7 reads 7.4 to 9.5 mV off at clkf's rise
+(section 1.9). The whole converter costs 14.1 to 16.5 CPU seconds a period
+on gear in that run, against an aim of 15.

@@ -243,25 +243,87 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
    * - R28
      - OTA1 has no headroom at ff, 85 C, 1.62 V
      - medium
-     - open: OTA1 must change (P cascode with a smaller saturation voltage,
-       or more source-gate voltage for the pair)
-     - ``signoff/pending`` rows ``crossed_ota1_headroom`` and
-       ``crossed_vcmo_headroom``; make target ``crossed``
+     - a 32/1 um P pair with more source-gate voltage and 320/1 um P
+       cascodes with a smaller saturation voltage, 8/1 um head units, and
+       longer bias mirror devices against vcmo's spread; headroom at least
+       62.9 mV and every vcmo_mc sample at least 52.0 mV at the six crossed
+       corners (``make crossed`` at 68e39a1)
+     - rows ``ota1_headroom`` and ``vcmo_headroom``; make target
+       ``crossed`` (doc/crossed_corners.md)
    * - R29
      - The noise margin rests on OTA1's sampled noise
      - medium
      - the model takes OTA1's held noise in both phases from .noise of the
        summing nodes and injects every term per sample; the units grew to
-       7 um (R6)
+       7 um (R6). The later review found no folding of white noise by the
+       1-bit quantizer once the spectrum is windowed properly; injecting
+       per sample is kept because it costs nothing
      - row ``sndr``; the model's noise terms ``noise_*_uv``
    * - R30
      - int2's common mode depends on the integration method
      - low
-     - open: not yet compared at trtol 1
-     - none yet
+     - startup at ff_hot for 30 periods at trtol 1 and on the trapezoidal
+       rule, and 14 on gear: the summing nodes and the CMFB node hold only
+       capacitors, restored by switched capacitors, and the level at which
+       they settle is set by charge injection, which each method integrates
+       differently (-10 to -15 mV at trtol 1, +4 to +9 mV on the
+       trapezoidal rule); no node drifts without bound and the circuit is
+       unchanged (design notes section 1.9)
+     - row ``startup``
    * - R31
      - The offset after CDS at ff_hot has no stated cause
      - low
-     - the 7 um units lowered it from 246.2 uV (CI run of 6500c8a) to
-       155.5 uV at ff_hot (CI run of 9bd2f69); its split by cause is open
+     - split at ff, 1.98 V: 127.5 uV at 27 C against 148.2 uV at 85 C,
+       and at tt 66.7 uV at 27 C against 90.6 uV at 85 C (3 sigma of 30,
+       signoff sim runs at 68e39a1 and its CI run), so the fast process
+       at the high supply adds about 60 uV and the heat 20 to 25 uV; the
+       process part was not split further by switch, and the offset was
+       not lowered, because the row holds by half its limit
      - row ``offset`` (bench cds_offset)
+   * - R32
+     - comp_fine decides on OTA1's open-loop excursion between phi2e and
+       phi1e, where int2's output moved by up to 44 mV and crossed zero
+     - medium
+     - comp_fine decides on its own 200 fF sampling pair, which opens on
+       phi2e, and Csam2's vcmo-side plates open on phi2e; the agreement
+       run uses the model's own comparator and prints each bit that
+       differs; fine_hold reads 0.66, 0.82 and 0.51 mV and the agreement
+       0.34, 0.35 and 0.18 % with no bit differing (CI run of 68e39a1); the
+       planted fault reads 28.3 to 42.7 mV
+     - row ``fine_hold`` (bench fine_hold, at most 2 mV) with the planted
+       fault fine_past_pair; row ``model_agreement``
+   * - R33
+     - The model's MIM matching is six times better than the kit's
+     - low
+     - the unit errors come from the kit's 2.8 % over the square root of W
+       x L for cap_mim_m3_1 (m copies share one draw), and the model prints
+       SNDR with DWA off beside the sndr row: 69.5 dB at every corner
+       with DWA off against 100.76 to 104.10 dB with it (CI run of
+       68e39a1)
+     - row ``sndr``, figure ``sndr_nodwa_db``
+   * - R34
+     - The SAR register's setup on cmp has no designed margin
+     - medium
+     - open: a delay in the ready path and a row of at least 0.2 ns are
+       planned with the decimator's flow work, which changes the same flow
+     - bench logic_flow (setup slack printed)
+   * - R35
+     - A timing check can vanish and the flow still pass
+     - medium
+     - open: named report sections and their tests are planned with the
+       same flow work
+     - bench logic_flow
+   * - R36
+     - go can rise again after the sixth decision
+     - low
+     - open: finished from a flop is planned with the same flow work; the
+       logic ignores a seventh ready today
+     - bench logic_bench
+   * - R37
+     - Datasheet figures do not all say where they came from
+     - low
+     - every figure of the datasheet names its run and its view; every
+       curve carries its view, run and revision under its axes (doc/plots.py);
+       the layout picture has a scale bar and block outlines; the README's
+       block diagram shows the IP's ports only
+     - reading the datasheet

@@ -284,3 +284,18 @@ def test_decisions_replace_the_comparator():
         model.simulate(p, inputs, inputs, decisions=[0, 1])
     with pytest.raises(ModelError):
         model.simulate(p, inputs, inputs, decisions=[0, 2, 1])
+
+
+def test_recovery_counts_to_one_past_the_last_sample_outside():
+    swing = np.array([0.0, 0.35, -0.1, -0.32, 0.2, 0.1, -0.05])
+    assert model.recovery_periods(swing, 0.3) == 4
+    assert model.recovery_periods(-swing, 0.3) == 4
+    assert model.recovery_periods(swing, 0.4) == 0
+    assert model.recovery_periods(np.full(5, 0.5), 0.3) == 5
+
+
+@pytest.mark.parametrize("swing, limit", [([], 0.3), ([0.1, np.nan], 0.3), ([0.1, 0.2], 0.0),
+                                          ([[0.1], [0.2]], 0.3)])
+def test_recovery_refuses_a_garbled_record(swing, limit):
+    with pytest.raises(ModelError):
+        model.recovery_periods(swing, limit)

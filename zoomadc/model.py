@@ -560,17 +560,29 @@ def dc_case(params, vin=0.79, periods=2 ** 14):
     return {"dc_error_uv": 1e6 * (estimate - vin), "dc_y1_peak_mv": 1e3 * float(np.max(np.abs(record.y1)))}
 
 
+def recovery_periods(swing, limit):
+    """Periods until |swing| stays within limit: one past the last sample outside it."""
+    swing = np.asarray(swing, dtype=float)
+    if swing.ndim != 1 or swing.size == 0 or not np.all(np.isfinite(swing)) or not limit > 0:
+        raise ModelError("recovery needs a finite record and a positive limit")
+    outside = np.nonzero(np.abs(swing) > limit)[0]
+    return int(outside[-1] + 1) if outside.size else 0
+
+
 def overload_case(params, segment=8192):
-    """A 1 kHz tone at -1.5 dBFS, then at 0 dBFS, then back, and how long int1 takes to return."""
+    """A 1 kHz tone at -1.5 dBFS, then at 0 dBFS, then back, and how long int1 takes to return.
+
+    int1 has returned once its output stays within the swing over which
+    OTA1's gain was measured. The first segment's own peak is no measure of
+    it: 8192 periods hold only eight cycles of the tone, and a later cycle
+    can peak a few percent higher without any overload.
+    """
     frequency = coherent(1e3, 3 * segment)
     amplitude = np.concatenate([np.full(segment, dbfs(-1.5, params.vref)), np.full(segment, params.vref),
                                 np.full(segment, dbfs(-1.5, params.vref))])
     sar, mod = tone(1.0, frequency, 3 * segment, delay=params.input_delay)
     record = simulate(params, amplitude * sar, amplitude * mod)
-    normal = float(np.max(np.abs(record.y1[:segment])))
-    after = np.abs(record.y1[2 * segment:])
-    outside = np.nonzero(after > 1.05 * normal)[0]
-    recovery = int(outside[-1] + 1) if outside.size else 0
+    recovery = recovery_periods(record.y1[2 * segment:], params.ota1_swing)
     if recovery > segment // 2:
         raise ModelError("int1 has not returned within half the last segment")
     return {"overload_y1_peak_mv": 1e3 * float(np.max(np.abs(record.y1[segment:2 * segment]))),

@@ -32,9 +32,9 @@ file in `circuits/`, and the conversion control in `rtl/`. The datasheet,
 
 ## 2 Results
 
-The figures below come from the CI run of revision 9bd2f69 (`bash .ci/run`
+The figures below come from the CI run of revision 68e39a1 (`bash .ci/run`
 in a clean clone with an empty HOME and CI=true, pinned to two cores with
-`taskset -c 0,1`: 87.1 minutes, 170 CPU minutes by `time`, ending SIGNOFF
+`taskset -c 0,1`: 38.6 minutes, 73.2 CPU minutes by `time`, ending SIGNOFF
 PASS for both `signoff/ota1.toml` and `signoff/zoom_adc.toml`). Every row is
 judged in that run. OTA1 with its CMFB is simulated from its extracted
 layout in every bench that holds it, every other block from its schematic,
@@ -42,59 +42,70 @@ and the model's rows come from the Python model with parameters simulated at
 the same corner. Offsets at 3 sigma are given as the larger magnitude of
 mean less and plus three sigma.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| OTA1 DC gain over +-300 mV, extracted layout | >= 46 dB | 61.27 | 63.15 | 54.98 |
-| OTA1 phase margin, integrating | >= 60 deg | 88.20 | 88.26 | 87.58 |
-| OTA1 CMFB phase margin | >= 50 deg | 88.67 | 89.38 | 89.10 |
-| Offset after CDS, 3 sigma of 30 | <= 300 uV | 72.7 | 26.9 | 155.5 |
-| OTA2 phase margin, integrating | >= 60 deg | 89.79 | 90.77 | 89.39 |
-| OTA2 CMFB phase margin | >= 50 deg | 88.98 | 88.42 | 89.03 |
-| Start-up, periods to 20 mV | <= 20 | 1 | 7 | 3 |
-| int1 common-mode error at release | +-10 mV | -2.77 | -4.53 | -2.69 |
-| Straddle margin, coarse path, 100 periods | >= 0 LSB | 0.6536 | 0.6531 | 0.6543 |
-| Periods judged by the straddle row | >= 100 | 100 | 100 | 100 |
-| Straddle margin, whole converter, 8 periods | >= 0 LSB | 0.6537 | 0.6562 | 0.6544 |
-| Power at tt, references included | <= 500 uW | 101.7 |  |  |
-| DC error, 0.45 V | <= 0.1 LSB | 0.00004 | 0.00026 | 0.00095 |
-| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | 0.0024, 0.00021 |  |  |
-| SNDR, model, least of 8 noise draws | >= 100 dB | 102.21 | 104.07 | 100.71 |
-| Model against transistors, peak int1 swing | <= 15 % | 2.29 | 3.95 | 2.46 |
-| In-band noise rise with a -6 dBFS 40 kHz interferer (stretch) | <= 1 dB | -0.008 | 0.005 | 0.034 |
-| Logic: mismatches, comparisons | 0, >= 2000 | 0, 28193 |  |  |
-| Logic: unknown outputs after reset | 0 | 0 |  |  |
-| Logic: router violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 0.015, 0.227 |  |  |
-| OTA1 headroom (Vds - Vdsat) | >= 50 mV | 78.95 | 74.45 | 70.78 |
-| OTA1 headroom, 30 replica samples | >= 50 mV |  | 56.97 |  |
-| OTA1 CDS-phase margin | >= 60 deg | 97.20 | 100.68 | 95.13 |
-| DAC input switch resistance | <= 300 kOhm | 4.13 | 15.80 | 2.58 |
-| SAR and K wrong codes, 31 threshold inputs | 0 | 0 | 0 | 0 |
-| Comparator +-2 mV decisions differing | 0 | 0 | 0 | 0 |
-| Coarse comparator offset, 3 sigma | <= 8.6 mV | 6.09 | 6.29 | 6.32 |
-| Phase non-overlap | >= 5 ns | 7.21 | 10.19 | 5.62 |
-| Early phases ahead of their phases | >= 2 ns | 3.00 | 4.17 | 2.27 |
-| clkf inside its window | >= 1 ns | 3.22 | 4.22 | 2.69 |
-| Comparator clock to ready, 1 mV | <= 5 ns | 1.63 | 2.41 | 1.34 |
-| Least sel setup before phi2 | >= 20 ns | 204.5 | 192.2 | 211.8 |
+| Row | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| OTA1 DC gain over +-300 mV | >= 46 dB | ext | 61.24 | 62.75 | 57.13 |
+| OTA1 phase margin, integrating | >= 60 deg | sch+ext | 87.62 | 87.70 | 86.97 |
+| OTA1 CMFB phase margin | >= 50 deg | sch+ext | 89.19 | 89.81 | 89.77 |
+| Offset after CDS, 3 sigma of 30 | <= 300 uV | sch+ext | 66.7 | 25.8 | 148.2 |
+| OTA2 phase margin, integrating | >= 60 deg | sch | 90.08 | 93.17 | 89.54 |
+| OTA2 CMFB phase margin | >= 50 deg | sch | 90.79 | 92.89 | 90.58 |
+| Start-up, periods to 20 mV | <= 20 | sch+ext | 4 | 7 | 7 |
+| int1 common-mode error at release | +-10 mV | sch+ext | -4.03 | -4.79 | -2.70 |
+| Straddle margin, coarse path, 100 periods | >= 0 LSB | sch, no OTA1 | 0.6536 | 0.6531 | 0.6543 |
+| Periods judged by the straddle row | >= 100 | sch, no OTA1 | 100 | 100 | 100 |
+| Straddle margin, whole converter, 8 periods | >= 0 LSB | sch+ext | 0.6536 | 0.6564 | 0.6545 |
+| Power at tt, references included | <= 500 uW | sch+ext | 101.1 |  |  |
+| DC error, 0.45 V | <= 0.1 LSB | sch+ext | 0.0024 | 0.0001 | 0.0015 |
+| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | sch+ext | 0.0027, 0.0009 |  |  |
+| SNDR, least of 8 noise draws | >= 100 dB | model | 102.25 | 104.10 | 100.76 |
+| SNDR with DWA off, least of the same 8 (no row) | | model | 69.50 | 69.50 | 69.49 |
+| Model against transistors, peak int1 swing | <= 15 % | model, sch+ext | 0.34 | 0.35 | 0.18 |
+| In-band noise rise with a -6 dBFS 40 kHz interferer (stretch) | <= 1 dB | model | 0.0007 | 0.011 | 0.0001 |
+| Logic: mismatches, comparisons | 0, >= 2000 | logic | 0, 28193 |  |  |
+| Logic: unknown outputs after reset | 0 | logic | 0 |  |  |
+| Logic: router violations, setup and hold slack | 0, >= 0, >= 0 ns | logic | 0, 0.015, 0.227 |  |  |
+| OTA1 headroom (Vds - Vdsat) | >= 50 mV | sch+ext | 77.85 | 70.50 | 67.67 |
+| OTA1 headroom, 30 replica samples | >= 50 mV | sch+ext |  | 53.59 |  |
+| OTA1 CDS-phase margin | >= 60 deg | sch+ext | 95.67 | 98.88 | 93.63 |
+| DAC input switch resistance | <= 300 kOhm | sch | 4.13 | 15.80 | 2.58 |
+| SAR and K wrong codes, 31 threshold inputs | 0 | sch | 0 | 0 | 0 |
+| Comparator +-2 mV decisions differing | 0 | sch | 0 | 0 | 0 |
+| Coarse comparator offset, 3 sigma | <= 8.6 mV | sch | 6.09 | 6.29 | 6.32 |
+| Phase non-overlap | >= 5 ns | sch | 7.21 | 10.19 | 5.62 |
+| Early phases ahead of their phases | >= 2 ns | sch | 3.00 | 4.17 | 2.27 |
+| clkf inside its window | >= 1 ns | sch | 3.22 | 4.22 | 2.69 |
+| Values held for comp_fine and on Csam2 | <= 2 mV | sch+ext | 0.66 | 0.82 | 0.51 |
+| Comparator clock to ready, 1 mV | <= 5 ns | sch | 1.63 | 2.41 | 1.34 |
+| Least sel setup before phi2 | >= 20 ns | sch, lesser of both paths | 204.5 | 192.2 | 211.8 |
+
+The sources are the extracted layout alone (ext), the schematic with OTA1
+extracted from its layout (sch+ext), the schematic without OTA1 (sch), the
+Python model with parameters simulated at the same corner (model), and the
+RTL with its routed netlist (logic).
 
 OTA1 drawn (`signoff/ota1.toml`, same run): DRC clean in the kit's KLayout
-deck and in Magic's rules, LVS matched, 5837.5 um2 (bounding box 50.4 x 115.9
-um, the CMFB capacitors included), gain 61.27, 63.15 and 54.98 dB on the
-extracted netlist against the 46 dB row and the design's 52 dB goal.
+deck and in Magic's rules, LVS matched (51 devices, 21 ports), 11999.8 um2
+(bounding box 90.4 x 132.8 um, the CMFB capacitors included), gain 61.24,
+62.75 and 57.13 dB on the extracted netlist against the 46 dB row and the
+design's 52 dB goal.
 
 ![OTA1 layout](doc/img/ota1_layout.png)
 
-The model's noise in band at ff_hot, in the same run, is 2.86 uV of kT/C,
-2.49 uV of OTA1 thermal noise (an estimate from .noise), 0.14 uV of OTA1
-flicker noise after the CDS and 0.001 uV from DAC mismatch after DWA, and
-3.84 uV in all over its eight draws (SNDR 102.0 dB in their mean). The power
-figure includes the charge drawn from vrefp and vrefn, 7.0 uW at tt. The
-flow puts 5.52 ns from ready to the SAR register's outputs and 2.65 ns from
-ready to sel at its slow corner, against the 0.3 ns that the co-simulation
-gives the logic, so the SAR's six cycles take up to 31 ns longer and the
-least sel setup shrinks from 192.2 ns to about 158 ns, still above its
-20 ns. Two crossed-corner misses of OTA1's headroom stand in
-`signoff/pending` (`doc/crossed_corners.md`).
+The model's noise in band at ff_hot, in the same run, is 2.81 uV of kT/C,
+2.50 uV of OTA1 thermal noise (an estimate from .noise), 0.15 uV of OTA1
+flicker noise after the CDS and 0.009 uV from DAC mismatch after DWA, and
+3.82 uV in all over its eight draws (SNDR 102.07 dB in their mean). With DWA
+off the same draws read 69.49 dB, with 201.6 uV of DAC mismatch in band. The
+power figure includes the charge drawn from vrefp and vrefn, 7.06 uW at tt.
+In the whole converter's judged periods the model's own comparator took
+every bit as comp_fine did at the three corners. The flow puts 5.52 ns from
+ready to the SAR register's outputs and 2.65 ns from ready to sel at its
+slow corner, against the 0.3 ns that the co-simulation gives the logic, so
+the SAR's six cycles take up to 31 ns longer and the least sel setup
+shrinks from 192.2 ns to about 158 ns, still above its 20 ns.
+`signoff/pending` holds no row. `make crossed` at 68e39a1 met all 108
+figures at six crossed corners (`doc/crossed_corners.md`).
 
 ## 3 Set-up
 
@@ -109,8 +120,8 @@ SIGNOFF OPEN, and `signoff/pending` lists what is still open with its reason.
 Two commands do the set-up. The first converts a -1.5 dBFS 20 kHz tone at tt,
 on the coarse path for 103 periods and with the whole converter for 13, shows
 how far each run has come every 30 s, and prints the coarse codes, the
-straddle margins, power, swing and the model's swing beside it (8.1 minutes
-at revision 66e0af9, not pinned):
+straddle margins, power, swing and the model's swing beside it (3.7 minutes
+and 7.1 CPU minutes at revision 68e39a1, pinned to two cores with `taskset`):
 
     make tone
 
@@ -165,9 +176,12 @@ finger.
 
 The model, `zoomadc/model.py`, runs the modulator's difference equations
 period by period: the SAR with its thresholds, the clamp, n = K - 1 + 3 bs,
-DWA over 31 units with the kit's MIM mismatch, int1 with the leak of OTA1's
+DWA over 31 units with the kit's MIM mismatch (2.8 % over the square root
+of the unit's area for cap_mim_m3_1), int1 with the leak of OTA1's
 gain curve and its slewing and settling, int2 with OTA2's gain and settling,
 and the noise of kT/C, OTA1's thermal and flicker noise injected per sample.
+The modulator holds the input a few ns before phi1e falls, by the lag with
+which OTA1 follows the DAC's tracking current through the CDS short.
 The bench `model` (`benches/model.py`) simulates its parameters at the corner
 through `zoomadc/blocks.py` and the decks `benches/blocks_*.sp`: the MIM
 arrays, OTA1's gain curve and common-mode error with the SC CMFB's steady
@@ -175,11 +189,20 @@ state, OTA1's .noise (input-referred, and the summing nodes' noise that each
 phase leaves behind), OTA1 and OTA2 step responses in their integrator
 feedback, and OTA2's gain. With the tone's amplitude set (row sndr) it
 prints the least SNDR of eight noise draws of 2^18 periods at -1.5 dBFS and
-the in-band noise by source; without it (row interferer) the interferer
+the in-band noise by source, and the same draws with DWA off
+(`sndr_nodwa_db`); without it (row interferer) the interferer
 case, a DC input at 0.79 V and a 0 dBFS overload with its recovery. zoom_tone
 runs the model on its whole-converter stimulus from the same state, with
-comp_fine's bits taken from the transistors (design notes, section 1.8), for
-the model_agreement row.
+the model's own comparator, for the model_agreement row, and prints each
+bit that differs from comp_fine's with the values both held.
+
+comp_fine decides on its own sampling pair (`circuits/fine.sp`), which
+tracks int2's output in phi2 and holds it from phi2e's fall, before OTA1
+loses its feedback. The bench fine_hold (int1, int2, comp_fine and clkgen
+at trtol 1 over 4.26 us, with int1 stepped to both signs) judges the
+fine_hold row on the larger of the pair's error at clkf's rise against
+int2's output 1 ns before the edge, and Csam2's against int1's output 1 ns
+before phi2e falls.
 
 The logic's benches are command benches with no corners:
 `benches/logic.py bench` runs the self-checking testbench
@@ -192,14 +215,16 @@ reset test `benches/logic_reset.sv`, and `benches/logic_flow.py` takes
 5 % derate). The project's own measurement code is in `zoomadc/` and the
 benches' runners, with their tests in `tests/`.
 
-Four planted faults, each a patch in `tests/faults/` that signoff applies to
+Five planted faults, each a patch in `tests/faults/` that signoff applies to
 a copy, are [[fault]] entries: in `signoff/ota1.toml` a circuit slip (the P
 cascodes biased from vcn, followed by the layout) that the gain row catches,
 and a layout slip (two terminals of a CMFB switch chain swapped) that lvs
 catches; in `signoff/zoom_adc.toml` a circuit slip that moves a model figure
 (the DAC units drawn 4 x 4 um, SNDR 95.2 dB at ff_hot in a signoff sim run
-of the patched tree) that the sndr row catches, and a logic slip (the DWA
-pointer wrapping at 32) that the logic bench catches.
+of the patched tree) that the sndr row catches, a wiring slip (comp_fine's
+comparator on int2's outputs past its sampling pair, 38.6 mV at tt in a
+signoff sim run of the patched tree) that the fine_hold row catches, and a
+logic slip (the DWA pointer wrapping at 32) that the logic bench catches.
 
 Status by view:
 
@@ -212,37 +237,36 @@ Status by view:
 
 The CPU time of each bench in the CI run named in section 2 is given below.
 zoom_tone's figure comes from the CPU seconds a period that the bench prints
-for its two runs (4.7 to 5.6 s for the coarse path, 35.8 to 39.8 s for the
-whole converter on gear) with its block simulations, and the others from the
-length of each run. The two configurations ran side by side, and each
-zoom_tone job runs its two transients and six block decks at once, so at
-times more simulations than cores were running and the run lengths
-overstate CPU time. The whole CI
-run took 170 CPU minutes by `time`.
+for its two runs (1.94 to 1.95 s for the coarse path, 14.1 to 16.5 s for
+the whole converter on gear) with its block simulations, and the others
+from the length of each run. The two configurations ran side by side, and
+each zoom_tone job runs its two transients and its block decks at once, so
+at times more simulations than cores were running and the run lengths
+overstate CPU time. The whole CI run took 73.2 CPU minutes by `time`.
 
 | Bench | Runs | CPU minutes | Notes |
 |---|---|---|---|
-| zoom_tone | 3 | 53 | coarse path 103 periods and whole converter 13 periods, both on gear, and the model's block simulations, per corner |
-| zoom_dc | 5 | 25.1 | 11 periods, trapezoidal rule at xtrtol 7 |
-| cds_offset | 90 | 21.7 | 30 samples per corner, int1 with the extracted OTA1 |
-| logic_flow | 1 | 14.9 | synthesis to routed layout on one core, slow and fast Liberty |
-| startup | 3 | 13.9 | 14 periods, trapezoidal rule at xtrtol 7 |
-| comp_offset | 90 | 12.1 | 30 samples per corner |
-| sar_codes | 3 | 10.0 | 33 periods of the SAR, gear |
-| model | 6 | 4.8 | block simulations and the model, two runs per corner |
-| ota2_loop, ota1_loop, cmfb1_loop | 9 | 8.5 | |
-| ota1_dc, ota1_cds_pm, vcmo_mc | 36 | 4.5 | |
-| the other eight benches | 20 | 1.4 | clkgen_timing, comp_tolerance, comp_speed, cmfb2_loop, ota1_op, switch_ron, logic_bench, logic_reset |
-| faults of zoom_adc.toml | 2 | 2.6 | sndr at three corners with the small units, logic_failures |
-| signoff/ota1.toml | | 13 | run length of the configuration: DRC, LVS, extraction, ota1_dc and its two fault runs |
+| zoom_tone | 3 | 21 | coarse path 103 periods and whole converter 13 periods, both on gear, and the model's block simulations, per corner |
+| cds_offset | 90 | 9.5 | 30 samples per corner, int1 with the extracted OTA1 |
+| zoom_dc | 10 | 8.8 | 11 periods, trapezoidal rule at xtrtol 7, and its post-processing |
+| logic_flow | 1 | 5.5 | synthesis to routed layout on one core, slow and fast Liberty |
+| startup | 6 | 5.1 | 14 periods, trapezoidal rule at xtrtol 7, and its post-processing |
+| comp_offset | 90 | 4.8 | 30 samples per corner |
+| sar_codes | 3 | 3.9 | 33 periods of the SAR, gear |
+| fine_hold | 6 | 2.6 | 4.26 us at trtol 1, and its post-processing |
+| model | 6 | 2.3 | block simulations and the model, two runs per corner |
+| ota2_loop, ota1_loop, cmfb1_loop | 9 | 3.3 | |
+| ota1_dc, ota1_cds_pm, vcmo_mc | 36 | 2.0 | |
+| the other eight benches | 20 | 0.6 | clkgen_timing, comp_tolerance, comp_speed, cmfb2_loop, ota1_op, switch_ron, logic_bench, logic_reset |
+| faults of zoom_adc.toml | 3 | 3.5 | sndr and fine_hold at three corners with their patches, logic_failures |
+| signoff/ota1.toml | | 1.6 | DRC, LVS, extraction, ota1_dc and its two fault runs |
 
-CI fits two cores within 110 minutes: 87.1 minutes pinned to two cores and
-170 CPU minutes, against 82.7 minutes and 155 CPU minutes for the CI run of
-6500c8a. ota1_dc now takes the small-signal gain at 13 points (9 s a run
-against 81 s), and the two configurations run side by side, which recovered
-most of what the model, the flow and the logic benches added. A machine
-that spends 1.5 times the CPU on the same runs would not finish within
-110 minutes.
+CI fits two cores within 110 minutes: 38.6 minutes pinned to two cores and
+73.2 CPU minutes, against 87.1 minutes and 170 CPU minutes for the CI run of
+9bd2f69. The whole converter costs 14 to 17 CPU seconds a period on gear,
+against 36 to 40 in that run: a signoff sim run at tt with comp_fine's
+sampling pair and the old OTA1 already read 11.4. A machine that spends 1.5
+times the CPU on the same runs would take about 58 minutes.
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`, the failures met during design in
