@@ -329,9 +329,9 @@ The 0 dBFS tone does not overload the model's modulator: int1 reaches 259 to
 recovery counts the periods until int1 stays within that swing. The CI run
 of 68e39a1 still took the first segment's own peak as the limit and read
 4087 periods at tt, a later cycle of the tone peaking a few percent higher
-(design notes section 1.9). Its ss_cold and ff_hot figures read 0 under
-either limit, and a signoff sim run of the model at tt after the change
-reads 0. The unit
+(design notes section 1.9). The CI run of 8c82fd9, with the swing as the
+limit, reads 0 at every corner, and every other figure of this section is
+the same in both runs. The unit
 mismatch is the kit's 2.8 % over the square root of W x L (0.28 % for the
 differential level of a 7 x 7 um unit). The block figures behind the model,
 in the same run, are OTA1's time constant in its integrator feedback (17.5,

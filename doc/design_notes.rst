@@ -725,7 +725,8 @@ MIM mismatch a later cycle at -1.5 dBFS peaked a few percent higher, so the
 CI run of 68e39a1 read 4087 periods at tt, 9 periods short of the model's
 own error bound, though int1 never left its normal range. int1 has now
 returned once it stays within the swing over which OTA1's gain was
-measured (300 mV), and a signoff sim run at tt reads 0 periods.
+measured (300 mV), and the CI run of 8c82fd9 reads 0 periods at every
+corner.
 
 **OTA1's P side had no headroom at ff, 85 C, 1.62 V (R28).** The 80/1 LVT P
 pair had only 0.43 V of source-gate voltage there, which left 83 mV for the

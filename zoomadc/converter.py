@@ -63,10 +63,9 @@ def held_values(waves, supply, edges, inputs, prefix=""):
 
     comp_fine's inputs (the two nets `inputs`, from comparator_inputs) are
     read where clkf rises and set against int2's output HOLD_LEAD before the
-    clock edge. Csam2 (lp - rp
-    against ln - rn in xint2) is read HOLD_LEAD before phi2 falls and set
-    against int1's output HOLD_LEAD before phi2e falls, while OTA1 still has
-    its feedback. Csam2's vcmo-side plates float from phi2e on, so their
+    clock edge. Csam2 (lp - rp against ln - rn in xint2) is read HOLD_LEAD
+    before phi2 falls and set against int1's output HOLD_LEAD before phi2e
+    falls, while OTA1 still has its feedback. Csam2's vcmo-side plates float from phi2e on, so their
     charge, which phi1 passes on to int2, is fixed there. The input-side
     switches that open with phi2 then kick both plates together, which
     changes the voltage across Csam2 by the floating plate's parasitic share
@@ -94,6 +93,7 @@ def held_values(waves, supply, edges, inputs, prefix=""):
             "y2": measure.sample(time, net("y2p") - net("y2n"), edges - HOLD_LEAD),
             "csam2": measure.sample(time, csam2, closed - HOLD_LEAD),
             "y1": measure.sample(time, net("y1p") - net("y1n"), opened - HOLD_LEAD)}
+
 
 def hold_errors_mv(held):
     """Largest error of comp_fine's pair and of Csam2 against what they should hold, in mV."""

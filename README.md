@@ -35,7 +35,10 @@ file in `circuits/`, and the conversion control in `rtl/`. The datasheet,
 The figures below come from the CI run of revision 68e39a1 (`bash .ci/run`
 in a clean clone with an empty HOME and CI=true, pinned to two cores with
 `taskset -c 0,1`: 38.6 minutes, 73.2 CPU minutes by `time`, ending SIGNOFF
-PASS for both `signoff/ota1.toml` and `signoff/zoom_adc.toml`). Every row is
+PASS for both `signoff/ota1.toml` and `signoff/zoom_adc.toml`). The CI run
+of 8c82fd9, which changed only the model's overload recovery and the
+documents, gave the same figures, with the recovery at 0 periods at every
+corner, in 34.8 minutes and 66.4 CPU minutes, pinned the same way. Every row is
 judged in that run. OTA1 with its CMFB is simulated from its extracted
 layout in every bench that holds it, every other block from its schematic,
 and the model's rows come from the Python model with parameters simulated at
@@ -262,11 +265,11 @@ overstate CPU time. The whole CI run took 73.2 CPU minutes by `time`.
 | signoff/ota1.toml | | 1.6 | DRC, LVS, extraction, ota1_dc and its two fault runs |
 
 CI fits two cores within 110 minutes: 38.6 minutes pinned to two cores and
-73.2 CPU minutes, against 87.1 minutes and 170 CPU minutes for the CI run of
-9bd2f69. The whole converter costs 14 to 17 CPU seconds a period on gear,
+73.2 CPU minutes (34.8 minutes and 66.4 CPU minutes for 8c82fd9), against
+87.1 minutes and 170 CPU minutes for the CI run of 9bd2f69. The whole converter costs 14 to 17 CPU seconds a period on gear,
 against 36 to 40 in that run: a signoff sim run at tt with comp_fine's
 sampling pair and the old OTA1 already read 11.4. A machine that spends 1.5
-times the CPU on the same runs would take about 58 minutes.
+times the CPU on the same runs would take about 55 to 58 minutes.
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`, the failures met during design in
