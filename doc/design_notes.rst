@@ -679,6 +679,15 @@ because the pair still holds well. The bench takes the nets that the
 comparator's inputs are wired to from circuits/fine.sp and reads the figure
 there, so the planted fault fine_past_pair reads 38.6 mV at tt.
 
+**The OTA2 loop benches rebuilt the old int2.** ota2_loop and cmfb2_loop
+rebuild int2 around OTA2 to break its loops, and after the change they
+still had comp_fine's comparator on OTA2's outputs and Csam2 opening on
+phi2, so they judged a load that the converter no longer has. They now
+hold comp_fine's sampling pair (200 fF a side in phi2) and Csam2's
+vcmo-side switches on phi2e. The margins rose slightly with the load:
+90.08, 93.17 and 89.54 deg and 90.79, 92.89 and 90.58 deg at tt, ss_cold
+and ff_hot (CI run of 68e39a1, schematic).
+
 **The model's MIM matching came from the other model set.** The model took
 0.47 % over the square root of the unit area, the mismatch of the continuous
 MIM models that the benches load. The kit's ngspice models give 2.8 % for

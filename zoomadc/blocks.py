@@ -70,23 +70,6 @@ DECKS = ["blocks_caps", "blocks_ota1_dc", "blocks_ota1_noise", "blocks_ota1_step
 # ---------------------------------------------------------------------------
 # Netlist reading
 # ---------------------------------------------------------------------------
-def logical_lines(text):
-    """Lines of a SPICE text with continuations joined and comments removed."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise MeasureError("a continuation line opens the netlist")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def split_words(line):
     """Positional words and name=value parameters of one line, lower case."""
     line = re.sub(r"\s*=\s*", "=", line.lower())
@@ -103,7 +86,7 @@ def split_words(line):
 def subcircuit(text, name):
     """Default parameters and instance lines of the one subcircuit called name."""
     found, inside, defaults, body = 0, False, {}, []
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         positional, params = split_words(line)
         if not positional:
             raise MeasureError(f"a line without an element or command: {line}")

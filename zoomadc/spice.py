@@ -169,27 +169,27 @@ def devices(netlist, subckt, drain, gate, source):
     return matches
 
 
-def _statements(text):
-    """Netlist statements with continuations joined and comments dropped, lower case."""
-    statements = []
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments removed."""
+    lines = []
     for raw in text.splitlines():
-        line = raw.split("$")[0].strip().lower()
-        if not line or line.startswith("*"):
+        stripped = raw.split("$")[0].strip()
+        if not stripped or stripped.startswith("*"):
             continue
-        if line.startswith("+"):
-            if not statements:
+        if stripped.startswith("+"):
+            if not lines:
                 raise MeasureError("a continuation line opens the netlist")
-            statements[-1] += " " + line[1:].strip()
+            lines[-1] += " " + stripped[1:].strip()
         else:
-            statements.append(line)
-    return statements
+            lines.append(stripped)
+    return lines
 
 
 def _body(text, subckt):
     """Statements of one subcircuit, or of the top level when subckt is None, and its ports."""
     inside, found, ports, body = subckt is None, subckt is None, [], []
-    for statement in _statements(text):
-        words = statement.split()
+    for line in logical_lines(text):
+        words = line.lower().split()
         if words[0] == ".subckt":
             inside = subckt is not None and len(words) > 1 and words[1] == subckt.lower()
             if inside:
