@@ -661,7 +661,8 @@ ff_hot (signoff sim runs of the schematic with OTA1 extracted).
 **The held pair read low at the converter's tolerance.** At the default
 truncation tolerance, and on gear at xtrtol 7 as the whole converter runs,
 the held pair seemed to lose 3 to 15 % of its value by clkf's midpoint, and
-2 of 6 bits went against the held sign. Both were integration error of the
+2 of 6 bits went against the held sign (signoff sim runs of fine_hold at tt,
+schematic with OTA1 extracted). Both were integration error of the
 comparator's fast nodes: at trtol 1 the pair moves under 0.4 mV and every
 bit follows it, so fine_hold runs at trtol 1. zoom_tone prints the same
 figures over its judged periods (6.72 mV for the pair at tt), which no row
@@ -669,7 +670,8 @@ judges for that reason.
 
 **Csam2 was read after its input plates had opened.** Read after phi2
 falls, the voltage across Csam2 was about 1.6 mV off at tt, because the
-input-side switches kick the floating plates by about 96 mV. The charge
+input-side switches kick the floating plates by about 96 mV (signoff sim
+run of fine_hold at tt). The charge
 that phi1 passes on is fixed at phi2e, so Csam2 is read 1 ns before phi2
 falls.
 
@@ -677,7 +679,9 @@ falls.
 own nodes, the figure would not catch a comparator wired past the pair,
 because the pair still holds well. The bench takes the nets that the
 comparator's inputs are wired to from circuits/fine.sp and reads the figure
-there, so the planted fault fine_past_pair reads 38.6 mV at tt.
+there, so the planted fault fine_past_pair reads 38.6 mV at tt (signoff
+sim run of the patched tree) and 28.3 to 42.7 mV in the CI run of
+68e39a1.
 
 **The OTA2 loop benches rebuilt the old int2.** ota2_loop and cmfb2_loop
 rebuild int2 around OTA2 to break its loops, and after the change they
@@ -744,14 +748,16 @@ pair and its cascode above their 0.10 V saturation voltages (headroom
 source-gate voltage, and the cascode 320/1 um with 33 mV less saturation
 voltage, each drawn as its own island in the common-centroid row. The head
 units went from 4/2 to 8/1 um (saturation voltage 78 to 51 mV at ss_cold)
-to pay for the pair's 41 mV more source-gate voltage at ss_cold. The cell
+to pay for the pair's 41 mV more source-gate voltage at ss_cold (ota1_op
+signoff sim runs, OTA1 extracted). The cell
 grew from 50 x 116 um to 90 x 133 um. The model's SNDR at ff_hot moved from
-100.71 to 100.77 dB: OTA1's white noise rose 5 %, and its input
+100.71 to 100.77 dB (signoff sim runs of the model before and after): OTA1's white noise rose 5 %, and its input
 capacitance fell from 362 to 271 fF.
 
 **Bias mismatch ate the cold margins.** With 4/2 units in the 1 uA mirror,
 vcmo spread by 11.6 mV (one sigma) at ss_cold, and 8/4 units bring it to
-8.2 mV. Long devices in the vcp follower and its diodes (L = 8) gained
+8.2 mV (vcmo_mc signoff sim runs of 30 samples, schematic with OTA1
+extracted). Long devices in the vcp follower and its diodes (L = 8) gained
 about 3 mV of the P pair's drain-source voltage in the worst sample, and a
 2 % shorter replica tail resistor balances the head at ss_cold against the
 tail at ss, -40 C with low passives. The least vcmo_mc sample over the

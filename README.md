@@ -38,7 +38,9 @@ in a clean clone with an empty HOME and CI=true, pinned to two cores with
 PASS for both `signoff/ota1.toml` and `signoff/zoom_adc.toml`). The CI run
 of 8c82fd9, which changed only the model's overload recovery and the
 documents, gave the same figures, with the recovery at 0 periods at every
-corner, in 34.8 minutes and 66.4 CPU minutes, pinned the same way. Every row is
+corner, in 34.8 minutes and 66.4 CPU minutes, pinned the same way, and
+the CI run of e1b35cb (one SPICE line reader shared by the measurement
+code) gave them again in 39.1 minutes and 74.4 CPU minutes. Every row is
 judged in that run. OTA1 with its CMFB is simulated from its extracted
 layout in every bench that holds it, every other block from its schematic,
 and the model's rows come from the Python model with parameters simulated at
@@ -223,10 +225,10 @@ a copy, are [[fault]] entries: in `signoff/ota1.toml` a circuit slip (the P
 cascodes biased from vcn, followed by the layout) that the gain row catches,
 and a layout slip (two terminals of a CMFB switch chain swapped) that lvs
 catches; in `signoff/zoom_adc.toml` a circuit slip that moves a model figure
-(the DAC units drawn 4 x 4 um, SNDR 95.2 dB at ff_hot in a signoff sim run
-of the patched tree) that the sndr row catches, a wiring slip (comp_fine's
-comparator on int2's outputs past its sampling pair, 38.6 mV at tt in a
-signoff sim run of the patched tree) that the fine_hold row catches, and a
+(the DAC units drawn 4 x 4 um, SNDR 95.56 dB at ff_hot in the CI run of
+68e39a1) that the sndr row catches, a wiring slip (comp_fine's comparator
+on int2's outputs past its sampling pair, 28.3 to 42.7 mV in the same run)
+that the fine_hold row catches, and a
 logic slip (the DWA pointer wrapping at 32) that the logic bench catches.
 
 Status by view:
@@ -265,7 +267,7 @@ overstate CPU time. The whole CI run took 73.2 CPU minutes by `time`.
 | signoff/ota1.toml | | 1.6 | DRC, LVS, extraction, ota1_dc and its two fault runs |
 
 CI fits two cores within 110 minutes: 38.6 minutes pinned to two cores and
-73.2 CPU minutes (34.8 minutes and 66.4 CPU minutes for 8c82fd9), against
+73.2 CPU minutes (34.8 and 66.4 for 8c82fd9, 39.1 and 74.4 for e1b35cb), against
 87.1 minutes and 170 CPU minutes for the CI run of 9bd2f69. The whole converter costs 14 to 17 CPU seconds a period on gear,
 against 36 to 40 in that run: a signoff sim run at tt with comp_fine's
 sampling pair and the old OTA1 already read 11.4. A machine that spends 1.5
