@@ -50,6 +50,9 @@ PHASE = 240e-9
 # (-0.025 um) is left out.
 MIM_MISMATCH = 0.028
 
+# bs moves the DAC by three units (n = K - 1 + 3 bs)
+FINE_STEP_UNITS = 3
+
 # SAR comparator and sampling noise, 0.05 LSB at 3.5 sigma
 SAR_NOISE_LSB = 0.05 / 3.5
 
@@ -422,12 +425,12 @@ LOBE = 5       # bins either side of a tone that hold its window's main lobe
 DC_BINS = 6
 
 
-def spectrum(output):
+def spectrum(output, rate=CLOCK_HZ):
     """One-sided power spectral density of a record (Blackman-Harris window), and its bin width."""
     output = np.asarray(output, dtype=float)
     if output.ndim != 1 or output.size < 1024 or not np.all(np.isfinite(output)):
         raise ModelError("the record is too short or not finite")
-    frequency, density = signal.periodogram(output, fs=CLOCK_HZ, window="blackmanharris",
+    frequency, density = signal.periodogram(output, fs=rate, window="blackmanharris",
                                             detrend="constant", scaling="density")
     return frequency, density, frequency[1] - frequency[0]
 
@@ -437,19 +440,22 @@ def _bins(frequency, tone_hz):
     return set(range(centre - LOBE, centre + LOBE + 1))
 
 
-def band_powers(output, tones, harmonics=()):
+def band_powers(output, tones, harmonics=(), rate=CLOCK_HZ, band_hz=BAND_HZ):
     """Power of the given tones, and the noise of the band from its other bins.
 
     DC, the tones' lobes and the excluded harmonics' lobes are left out, and
     the mean density of the remaining bins stands for the whole band, so
-    that the bins left out do not lower the noise.
+    that the bins left out do not lower the noise. rate is the record's
+    sample rate and band_hz the band's edge.
     """
-    frequency, density, width = spectrum(output)
-    band = set(np.nonzero(frequency <= BAND_HZ)[0].tolist())
+    if not 0 < band_hz <= rate / 2:
+        raise ModelError("the band's edge must lie between 0 and half the sample rate")
+    frequency, density, width = spectrum(output, rate)
+    band = set(np.nonzero(frequency <= band_hz)[0].tolist())
     signal_bins, excluded = set(), set(range(DC_BINS))
     for hz in tones:
         lobe = _bins(frequency, hz)
-        if hz <= BAND_HZ and not lobe <= band - excluded:
+        if hz <= band_hz and not lobe <= band - excluded:
             raise ModelError(f"the lobe of the tone at {hz:.1f} Hz leaves the band or meets DC")
         signal_bins |= lobe
     for hz in harmonics:
@@ -458,16 +464,25 @@ def band_powers(output, tones, harmonics=()):
     if len(noise_bins) < 20:
         raise ModelError("too few noise bins in the band")
     tone_power = float(np.sum(density[sorted(signal_bins & band)]) * width)
-    noise_power = float(np.mean(density[noise_bins]) * BAND_HZ)
+    noise_power = float(np.mean(density[noise_bins]) * band_hz)
     return tone_power, noise_power
 
 
-def sndr_db(output, tone_hz):
+def sndr_db(output, tone_hz, rate=CLOCK_HZ, band_hz=BAND_HZ):
     """SNDR in the band: the tone's power against all else in the band but DC."""
-    tone_power, rest = band_powers(output, [tone_hz])
+    tone_power, rest = band_powers(output, [tone_hz], rate=rate, band_hz=band_hz)
     if tone_power <= 0 or rest <= 0:
         raise ModelError("no tone or no noise in the band")
     return 10 * math.log10(tone_power / rest)
+
+
+def band_rms(output, low_hz, high_hz, rate=CLOCK_HZ):
+    """rms of a record's spectrum from low_hz (excluded) to high_hz (included), V."""
+    if not 0 <= low_hz < high_hz <= rate / 2:
+        raise ModelError("the band must rise from 0 to at most half the sample rate")
+    frequency, density, width = spectrum(output, rate)
+    chosen = (frequency > low_hz) & (frequency <= high_hz)
+    return math.sqrt(float(np.sum(density[chosen]) * width))
 
 
 def inband_noise(output, tone_hz):
@@ -587,3 +602,62 @@ def overload_case(params, segment=8192):
         raise ModelError("int1 has not returned within half the last segment")
     return {"overload_y1_peak_mv": 1e3 * float(np.max(np.abs(record.y1[segment:2 * segment]))),
             "overload_recovery_periods": recovery}
+
+
+# ---------------------------------------------------------------------------
+# Decimated word
+# ---------------------------------------------------------------------------
+DECIMATED_WORDS = 1024      # words at the slowest rate, 4 kS/s
+DECIMATED_LEAD = 8000       # periods before them, past every mode's fill
+FUZZ_BAND_HZ = (4e3, 20e3)  # above the widest band, up to the CIC's first alias band
+
+
+def decimator_case(params, amplitude_dbfs, record=0):
+    """The tone through the decimator's bit-true twin at every rate.
+
+    One record of DECIMATED_LEAD periods and DECIMATED_WORDS x 500 more,
+    over which the tone is coherent, feeds the twin from its first period
+    on. In each band the SNDR of the words that the last 512,000 periods
+    complete is set beside the spectral SNDR of the same periods of the
+    twin's input (the DAC's level with the coarse code through the fuzz
+    filter), in the same band. The out-of-band power from 4 to 20 kHz is
+    given for that input and for the DAC's level itself, whose coarse code
+    has not passed the fuzz filter; the bit stream is the same in both. The
+    comparator's gain seen by the loop, g a1 from a least-squares fit of
+    the fine level on int2's output, is given beside the fuzz filter's 2.
+    """
+    from zoomadc import decimator
+
+    slowest = decimator.MODES[0][1]
+    span = DECIMATED_WORDS * int(round(CLOCK_HZ / slowest))
+    periods = DECIMATED_LEAD + span
+    frequency = coherent(TONE_HZ, span)
+    sar, mod = tone(dbfs(amplitude_dbfs, params.vref), frequency, periods, delay=params.input_delay)
+    run = simulate(params, sar, mod, record=record)
+
+    window = slice(DECIMATED_LEAD, periods)
+    fuzzed = decimator.coarse_input(run.k, run.bs) * params.vref / decimator.CENTRE
+    figures = {}
+    for rate in (0, 1, 2):
+        band, output_rate, _ = decimator.MODES[rate]
+        words, ends = decimator.decimate(run.k, run.bs, rate)
+        kept = [word for word, end in zip(words, ends) if DECIMATED_LEAD <= end < periods]
+        if len(kept) != int(round(span * output_rate / CLOCK_HZ)):
+            raise ModelError(f"{len(kept)} words at {output_rate:.0f} S/s where the record holds more")
+        name = f"{band / 1e3:.0f}k"
+        decimated = sndr_db(np.array(kept) * params.vref / 2 ** (decimator.WORD_WIDTH - 1), frequency,
+                            rate=output_rate, band_hz=band)
+        spectral = sndr_db(fuzzed[window], frequency, band_hz=band)
+        figures[f"decim_sndr_{name}_db"] = decimated
+        figures[f"decim_spectral_{name}_db"] = spectral
+        figures[f"decim_gap_{name}_db"] = spectral - decimated
+        figures[f"decim_ripple_{name}_db"] = decimator.passband_ripple_db(rate)
+        figures[f"decim_alias_{name}_db"] = decimator.alias_rejection_db(rate)
+    figures["decim_gap_db"] = max(abs(figures[f"decim_gap_{name}_db"]) for name in ("1k", "2k", "4k"))
+
+    raw = run.output(params.vref)[window]
+    figures["fuzz_oob_uv"] = 1e6 * band_rms(raw, *FUZZ_BAND_HZ)
+    figures["fuzz_oob_filtered_uv"] = 1e6 * band_rms(fuzzed[window], *FUZZ_BAND_HZ)
+    fine = FINE_STEP_UNITS * 2.0 * params.vref / UNITS * (run.bs - 0.5)
+    figures["fuzz_loop_gain"] = params.a1 * float(np.dot(fine, run.y2) / np.dot(run.y2, run.y2))
+    return figures
