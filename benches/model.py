@@ -32,12 +32,13 @@ def main():
     params = model.parameters(figures, vref)
     printed = {name: value for name, value in figures.items() if isinstance(value, (int, float))}
 
-    # The sndr row sets the tone's amplitude; the interferer row runs the
-    # other cases of the model.
+    # The sndr row sets the tone's amplitude, and its run also takes the
+    # tone through the decimator; the interferer row runs the other cases.
     if "SIGNOFF_AMP_DBFS" in env:
         amplitude = float(env["SIGNOFF_AMP_DBFS"])
         figures, output, frequency = model.tone_case(params, amplitude)
         printed.update(figures)
+        printed.update(model.decimator_case(params, amplitude))
         write_spectrum(folder / "spectrum.txt", output, frequency, amplitude)
     else:
         printed.update(model.interferer_case(params))

@@ -299,3 +299,39 @@ def test_recovery_counts_to_one_past_the_last_sample_outside():
 def test_recovery_refuses_a_garbled_record(swing, limit):
     with pytest.raises(ModelError):
         model.recovery_periods(swing, limit)
+
+
+# ---------------------------------------------------------------------------
+# Bands and the decimated word
+# ---------------------------------------------------------------------------
+def test_sndr_at_another_rate_and_band():
+    rate, count = 4000.0, 4096
+    frequency = 41 * rate / count
+    n = np.arange(count)
+    sigma = 1e-4
+    samples = 0.5 * np.sin(2 * np.pi * frequency * n / rate)
+    noisy = samples + np.random.default_rng(3).normal(0, sigma, count)
+    # white noise over 0..2 kHz, of which the 1 kHz band holds half
+    expected = 10 * math.log10(0.5 ** 2 / 2 / (sigma ** 2 / 2))
+    assert model.sndr_db(noisy, frequency, rate=rate, band_hz=1000.0) == pytest.approx(expected, abs=0.5)
+    with pytest.raises(ModelError):
+        model.sndr_db(noisy, frequency, rate=rate, band_hz=3000.0)
+
+
+def test_band_rms_of_a_tone_inside_and_outside():
+    count = 2 ** 16
+    frequency = 1001 * model.CLOCK_HZ / count
+    samples = 0.2 * np.sin(2 * np.pi * frequency * np.arange(count) / model.CLOCK_HZ)
+    assert model.band_rms(samples, 20e3, 40e3) == pytest.approx(0.2 / math.sqrt(2), rel=0.01)
+    assert model.band_rms(samples, 40e3, 80e3) < 1e-6
+    with pytest.raises(ModelError):
+        model.band_rms(samples, 40e3, 20e3)
+
+
+def test_decimated_word_keeps_the_spectral_sndr():
+    figures = model.decimator_case(params(noise=True, mismatch=True), -1.5)
+    for band in ("1k", "2k", "4k"):
+        assert abs(figures[f"decim_gap_{band}_db"]) < 0.5
+    assert figures["decim_sndr_1k_db"] > figures["decim_sndr_2k_db"] + 2 > figures["decim_sndr_4k_db"] + 4
+    assert figures["fuzz_oob_filtered_uv"] < 0.8 * figures["fuzz_oob_uv"]
+    assert figures["fuzz_loop_gain"] == pytest.approx(2.0, abs=0.1)

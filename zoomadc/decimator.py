@@ -209,10 +209,14 @@ def decimate(k, bs, rate, cic_width=CIC_WIDTH):
     completed it. Words that still hold the zeros of the cleared filters
     are left out, as the RTL's valid strobe leaves them out.
     """
+    return filter_chain(coarse_input(k, bs), rate, cic_width)
+
+
+def filter_chain(x, rate, cic_width=CIC_WIDTH):
+    """The CIC, the compensator and the rate's half-bands on the fuzz filter's output x."""
     if rate not in MODES:
         raise DecimatorError(f"rate must be 0 to 3, not {rate!r}")
     halfbands = MODES[rate][2]
-    x = coarse_input(k, bs)
 
     # CIC output m covers inputs up to 125 m + 124; its first full one is m = 2
     samples = [round_shift(v, CIC_DROP) for v in cic(x, cic_width)]
