@@ -14,9 +14,13 @@ from pathlib import Path
 
 import matplotlib
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+from zoomadc import decimator as dec  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SIZE = (6.0, 3.6)
@@ -147,6 +151,29 @@ def noise(runs, out):
     save(figure, out / "ota1_noise.png")
 
 
+def decimation(out):
+    figure, (wide, band) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]))
+    frequency = np.geomspace(10.0, 1e6, 6000)
+    for rate, label in ((0, "1 kHz band, 4 kS/s"), (1, "2 kHz band, 8 kS/s"), (2, "4 kHz band, 16 kS/s")):
+        gain = 20 * np.log10(np.maximum(dec.response(rate, frequency), 1e-9))
+        wide.semilogx(frequency, gain, label=label, linewidth=0.8)
+        edge = dec.MODES[rate][0]
+        inside = np.linspace(0.0, edge, 400)
+        band.plot(inside / 1e3, 20 * np.log10(dec.response(rate, inside)), label=label)
+    wide.set_ylim(-140, 5)
+    wide.set_xlabel("Input frequency (Hz)")
+    wide.set_ylabel("Gain (dB)")
+    wide.set_title("Decimator, whole chain")
+    wide.grid(True, which="both", linewidth=0.3)
+    wide.legend(fontsize=7, loc="lower left")
+    band.set_xlabel("Frequency (kHz)")
+    band.set_ylabel("Gain (dB)")
+    band.set_title("Passband")
+    band.grid(True, linewidth=0.3)
+    source(figure, "the decimator's integer coefficients (zoomadc/decimator.py)", "doc/plots.py")
+    save(figure, out / "decimator.png")
+
+
 def main():
     if len(sys.argv) != 4:
         raise SystemExit("usage: plots.py RUNS TONE OUT")
@@ -159,6 +186,7 @@ def main():
     straddle(tone, out)
     startup(runs, out)
     noise(runs, out)
+    decimation(out)
 
 
 if __name__ == "__main__":
