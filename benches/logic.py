@@ -1,27 +1,44 @@
 # ---------------------------------------------------------------------------
-# logic.py  Icarus runs of the zoom_ctrl testbenches
+# logic.py  Icarus runs of the logic's testbenches
 # ---------------------------------------------------------------------------
-# Usage (a command bench): python3 benches/logic.py bench|reset
+# Usage (a command bench): python3 benches/logic.py bench|reset|decim_bench|decim_reset
 #
-# The testbench and rtl/zoom_ctrl.sv are compiled with iverilog -g2012 and
-# run with vvp in $SIGNOFF_DIR (build/logic/ when run by hand). A bench
-# ends with lines `RESULT name value` and `RESULT end`, and the figures
-# are printed only when every one of them was read.
+# The testbench and its RTL are compiled with iverilog -g2012 and run with
+# vvp in $SIGNOFF_DIR (build/logic/ when run by hand). A bench ends with
+# lines `RESULT name value` and `RESULT end`, and the figures are printed
+# only when every one of them was read.
 import os
 import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "zoom_ctrl.sv"
-OUTPUT_BITS = 53
 SHOWN = 20
 
-# kind: top module, its result lines, the figures printed, its report lines
+
+class Bench(NamedTuple):
+    top: str
+    sources: tuple      # patterns under ROOT, each of which must match
+    results: tuple
+    printed: tuple
+    reports: tuple      # first words of the lines that name a failure
+    outputs: int = 0    # output bits, for a reset test
+    arguments: tuple = ()
+
+
+CTRL = ("rtl/zoom_ctrl.sv",)
+DECIM = ("rtl/zoom_decim.sv", "rtl/decim_*.sv")
+SELF_CHECK = (("checks", "failures"), ("failures", "checks"), ("MISMATCH", "UNREACHED"))
+RESET_TEST = (("instants", "unknown_outputs"), ("unknown_outputs",), ("UNKNOWN",))
+
 BENCHES = {
-    "bench": ("logic_bench", ("checks", "failures"), ("failures", "checks"), ("MISMATCH", "UNREACHED")),
-    "reset": ("logic_reset", ("instants", "unknown_outputs"), ("unknown_outputs",), ("UNKNOWN",)),
+    "bench":       Bench("logic_bench", CTRL, *SELF_CHECK),
+    "reset":       Bench("logic_reset", CTRL, *RESET_TEST, outputs=53),
+    "decim_bench": Bench("decim_bench", DECIM, *SELF_CHECK,
+                         arguments=(f"+vectors={ROOT / 'tests' / 'cases' / 'decim'}",)),
+    "decim_reset": Bench("decim_reset", DECIM, *RESET_TEST, outputs=25),
 }
 
 
@@ -59,7 +76,7 @@ def read_results(text, names):
 
 def report_lines(text, kind):
     """The lines in which a run names a mismatch, an unreached case or an unknown bit."""
-    starts = BENCHES[kind][3]
+    starts = BENCHES[kind].reports
     return [line.strip() for line in text.splitlines() if line.split()[:1] and line.split()[0] in starts]
 
 
@@ -67,13 +84,13 @@ def figures(text, kind):
     """The figures of a run of the given kind, in the order they are printed.
 
     A count of failures must agree with the report lines: none when it is
-    zero and some when it is not. The reset test must have checked at
+    zero and some when it is not. A reset test must have checked at
     least one instant and name each unknown bit once.
     """
-    _, names, printed, _ = BENCHES[kind]
-    results = read_results(text, names)
+    bench = BENCHES[kind]
+    results = read_results(text, bench.results)
     reports = report_lines(text, kind)
-    if kind == "bench":
+    if not bench.outputs:
         if results["failures"] == 0 and reports:
             raise LogicError(f"no failures counted but {len(reports)} reported")
         if results["failures"] > 0 and not reports:
@@ -81,11 +98,11 @@ def figures(text, kind):
     else:
         if results["instants"] == 0:
             raise LogicError("the reset test checked no instant")
-        if results["unknown_outputs"] > OUTPUT_BITS:
-            raise LogicError(f"{results['unknown_outputs']} unknown outputs of {OUTPUT_BITS} bits")
+        if results["unknown_outputs"] > bench.outputs:
+            raise LogicError(f"{results['unknown_outputs']} unknown outputs of {bench.outputs} bits")
         if results["unknown_outputs"] != len(reports):
             raise LogicError(f"{results['unknown_outputs']} unknown outputs counted but {len(reports)} named")
-    return {name: results[name] for name in printed}
+    return {name: results[name] for name in bench.printed}
 
 
 def compile_problems(text):
@@ -111,18 +128,29 @@ def run(command, log):
     return done.stdout
 
 
+def sources(kind):
+    """The RTL files of a testbench in a fixed order. A pattern that matches no file fails."""
+    files = []
+    for pattern in BENCHES[kind].sources:
+        matched = sorted(ROOT.glob(pattern))
+        if not matched:
+            raise LogicError(f"no file matches {pattern}")
+        files += matched
+    return files
+
+
 def simulate(kind, folder):
     """Compile and run one testbench in folder; returns vvp's output."""
-    top = BENCHES[kind][0]
+    bench = BENCHES[kind]
     folder.mkdir(parents=True, exist_ok=True)
-    image, log = folder / f"{top}.vvp", folder / f"{top}.log"
+    image, log = folder / f"{bench.top}.vvp", folder / f"{bench.top}.log"
     log.write_text("")
-    built = run(["iverilog", "-g2012", "-s", top, "-o", str(image), str(RTL),
-                 str(ROOT / "benches" / f"{top}.sv")], log)
+    built = run(["iverilog", "-g2012", "-s", bench.top, "-o", str(image),
+                 *map(str, sources(kind)), str(ROOT / "benches" / f"{bench.top}.sv")], log)
     problems = compile_problems(built)
     if problems:
         raise LogicError(f"iverilog reported '{problems[0]}'; see {log}")
-    return run(["vvp", "-n", str(image)], log)
+    return run(["vvp", "-n", str(image), *bench.arguments], log)
 
 
 def main(argv):
@@ -139,7 +167,7 @@ def main(argv):
     if len(reports) > SHOWN:
         print(f"and {len(reports) - SHOWN} more report lines", file=sys.stderr)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{BENCHES[kind][0]}: {usage.ru_utime + usage.ru_stime:.2f} CPU seconds", file=sys.stderr)
+    print(f"{BENCHES[kind].top}: {usage.ru_utime + usage.ru_stime:.2f} CPU seconds", file=sys.stderr)
 
     for name, value in taken.items():
         print(f"{name} = {value}")

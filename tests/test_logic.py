@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import importlib.util
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -177,3 +178,150 @@ def test_main_prints_no_figure_from_a_garbled_run(monkeypatch, capsys):
 def test_main_refuses_unknown_arguments(argv):
     with pytest.raises(LogicError):
         logic.main(argv)
+
+
+# ---------------------------------------------------------------------------
+# Decimator benches
+# ---------------------------------------------------------------------------
+def decim_checks_row():
+    rows = tomllib.loads((ROOT / "signoff" / "zoom_adc.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == "decim_checks")
+
+
+def test_decim_bench_figures_of_a_clean_run():
+    figures = logic.figures(case("decim_bench_pass.log"), "decim_bench")
+    assert figures == {"failures": 0, "checks": 110851}
+    assert list(figures) == ["failures", "checks"]
+
+
+def test_decim_bench_figures_of_a_failing_run():
+    text = case("decim_bench_fail.log")
+    assert logic.figures(text, "decim_bench") == {"failures": 373, "checks": 110851}
+    reports = logic.report_lines(text, "decim_bench")
+    assert len(reports) == 43
+    assert reports[0] == "MISMATCH at 3273770.000 ns: tone_1k word 0: d6cc85, twin 6a833e"
+    assert reports[-1] == "UNREACHED case words_after_rate"
+
+
+def test_a_lost_decim_record_shows_in_both_rows():
+    least = decim_checks_row()["min"]
+    assert logic.figures(case("decim_bench_pass.log"), "decim_bench")["checks"] >= least
+    lost = case("decim_bench_lost.log")
+    assert logic.figures(lost, "decim_bench") == {"failures": 1, "checks": 102674}
+    assert logic.report_lines(lost, "decim_bench") == ["UNREACHED case saturated_words"]
+    assert 102674 < least
+
+
+def test_decim_reset_figures():
+    assert logic.figures(case("decim_reset_pass.log"), "decim_reset") == {"unknown_outputs": 0}
+    text = case("decim_reset_unknown.log")
+    assert logic.figures(text, "decim_reset") == {"unknown_outputs": 24}
+    reports = logic.report_lines(text, "decim_reset")
+    assert reports[0] == "UNKNOWN word[0] at 1130.001 ns"
+    assert reports[-1] == "UNKNOWN word[23] at 1130.001 ns"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("RESULT end\n", ""),
+    ("RESULT checks 110851\n", ""),
+    ("RESULT failures 0\n", ""),
+    ("RESULT failures 0\n", "RESULT failures 0\nRESULT failures 0\n"),
+    ("RESULT checks 110851", "RESULT checks 1.1085e+05"),
+    ("RESULT checks 110851", "RESULT checks -110851"),
+    ("RESULT failures 0", "RESULT failure 0"),
+    ("RESULT end\n", "RESULT end\nRESULT checks 110851\n"),
+    ("COVER words_rate0 31\n", "MISMATCH at 1.000 ns: tone_1k word 0: 000000, twin 000001\n"),
+    ("COVER words_rate0 31\n", "UNREACHED case words_rate0\n"),
+])
+def test_garbled_decim_bench_run_fails(old, new):
+    with pytest.raises(LogicError):
+        logic.figures(edited("decim_bench_pass.log", old, new), "decim_bench")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("RESULT end\n", ""),
+    ("RESULT instants 473486", "RESULT instants 0"),
+    ("RESULT unknown_outputs 24", "RESULT unknown_outputs 23"),
+    ("RESULT unknown_outputs 24", "RESULT unknown_outputs 25"),
+    ("UNKNOWN word[5] at 1130.001 ns\n", ""),
+])
+def test_garbled_decim_reset_run_fails(old, new):
+    with pytest.raises(LogicError):
+        logic.figures(edited("decim_reset_unknown.log", old, new), "decim_reset")
+
+
+def test_a_decim_reset_run_without_words_gives_no_figure():
+    text = edited("decim_reset_pass.log", "COVER words 9\n", "COVER words 0\nno valid word in the run\n")
+    text = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("RESULT"))
+    with pytest.raises(LogicError):
+        logic.figures(text, "decim_reset")
+
+
+def test_decim_unknown_outputs_are_held_to_its_own_bits():
+    lines = "".join(f"UNKNOWN word[{index}] at 1130.001 ns\n" for index in range(24)) + "UNKNOWN valid at 1130.001 ns\n"
+    ending = "RESULT instants 10\nRESULT unknown_outputs {}\nRESULT end\n"
+    assert logic.figures(lines + ending.format(25), "decim_reset") == {"unknown_outputs": 25}
+    with pytest.raises(LogicError):
+        logic.figures(lines + "UNKNOWN extra at 1.000 ns\n" + ending.format(26), "decim_reset")
+
+
+def test_decim_logs_do_not_stand_for_other_kinds():
+    with pytest.raises(LogicError):
+        logic.figures(case("decim_reset_pass.log"), "decim_bench")
+    with pytest.raises(LogicError):
+        logic.figures(case("decim_bench_pass.log"), "decim_reset")
+
+
+# ---------------------------------------------------------------------------
+# Decimator sources and vectors
+# ---------------------------------------------------------------------------
+def test_decim_sources_are_the_top_then_its_blocks(tmp_path, monkeypatch):
+    for name in ("zoom_ctrl.sv", "zoom_decim.sv", "decim_fir.sv", "decim_cic.sv"):
+        (tmp_path / "rtl").mkdir(exist_ok=True)
+        (tmp_path / "rtl" / name).write_text("")
+    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    names = [path.name for path in logic.sources("decim_bench")]
+    assert names == ["zoom_decim.sv", "decim_cic.sv", "decim_fir.sv"]
+    assert [path.name for path in logic.sources("bench")] == ["zoom_ctrl.sv"]
+
+
+@pytest.mark.parametrize("missing", ["zoom_decim.sv", "decim_cic.sv"])
+def test_decim_sources_missing_fail(tmp_path, monkeypatch, missing):
+    (tmp_path / "rtl").mkdir()
+    for name in {"zoom_decim.sv", "decim_cic.sv"} - {missing}:
+        (tmp_path / "rtl" / name).write_text("")
+    monkeypatch.setattr(logic, "ROOT", tmp_path)
+    with pytest.raises(LogicError, match="no file matches"):
+        logic.sources("decim_reset")
+
+
+def test_decim_bench_is_given_its_vectors(tmp_path, monkeypatch):
+    commands = []
+    monkeypatch.setattr(logic, "run", lambda command, log: commands.append(command) or "")
+    logic.simulate("decim_bench", tmp_path)
+    build, simulation = commands
+    assert str(ROOT / "rtl" / "zoom_decim.sv") in build and str(ROOT / "rtl" / "zoom_ctrl.sv") not in build
+    assert build[-1] == str(ROOT / "benches" / "decim_bench.sv")
+    assert simulation[-1] == f"+vectors={CASES / 'decim'}"
+
+
+def test_main_prints_the_decim_figures(monkeypatch, capsys):
+    monkeypatch.setattr(logic, "simulate", lambda kind, folder: case("decim_bench_fail.log"))
+    logic.main(["logic.py", "decim_bench"])
+    assert capsys.readouterr().out.splitlines() == ["failures = 373", "checks = 110851"]
+
+
+def test_decim_vectors_are_those_of_the_generator(tmp_path):
+    spec = importlib.util.spec_from_file_location("generate", CASES / "decim" / "generate.py")
+    generate = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generate)
+    generate.generate(tmp_path)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    files = [path for path in (CASES / "decim").iterdir() if path.is_file()]
+    committed = sorted(path.name for path in files if path.name != "generate.py")
+    assert written == committed
+    for name in written:
+        text = (CASES / "decim" / name).read_text()
+        assert text.startswith("// generated by tests/cases/decim/generate.py")
+        assert text == (tmp_path / name).read_text(), name
+    assert sum(path.stat().st_size for path in files) < 400_000
