@@ -16,7 +16,7 @@ VVP     := build/rtl/zoom_ctrl.vvp
 BENCHES := ota1_dc ota1_loop cmfb1_loop cds_offset ota1_op ota1_cds_pm vcmo_mc \
            ota2_loop cmfb2_loop comp_offset comp_speed clkgen_timing fine_hold \
            switch_ron sar_codes comp_tolerance startup zoom_dc zoom_tone \
-           model logic_bench logic_reset logic_flow decim_bench decim_reset
+           model logic_bench logic_reset logic_flow decim_bench decim_reset decim_flow
 TONE    := build/signoff/tone
 TONE_LOG := $(TONE)/spec/zoom_tone/tt_amp_dbfs_-1.5_fin_hz_20000/command.log
 

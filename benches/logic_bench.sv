@@ -37,7 +37,7 @@ module zoom_ctrl_model (
     bit running;
 
     // Coverage
-    int selections, late_periods, releases, rst_ends, rst_deferred;
+    int selections, late_periods, releases, rst_ends, rst_deferred, extra_readies;
     int clamped_low, clamped_high, empty_sets, full_sets, wraps;
 
     assign trial = !sar_known    ? 5'bx
@@ -71,7 +71,7 @@ module zoom_ctrl_model (
             end
         end
 
-    // Comparator answers while clk is high
+    // Comparator answers while clk is high; a ready after the sixth changes nothing
     always @(posedge ready)
         if (clk === 1'b1 && sar_known && answers < 6) begin
             if (answers < 5 && cmp)
@@ -79,7 +79,8 @@ module zoom_ctrl_model (
             if (answers == 5 && running)
                 select_units();
             answers++;
-        end
+        end else if (clk === 1'b1 && sar_known)
+            extra_readies++;
 
     // End of the conversion window
     always @(negedge clk) begin
@@ -149,7 +150,7 @@ module logic_bench;
     localparam real FINE_VALID = 4.0;
     localparam int  SHOWN      = 40;
 
-    typedef enum int {NORMAL, SLOW, NO_READY, LATE_READY} answer_mode;
+    typedef enum int {NORMAL, SLOW, NO_READY, LATE_READY, EXTRA_READY} answer_mode;
 
     logic        clk   = 1'b0;
     logic        rst_n = 1'b1;
@@ -243,7 +244,8 @@ module logic_bench;
     // the decision on cmp just ahead of it, and falls soon after go falls.
     // The 1.5 to 8 ns drawn spans the settling delay (5 ns at ss_cold) plus
     // the latch's 1.3 to 2.4 ns at the corners. A comparator whose go falls
-    // before it answers is reset and gives none.
+    // before it answers is reset and gives none. An extra ready after the
+    // sixth stands for a seventh comparator cycle started by go reopening.
     answer_mode plan_mode = NORMAL;
     int         plan_code = 16;
     int         plan_stall;
@@ -304,6 +306,16 @@ module logic_bench;
         #(comparator_delay(0.3, 1.5));
         cmp = 1'b0;
         #0.1 ready = 1'b0;
+
+        if (plan_mode == EXTRA_READY && index == 5) begin
+            #(comparator_delay(0.1, 20.0));
+            cmp = $random(comparator_seed);
+            #0.2 ready = 1'b1;
+            #(comparator_delay(0.5, 2.0));
+            cmp = 1'b0;
+            #0.1 ready = 1'b0;
+            #1.0 check_outputs();
+        end
     endtask
 
     initial
@@ -422,6 +434,15 @@ module logic_bench;
         period(.mode(NO_READY), .stall(5));
         normal_periods(2);
 
+        // Seventh ready, then a normal conversion
+        repeat (8) begin
+            period(.mode(EXTRA_READY));
+            period();
+        end
+        period(.mode(EXTRA_READY), .code(31), .fine_bit(1));
+        period(.mode(EXTRA_READY), .code(0), .fine_bit(0));
+        normal_periods(2);
+
         // Slow comparator finishing near the falling edge
         foreach (slow_finishes[i]) begin
             period(.mode(SLOW), .finish(slow_finishes[i]));
@@ -474,6 +495,7 @@ module logic_bench;
         require_case("empty_sets",     model.empty_sets);
         require_case("full_sets",      model.full_sets);
         require_case("pointer_wraps",  model.wraps);
+        require_case("extra_readies",  model.extra_readies);
         $display("RESULT checks %0d", checks);
         $display("RESULT failures %0d", failures);
         $display("RESULT end");

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# logic_flow.py  Place and route of the conversion control
+# logic_flow.py  Place and route of the conversion control and decimator
 # ---------------------------------------------------------------------------
 import json
 import os
@@ -9,16 +9,21 @@ import shutil
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "zoom_ctrl" / "config.mk"
 PLATFORM = "sky130hd"
-DESIGN = "zoom_ctrl"
 CORNERS = ("slow", "fast")
 
 # The flow's own worst setup slack is printed to two decimals
 FLOW_ROUNDING_NS = 0.006
+
+# A bound read from a report against the constraint's value, printed to three decimals
+BOUND_TOLERANCE_NS = 0.0005
+
+# Printed figures by unit
+FORMATS = {"violations": "d", "ns": ".3f", "um2": ".0f", "uw": ".1f"}
 
 
 class FlowError(Exception):
@@ -33,12 +38,112 @@ def read_text(path):
 
 
 # ---------------------------------------------------------------------------
+# Named checks
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Check:
+    """A section of the corner report that must list paths of one kind.
+
+    Each path must start on the launch edge and end on the capture edge
+    (clock name, rise or fall), run at the section's corner and, where a
+    bound is named, show the constraint's value on that line of its listing
+    (a description, the constraint's variable and its sign in the listing).
+    Named endpoints must each end one of the paths.
+    """
+    title: str
+    corners: tuple
+    path_type: str
+    launch: tuple
+    capture: tuple
+    bound: tuple = None
+    endpoints: tuple = ()
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    checks: tuple
+    figures: tuple
+
+    @property
+    def config(self):
+        return ROOT / "flow" / self.name / "config.mk"
+
+    @property
+    def constraints(self):
+        return ROOT / "flow" / self.name / "constraint.sdc"
+
+    @property
+    def report(self):
+        return f"6_{self.name}.rpt"
+
+
+CONTROL = Design(
+    name="zoom_ctrl",
+    checks=(
+        Check("cmp_setup", CORNERS, "max", ("cmp_edge", "rise"), ("ready", "rise"),
+              bound=("input external delay", "cmp_lead", -1)),
+        Check("cmp_hold", CORNERS, "min", ("ready", "rise"), ("ready", "rise"),
+              bound=("input external delay", "cmp_reset", 1)),
+        Check("clear_release", CORNERS, "max", ("clk", "rise"), ("ready", "rise"),
+              bound=("max_delay", "first_ready", 1)),
+        Check("clear_hold", CORNERS, "min", ("clk", "fall"), ("clk", "fall"),
+              endpoints=("late", "rst")),
+    ),
+    figures=("route_violations", "setup_slack_ns", "hold_slack_ns", "cmp_setup_slack_ns",
+             "cmp_hold_slack_ns", "clear_release_slack_ns", "clear_hold_slack_ns",
+             "ready_to_register_ns", "k_to_sel_ns"),
+)
+
+DECIMATOR = Design(
+    name="zoom_decim",
+    checks=(
+        Check("k_bs_crossing setup", ("slow",), "max", ("clk", "rise"), ("clk", "rise"),
+              bound=("input external delay", "code_late", 1)),
+        Check("k_bs_crossing hold", ("fast",), "min", ("clk", "rise"), ("clk", "rise"),
+              bound=("input external delay", "code_early", 1)),
+        Check("rst_recovery", CORNERS, "max", ("clk", "fall"), ("clk", "rise"),
+              bound=("input external delay", "reset_late", 1)),
+        Check("rst_removal", CORNERS, "min", ("clk", "fall"), ("clk", "rise"),
+              bound=("input external delay", "reset_early", 1)),
+        Check("word_setup", CORNERS, "max", ("clk", "rise"), ("clk", "rise"),
+              endpoints=("word", "valid")),
+        Check("word_hold", CORNERS, "min", ("clk", "rise"), ("clk", "rise")),
+    ),
+    figures=("route_violations", "setup_slack_ns", "hold_slack_ns", "crossing_slack_ns",
+             "recovery_slack_ns", "removal_slack_ns", "word_setup_slack_ns", "word_hold_slack_ns",
+             "cell_area_um2", "core_area_um2", "power_slow_uw", "power_fast_uw"),
+)
+
+DESIGNS = {design.name: design for design in (CONTROL, DECIMATOR)}
+
+
+# ---------------------------------------------------------------------------
+# Constraints
+# ---------------------------------------------------------------------------
+SETTING = re.compile(r"^set\s+(\w+)\s+(-?\d+(?:\.\d+)?)\s*$")
+
+
+def constraint_values(text):
+    """Numeric settings of an SDC file (set NAME VALUE), each given once."""
+    values = {}
+    for line in text.splitlines():
+        match = SETTING.match(line.strip())
+        if match:
+            if match.group(1) in values:
+                raise FlowError(f"constraint value {match.group(1)} is set twice")
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+# ---------------------------------------------------------------------------
 # Timing report
 # ---------------------------------------------------------------------------
 NUMBER = r"-?\d+(?:\.\d+)?"
 EDGE = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+clock (\S+) \((rise|fall) edge\)\s*$")
 ARRIVAL = re.compile(rf"^\s*({NUMBER})\s+data arrival time\s*$")
 SLACK = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$")
+HEADER = re.compile(r"^(Endpoint|Path Type|Corner):\s+(\S+)")
 UNANNOTATED = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 DRIVER = re.compile(r"^(\S+) drives (\d+)$")
 
@@ -69,11 +174,33 @@ def section(found, title):
     return found[title]
 
 
-def paths(text):
-    """(launch edge time, data arrival, slack) of each path that report_checks lists.
+@dataclass(frozen=True)
+class TimingPath:
+    launch: float       # launching edge's time, None for a port under a path delay exception
+    launch_edge: tuple  # (clock, rise or fall) or None
+    capture_edge: tuple
+    arrival: float
+    slack: float
+    endpoint: str
+    path_type: str
+    corner: str
+    lines: tuple
 
-    The launch edge is the clock edge listed ahead of the arrival, or None
-    for a path from an input port under a path delay exception.
+
+def clock_edge(match):
+    """(clock, rise or fall) of an edge line. The timer names the inverted
+    clock at a register behind an inverter clk', whose rise is clk's fall."""
+    clock, edge = match.group(3, 4)
+    if clock.endswith("'"):
+        return clock[:-1], "fall" if edge == "rise" else "rise"
+    return clock, edge
+
+
+def paths(text):
+    """The paths that report_checks lists, in order.
+
+    The launch edge is the clock edge listed ahead of the arrival, and the
+    capture edge the first one after it.
     """
     blocks = re.split(r"(?m)^Startpoint: ", text)[1:]
     if not blocks:
@@ -87,24 +214,73 @@ def paths(text):
         # Each path gives its arrival twice, the second time negated in the sum
         if len(arrivals) != 2 or arrivals[1][1] != -arrivals[0][1] or len(slacks) != 1:
             raise FlowError(f"unreadable path from {lines[0].strip()!r}")
-        edges = [match for match in map(EDGE.match, lines[:arrivals[0][0]]) if match]
-        launch = float(edges[0].group(2)) if edges else None
-        result.append((launch, arrivals[0][1], slacks[0]))
+        launches = [match for match in map(EDGE.match, lines[:arrivals[0][0]]) if match]
+        captures = [match for match in map(EDGE.match, lines[arrivals[0][0]:]) if match]
+        headers = dict(match.groups() for match in map(HEADER.match, lines) if match)
+        result.append(TimingPath(
+            launch=float(launches[0].group(2)) if launches else None,
+            launch_edge=clock_edge(launches[0]) if launches else None,
+            capture_edge=clock_edge(captures[0]) if captures else None,
+            arrival=arrivals[0][1], slack=slacks[0], endpoint=headers.get("Endpoint"),
+            path_type=headers.get("Path Type"), corner=headers.get("Corner"), lines=tuple(lines)))
     return result
 
 
 def worst_slack(text):
-    return min(slack for _, _, slack in paths(text))
+    return min(path.slack for path in paths(text))
+
+
+def group_slack(text, corner, path_type):
+    """Worst slack of a corner's path groups, whose paths must all be of that corner and kind."""
+    found = paths(text)
+    for path in found:
+        if path.path_type != path_type or path.corner != corner:
+            raise FlowError(f"a {path.path_type} path at {path.corner} among the {path_type} paths at {corner}")
+    return min(path.slack for path in found)
 
 
 def longest_delay(text):
     """Longest time from the launching clock edge to the end of a path."""
     delays = []
-    for launch, arrival, _ in paths(text):
-        if launch is None:
+    for path in paths(text):
+        if path.launch is None:
             raise FlowError("a path of the listing has no launching clock edge")
-        delays.append(arrival - launch)
+        delays.append(path.arrival - path.launch)
     return max(delays)
+
+
+def bound_value(path, description):
+    """The Delay column of the listing's line with that description, which must appear once."""
+    pattern = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+(?:[\^v]\s+)?{re.escape(description)}\s*$")
+    values = [float(match.group(1)) for match in map(pattern.match, path.lines) if match]
+    if len(values) != 1:
+        raise FlowError(f"path to {path.endpoint} shows {len(values)} '{description}' lines")
+    return values[0]
+
+
+def check_section(text, check, corner, limits):
+    """Worst slack of a named check's section, whose every path must be the check's."""
+    title = f"{check.title} {corner}"
+    found = paths(text)
+    for path in found:
+        where = f"section '{title}', path to {path.endpoint}"
+        if path.path_type != check.path_type or path.corner != corner:
+            raise FlowError(f"{where}: a {path.path_type} path at {path.corner}")
+        if path.launch_edge != check.launch or path.capture_edge != check.capture:
+            raise FlowError(f"{where}: from {path.launch_edge} to {path.capture_edge}, "
+                            f"not from {check.launch} to {check.capture}")
+        if check.bound:
+            description, name, sign = check.bound
+            if name not in limits:
+                raise FlowError(f"the constraints set no {name}")
+            shown, expected = bound_value(path, description), sign * limits[name]
+            if abs(shown - expected) > BOUND_TOLERANCE_NS:
+                raise FlowError(f"{where}: {description} {shown:.3f} ns, the constraints give {expected:.3f} ns")
+    ends = [path.endpoint or "" for path in found]
+    for name in check.endpoints:
+        if not any(end.startswith(name) for end in ends):
+            raise FlowError(f"section '{title}' has no path to {name}")
+    return min(path.slack for path in found)
 
 
 def check_parasitics(text):
@@ -126,25 +302,109 @@ def check_parasitics(text):
         raise FlowError(f"nets without extracted parasitics: {loaded or counts['partially unannotated']}")
 
 
-def corner_figures(text):
+def check_constraint_gaps(text):
+    """check_setup lists nothing: no unclocked register, unconstrained endpoint or missing delay."""
+    listed = [line.strip() for line in text.splitlines() if line.strip()]
+    if listed:
+        raise FlowError(f"check_setup lists {len(listed)} lines, the first {listed[0]!r}")
+
+
+# ---------------------------------------------------------------------------
+# Area and power
+# ---------------------------------------------------------------------------
+AREA = re.compile(rf"^(cells_um2|core_um2) ({NUMBER})$")
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%$")
+
+
+def area_figures(text):
+    values = {}
+    for line in filter(None, (line.strip() for line in text.splitlines())):
+        match = AREA.match(line)
+        if not match or match.group(1) in values:
+            raise FlowError(f"unreadable area line: {line!r}")
+        values[match.group(1)] = float(match.group(2))
+    if set(values) != {"cells_um2", "core_um2"} or not 0 < values["cells_um2"] < values["core_um2"]:
+        raise FlowError("area section does not give the cells' and the core's area")
+    return values["cells_um2"], values["core_um2"]
+
+
+def total_power_uw(text):
+    """Total power of report_power's table, in uW; its parts must add up to it."""
+    totals = [match for match in map(POWER_TOTAL.match, (line.strip() for line in text.splitlines())) if match]
+    if len(totals) != 1:
+        raise FlowError(f"power section gives {len(totals)} totals")
+    try:
+        internal, switching, leakage, total = (float(value) for value in totals[0].groups())
+    except ValueError:
+        raise FlowError(f"unreadable power total: {totals[0].group(0)!r}") from None
+    if total <= 0 or abs(internal + switching + leakage - total) > 0.01 * total:
+        raise FlowError(f"power total {total} W is not the sum of its parts")
+    return total * 1e6
+
+
+# ---------------------------------------------------------------------------
+# Figures of a corner report
+# ---------------------------------------------------------------------------
+def corner_figures(text, design, limits):
     """Figures of the corner report that the final report step writes.
 
-    setup_slack_ns and hold_slack_ns are the worst of the slow and fast
-    corners. ready_to_register_ns runs at the slow corner from ready rising
-    at its pin, through ready's clock tree and the SAR register (or the go
-    gate), to the pins d4..d0 and go: the logic's share of a bit cycle.
-    k_to_sel_ns runs at the slow corner from ready rising at its pin,
-    through ready's clock tree and the unit selection register, to the sel
-    pins. Both delays include the 5 % late derate.
+    setup_slack_ns and hold_slack_ns are the worst over the path groups and
+    the named checks at the slow and fast corners. Each named check gives
+    its own worst slack: the decimator's crossing is the setup of k and bs
+    at the slow corner and their hold at the fast one. For zoom_ctrl,
+    ready_to_register_ns runs at the slow corner from ready rising at its
+    pin, through ready's clock tree and the SAR register (or the go gate),
+    to the pins d4..d0 and go: the logic's share of a bit cycle. k_to_sel_ns
+    runs at the slow corner from ready rising at its pin, through ready's
+    clock tree and the unit selection register, to the sel pins. Both
+    delays include the 5 % late derate.
     """
     found = sections(text)
     check_parasitics(section(found, "parasitics"))
-    return {
-        "setup_slack_ns": min(worst_slack(section(found, f"setup {corner}")) for corner in CORNERS),
-        "hold_slack_ns": min(worst_slack(section(found, f"hold {corner}")) for corner in CORNERS),
-        "ready_to_register_ns": longest_delay(section(found, "ready_to_register slow")),
-        "k_to_sel_ns": longest_delay(section(found, "k_to_sel slow")),
-    }
+    check_constraint_gaps(section(found, "check_setup"))
+
+    setup = [group_slack(section(found, f"setup {corner}"), corner, "max") for corner in CORNERS]
+    hold = [group_slack(section(found, f"hold {corner}"), corner, "min") for corner in CORNERS]
+    named = {}
+    for check in design.checks:
+        for corner in check.corners:
+            slack = check_section(section(found, f"{check.title} {corner}"), check, corner, limits)
+            named[check.title, corner] = slack
+            (setup if check.path_type == "max" else hold).append(slack)
+
+    def worst(title):
+        return min(slack for (name, _), slack in named.items() if name == title)
+
+    figures = {"setup_slack_ns": min(setup), "hold_slack_ns": min(hold)}
+    if design is CONTROL:
+        figures.update({
+            "cmp_setup_slack_ns": named["cmp_setup", "slow"],
+            "cmp_hold_slack_ns": worst("cmp_hold"),
+            "clear_release_slack_ns": worst("clear_release"),
+            "clear_hold_slack_ns": worst("clear_hold"),
+            "ready_to_register_ns": longest_delay(section(found, "ready_to_register slow")),
+            "k_to_sel_ns": longest_delay(section(found, "k_to_sel slow")),
+        })
+    else:
+        cells, core = area_figures(section(found, "area"))
+        figures.update({
+            "crossing_slack_ns": min(worst("k_bs_crossing setup"), worst("k_bs_crossing hold")),
+            "recovery_slack_ns": worst("rst_recovery"),
+            "removal_slack_ns": worst("rst_removal"),
+            "word_setup_slack_ns": worst("word_setup"),
+            "word_hold_slack_ns": worst("word_hold"),
+            "cell_area_um2": cells,
+            "core_area_um2": core,
+            "power_slow_uw": total_power_uw(section(found, "power slow")),
+            "power_fast_uw": total_power_uw(section(found, "power fast")),
+        })
+    return figures
+
+
+def group_setup(text):
+    """Worst setup slack of the path groups at both corners, as the flow's own report takes it."""
+    found = sections(text)
+    return min(group_slack(section(found, f"setup {corner}"), corner, "max") for corner in CORNERS)
 
 
 def flow_worst_setup(text):
@@ -182,14 +442,14 @@ def route_violations(report, log):
 # ---------------------------------------------------------------------------
 # Flow
 # ---------------------------------------------------------------------------
-def work_folder():
+def work_folder(design):
     signoff_dir = os.environ.get("SIGNOFF_DIR")
     if signoff_dir:
         return Path(signoff_dir).resolve() / "flow"
-    return ROOT / "build" / "flow"
+    return ROOT / "build" / "flow" / design.name
 
 
-def run_flow(work):
+def run_flow(design, work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the flow's Makefile")
@@ -203,7 +463,7 @@ def run_flow(work):
 
     # Yosys's abc stalls under a long TMPDIR when TERM is unset
     env = dict(os.environ, NUM_CORES="1", TMPDIR="/tmp")
-    command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+    command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={design.config}",
                f"WORK_HOME={work}"]
     with open(work / "flow.log", "w") as log:
         result = subprocess.run(command, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
@@ -211,17 +471,19 @@ def run_flow(work):
         raise FlowError(f"flow failed with exit code {result.returncode}, see {work / 'flow.log'}")
 
 
-def read_results(work):
-    reports = work / "reports" / PLATFORM / DESIGN / "base"
-    logs = work / "logs" / PLATFORM / DESIGN / "base"
+def read_results(design, work):
+    reports = work / "reports" / PLATFORM / design.name / "base"
+    logs = work / "logs" / PLATFORM / design.name / "base"
     figures = {"route_violations": route_violations(read_text(reports / "5_route_drc.rpt"),
                                                     read_text(logs / "5_2_route.log"))}
-    figures.update(corner_figures(read_text(reports / "6_zoom_ctrl.rpt")))
+    limits = constraint_values(read_text(design.constraints))
+    corner_report = read_text(reports / design.report)
+    figures.update(corner_figures(corner_report, design, limits))
 
+    groups = group_setup(corner_report)
     flow_setup = flow_worst_setup(read_text(reports / "6_finish.rpt"))
-    if abs(flow_setup - figures["setup_slack_ns"]) > FLOW_ROUNDING_NS:
-        raise FlowError(f"setup slack {figures['setup_slack_ns']:.3f} ns disagrees with the "
-                        f"final report's {flow_setup:.2f} ns")
+    if abs(flow_setup - groups) > FLOW_ROUNDING_NS:
+        raise FlowError(f"setup slack {groups:.3f} ns disagrees with the final report's {flow_setup:.2f} ns")
 
     try:
         metrics = json.loads(read_text(logs / "6_report.json"))
@@ -232,22 +494,26 @@ def read_results(work):
     return figures, size
 
 
-def main():
-    work = work_folder()
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in DESIGNS:
+        print(f"usage: logic_flow.py {'|'.join(DESIGNS)}", file=sys.stderr)
+        return 2
+    design = DESIGNS[argv[0]]
+    work = work_folder(design)
     start = time.monotonic()
     try:
-        run_flow(work)
-        figures, (cells, area) = read_results(work)
+        run_flow(design, work)
+        figures, (cells, area) = read_results(design, work)
     except FlowError as error:
-        print(f"logic_flow: {error}", file=sys.stderr)
+        print(f"logic_flow: {design.name}: {error}", file=sys.stderr)
         return 1
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"flow: {time.monotonic() - start:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU, "
-          f"{cells} cells, {area:.0f} um2 of cells")
-    print(f"route_violations = {figures['route_violations']}")
-    for name in ("setup_slack_ns", "hold_slack_ns", "ready_to_register_ns", "k_to_sel_ns"):
-        print(f"{name} = {figures[name]:.3f}")
+    print(f"flow of {design.name}: {time.monotonic() - start:.0f} s wall, "
+          f"{usage.ru_utime + usage.ru_stime:.0f} s CPU, {cells} cells, {area:.0f} um2 of cells")
+    for name in design.figures:
+        print(f"{name} = {figures[name]:{FORMATS[name.rsplit('_', 1)[-1]]}}")
     return 0
 
 

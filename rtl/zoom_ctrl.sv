@@ -60,24 +60,28 @@ module zoom_ctrl (
     // Clocked by the comparator's ready and held clear while clk is low, so
     // every conversion starts from code 16 at the rising edge, and a late
     // conversion is abandoned at the falling edge with its ready ignored.
-    // step is one-hot: step[5:1] is the bit under trial, and step[0] marks
+    // step is one-hot: step[6:2] is the bit under trial, and step[1] marks
     // a sixth comparator cycle whose decision is ignored. Its ready clocks
     // the unit selection from the settled SAR register, one whole comparator
     // cycle after the last decision, so the clamp, adder and rotator have
     // that cycle to settle instead of the comparator's output-to-ready delay.
-    logic [5:0] step;
+    // step[0] marks a finished conversion and stays set on any later ready.
+    // It is a flop so that it follows ready by one clock-to-output delay. A
+    // NOR of the other steps took longer than ready's pulse at the slow
+    // corner, and ready falling could reopen go before it.
+    logic [6:0] step;
     logic       finished;
 
     always_ff @(posedge ready or negedge clk)
         if (!clk) begin
             trial <= 5'b10000;
-            step  <= 6'b100000;
+            step  <= 7'b1000000;
         end else begin
-            trial <= (trial & ~step[5:1]) | (cmp ? step[5:1] : 5'b0) | (step[5:1] >> 1);
-            step  <= step >> 1;
+            trial <= (trial & ~step[6:2]) | (cmp ? step[6:2] : 5'b0) | (step[6:2] >> 1);
+            step  <= {1'b0, step[6:2], step[1] | step[0]};
         end
 
-    assign finished = (step == 6'b0);
+    assign finished = step[0];
 
     // The comparator clock is requested after phi2 has opened the sampling
     // switches, and dropped as soon as ready has clocked the register, so
@@ -111,7 +115,7 @@ module zoom_ctrl (
             bs      <= 1'b0;
             dout    <= '0;
             pointer <= '0;
-        end else if (clk && step == 6'b000001) begin
+        end else if (clk && step[1]) begin
             sel     <= rotated[UNITS-1:0] | rotated[2*UNITS-1:UNITS];
             k       <= clamped;
             bs      <= fine;

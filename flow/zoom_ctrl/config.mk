@@ -6,7 +6,6 @@ export PLATFORM    = sky130hd
 
 FLOW_DIR    := $(abspath $(dir $(DESIGN_CONFIG)))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/../..)
-LIB_DIR     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/zoom_ctrl.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
@@ -14,15 +13,7 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 # ---------------------------------------------------------------------------
 # Corners
 # ---------------------------------------------------------------------------
-# The digital supply runs from 1.62 to 1.98 V over -40 to 85 C. No Liberty
-# is characterised at 1.62 V, so the slow corner takes the nearest one
-# below it, 1.60 V, which is slower still. At that voltage -40 C is slower
-# than 100 C. The fast corner takes 1.95 V at -40 C, the fastest file; none
-# reaches 1.98 V, and the 30 mV left over is worth about 2 % of a gate delay,
-# inside the SDC's 5 % early derate.
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+include $(FLOW_DIR)/corners.mk
 
 # ---------------------------------------------------------------------------
 # Synthesis

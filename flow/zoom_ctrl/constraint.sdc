@@ -27,24 +27,27 @@ set line_ports [get_ports {pins_out[17] pins_out[18] pins_out[19] pins_out[20] p
 # ---------------------------------------------------------------------------
 # Comparator cycles are taken from the ready pulses of sar_codes, in which
 # the co-simulated logic answers within a nanosecond. The shortest cycle is
-# 10.3 ns at ss_cold, the corner that the slow Liberty stands for, and sets
-# ready's period. At ff_hot it is 6.0 ns, 1.7 times shorter, while the fast
-# Liberty's gates are 2.6 to 3.3 times faster than the slow one's, so the
-# same period also bounds the fast corner.
+# 11.1 ns at ss_cold, the corner that the slow Liberty stands for, and
+# ready's period is set below it. At ff_hot it is 7.1 ns, 1.6 times shorter,
+# while the fast Liberty's gates are 2.6 to 3.3 times faster than the slow
+# one's, so the same period also bounds the fast corner.
 set clk_period    500.0
 set ready_period  10.0
 
-# Earliest first and sixth ready after clk rises, 7.5 ns and 41.4 ns at ff_hot
+# Earliest first and sixth ready after clk rises, 7.7 ns and 45.7 ns at ff_hot
 set first_ready   7.0
 set sixth_ready   40.0
 
 # Comparator clock to ready with 1 mV at ss_cold (comp_speed)
-set comp_decision 2.4
+set comp_decision 2.8
 
-# ready is formed from cmp by the comparator's or2_2, 0.09 ns in the fast
-# Liberty. cmp falls only once go has fallen and the comparator has reset,
-# through sar_delay's and2_2 and the output buf_2, 0.2 ns in the fast Liberty.
-set cmp_lead      0.09
+# ready follows cmp through the comparator's or2_2 and dlygate4sd3_1, 0.51 ns
+# in the fast Liberty into 20 fF. The transistor-level cells give 0.47 ns
+# at ff_hot (comp_speed's deck, outp rising to ready rising), less than the
+# fast Liberty, so the lead is set below both. cmp falls only once go has
+# fallen and the comparator has reset, through sar_delay's and2_2 and the
+# output buf_2, 0.2 ns in the fast Liberty.
+set cmp_lead      0.45
 set cmp_reset     0.2
 
 # go follows phi2, which falls within 3 ns of clk rising, by 2 ns. The d
@@ -75,10 +78,10 @@ create_clock -name cmp_edge -period $ready_period
 # Drive, load and derate
 # ---------------------------------------------------------------------------
 # Kit buf_2 drivers stand for the board and the comparators' output
-# buffers, and ready comes from the comparator's or2_2. Every output
-# drives one buf_1 or drv_buf input (2.3 fF) beside the logic.
+# buffers, and ready comes from the comparator's dlygate4sd3_1. Every
+# output drives one buf_1 or drv_buf input (2.3 fF) beside the logic.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__or2_2 -pin X $ready_port
+set_driving_cell -lib_cell sky130_fd_sc_hd__dlygate4sd3_1 -pin X $ready_port
 set_load 0.005 [all_outputs]
 
 set_timing_derate -early 0.95
@@ -153,12 +156,32 @@ set_multicycle_path 5 -hold  -from $pointer_regs
 # ---------------------------------------------------------------------------
 # Crossings
 # ---------------------------------------------------------------------------
+# D pins alone: the timer's -data_pins also returns clear and preset pins,
+# and a bound set on those later replaces an earlier one
+proc d_pins { data_pins async_pins } {
+  set async {}
+  foreach pin $async_pins {
+    dict set async [get_full_name $pin] 1
+  }
+  set pins {}
+  foreach pin $data_pins {
+    if {![dict exists $async [get_full_name $pin]]} {
+      lappend pins $pin
+    }
+  }
+  return $pins
+}
+
 # clk rising releases the SAR register's clear and the synchronised reset,
 # and enables the unit selection. ready pulses only after that, so each
 # path is bounded by the earliest ready that can take it. Both ends count
 # from their ports, whose spacing is known, so clock latency is kept.
-set_max_delay $first_ready -from [get_clocks clk] -to [all_registers -clock ready -async_pins]
-set_max_delay $sixth_ready -from [get_clocks clk] -to [all_registers -clock ready -data_pins]
+set ready_async_pins [all_registers -clock ready -async_pins]
+set ready_d_pins     [d_pins [all_registers -clock ready -data_pins] $ready_async_pins]
+set late_d_pins      [d_pins [all_registers -fall_clock clk -data_pins] \
+                             [all_registers -fall_clock clk -async_pins]]
+set_max_delay $first_ready -from [get_clocks clk] -to $ready_async_pins
+set_max_delay $sixth_ready -from [get_clocks clk] -to $ready_d_pins
 
 # ready is idle when clk rises, and a ready edge near clk falling belongs
 # to a late conversion, which is abandoned, so no hold bound applies
@@ -169,5 +192,5 @@ set_false_path -hold -from [get_clocks clk] -to [get_clocks ready]
 # flagged late. Only a late conversion moves the SAR state near that edge,
 # so hold is not bounded, while the clear at the same edge keeps its own
 # hold check, launched by clk.
-set_max_delay $ready_period -from [get_clocks ready] -to [all_registers -fall_clock clk -data_pins]
+set_max_delay $ready_period -from [get_clocks ready] -to $late_d_pins
 set_false_path -hold -from [get_clocks ready] -to [get_clocks clk]
