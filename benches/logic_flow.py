@@ -112,7 +112,7 @@ DECIMATOR = Design(
     ),
     figures=("route_violations", "setup_slack_ns", "hold_slack_ns", "crossing_slack_ns",
              "recovery_slack_ns", "removal_slack_ns", "word_setup_slack_ns", "word_hold_slack_ns",
-             "cell_area_um2", "core_area_um2", "power_slow_uw", "power_fast_uw"),
+             "cell_area_um2", "core_area_um2", "power_typical_uw", "power_slow_uw", "power_fast_uw"),
 )
 
 DESIGNS = {design.name: design for design in (CONTROL, DECIMATOR)}
@@ -328,6 +328,37 @@ def area_figures(text):
     return values["cells_um2"], values["core_um2"]
 
 
+ANNOTATION = re.compile(r"^(vcd|unannotated)\s+(\d+)$")
+
+# Liberty of each power corner: typical, and the flow's slow and fast ones
+POWER_CORNERS = {"typical": "sky130_fd_sc_hd__tt_025C_1v80.lib",
+                 "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+                 "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+
+# Pins left without simulated activity, at most, against those with it
+UNANNOTATED_SHARE = 0.01
+
+
+def power_figures(text):
+    """Total power at each power corner, whose section must show the activity annotated."""
+    found = sections(text)
+    figures = {}
+    for corner in POWER_CORNERS:
+        lines = [line.strip() for line in section(found, f"power {corner}").splitlines() if line.strip()]
+        counts = {}
+        for match in filter(None, map(ANNOTATION.match, lines)):
+            if match.group(1) in counts:
+                raise FlowError(f"power {corner}: the activity annotation is listed twice")
+            counts[match.group(1)] = int(match.group(2))
+        if set(counts) != {"vcd", "unannotated"}:
+            raise FlowError(f"power {corner}: no annotation of simulated activity")
+        if counts["vcd"] == 0 or counts["unannotated"] > UNANNOTATED_SHARE * counts["vcd"]:
+            raise FlowError(f"power {corner}: activity on {counts['vcd']} pins, "
+                            f"{counts['unannotated']} without")
+        figures[f"power_{corner}_uw"] = total_power_uw("\n".join(lines))
+    return figures
+
+
 def total_power_uw(text):
     """Total power of report_power's table, in uW; its parts must add up to it."""
     totals = [match for match in map(POWER_TOTAL.match, (line.strip() for line in text.splitlines())) if match]
@@ -395,8 +426,6 @@ def corner_figures(text, design, limits):
             "word_hold_slack_ns": worst("word_hold"),
             "cell_area_um2": cells,
             "core_area_um2": core,
-            "power_slow_uw": total_power_uw(section(found, "power slow")),
-            "power_fast_uw": total_power_uw(section(found, "power fast")),
         })
     return figures
 
@@ -494,6 +523,60 @@ def read_results(design, work):
     return figures, size
 
 
+def run_power(work, design):
+    """report_power of the routed decimator at each power corner, from its simulated activity.
+
+    benches/decim_power.sv runs the routed netlist with the kit's
+    functional cell models on the tone record and dumps its activity,
+    which power.tcl reads back onto the routed design and its parasitics.
+    """
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise FlowError("PDK_ROOT is not set")
+    library = Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    results = work / "results" / PLATFORM / design.name / "base"
+    power = work / "power"
+    shutil.rmtree(power, ignore_errors=True)
+    power.mkdir(parents=True)
+
+    models = [library / "verilog" / "primitives.v", library / "verilog" / "sky130_fd_sc_hd.v"]
+    sources = [ROOT / "benches" / "decim_power.sv", results / "6_final.v", *models]
+    for path in sources:
+        if not path.is_file():
+            raise FlowError(f"missing {path}")
+    compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-o",
+                               str(power / "decim_power.vvp"), *map(str, sources)],
+                              cwd=power, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise FlowError(f"the routed netlist does not compile: {compiled.stderr.strip()[-300:]}")
+    codes = ROOT / "tests" / "cases" / "decim" / "tone.codes"
+    simulation = subprocess.run(["vvp", "-n", str(power / "decim_power.vvp"), f"+codes={codes}"],
+                                cwd=power, capture_output=True, text=True)
+    (power / "decim_power.log").write_text(simulation.stdout + simulation.stderr)
+    results_lines = dict(line.split()[1:3] for line in simulation.stdout.splitlines()
+                         if line.startswith("RESULT ") and len(line.split()) == 3)
+    if simulation.returncode != 0 or "RESULT end" not in simulation.stdout:
+        raise FlowError(f"the activity run failed, see {power / 'decim_power.log'}")
+    if int(results_lines.get("words", "0")) < 1:
+        raise FlowError("the routed netlist gave no word in its activity run")
+
+    report = power / "6_zoom_decim_power.rpt"
+    report.write_text("")
+    for corner, liberty in POWER_CORNERS.items():
+        env = dict(os.environ, POWER_LIB=str(library / "lib" / liberty), POWER_CORNER=corner,
+                   ODB=str(results / "6_final.odb"), SDC=str(results / "6_final.sdc"),
+                   SPEF=str(results / "6_final.spef"), VCD=str(power / "decim_power.vcd"),
+                   SCOPE="decim_power/dut", REPORT=str(report))
+        run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit",
+                              str(ROOT / "flow" / design.name / "power.tcl")],
+                             cwd=power, env=env, capture_output=True, text=True)
+        if run.returncode != 0:
+            raise FlowError(f"power at the {corner} corner failed: {run.stderr.strip()[-300:]}")
+    with open(report, "a") as stream:
+        stream.write("==== end\n")
+    return report
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in DESIGNS:
@@ -505,6 +588,8 @@ def main(argv=None):
     try:
         run_flow(design, work)
         figures, (cells, area) = read_results(design, work)
+        if design is DECIMATOR:
+            figures.update(power_figures(read_text(run_power(work, design))))
     except FlowError as error:
         print(f"logic_flow: {design.name}: {error}", file=sys.stderr)
         return 1

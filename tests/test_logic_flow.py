@@ -24,8 +24,10 @@ DECIMATOR_LIMITS = {"code_early": 40.0, "code_late": 160.0, "reset_early": 0.0, 
 DECIMATOR_FIGURES = {
     "setup_slack_ns": 15.885, "hold_slack_ns": 0.221, "crossing_slack_ns": 39.335,
     "recovery_slack_ns": 239.821, "removal_slack_ns": 247.149, "word_setup_slack_ns": 15.885,
-    "word_hold_slack_ns": 1.093, "cell_area_um2": 115911.2, "core_area_um2": 214831.0,
-    "power_slow_uw": 717.16, "power_fast_uw": 1072.8}
+    "word_hold_slack_ns": 1.093, "cell_area_um2": 115911.2, "core_area_um2": 214831.0}
+
+# The power report of the same routed decimator, from its simulated activity
+POWER_FIGURES = {"power_typical_uw": 264.93, "power_slow_uw": 201.07, "power_fast_uw": 308.34}
 
 
 def control_report():
@@ -275,8 +277,7 @@ def test_a_decimator_bound_other_than_the_constraints_fails(name, value):
 
 
 @pytest.mark.parametrize("title", ["k_bs_crossing setup slow", "k_bs_crossing hold fast", "rst_recovery fast",
-                                   "rst_removal slow", "word_setup slow", "word_hold fast", "area",
-                                   "power slow", "power fast"])
+                                   "rst_removal slow", "word_setup slow", "word_hold fast", "area"])
 def test_a_missing_decimator_section_fails(title):
     found = logic_flow.sections(decimator_report())
     del found[title]
@@ -284,9 +285,13 @@ def test_a_missing_decimator_section_fails(title):
         decimator_figures("\n".join(f"==== {name}\n{text}" for name, text in found.items()))
 
 
+def power_report():
+    return (CASES / "decim_power.rpt").read_text()
+
+
 def test_power_is_the_table_total():
-    text = section_text(decimator_report(), "power slow")
-    assert logic_flow.total_power_uw(text) == pytest.approx(DECIMATOR_FIGURES["power_slow_uw"])
+    text = section_text(power_report(), "power slow")
+    assert logic_flow.total_power_uw(text) == pytest.approx(POWER_FIGURES["power_slow_uw"])
     total_line = next(line for line in text.splitlines() if line.startswith("Total"))
     parts = total_line.split()
     doubled = total_line.replace(parts[4], f"{2 * float(parts[4]):.4e}")
@@ -294,6 +299,34 @@ def test_power_is_the_table_total():
         logic_flow.total_power_uw(text.replace(total_line, doubled))
     with pytest.raises(FlowError, match="totals"):
         logic_flow.total_power_uw(text.replace(total_line, ""))
+
+
+def test_power_at_each_corner():
+    figures = logic_flow.power_figures(power_report())
+    assert figures == pytest.approx(POWER_FIGURES)
+    assert figures["power_slow_uw"] < figures["power_typical_uw"] < figures["power_fast_uw"]
+
+
+@pytest.mark.parametrize("title", ["power typical", "power slow", "power fast", "end"])
+def test_a_missing_power_section_fails(title):
+    found = logic_flow.sections(power_report())
+    del found[title]
+    with pytest.raises(FlowError):
+        logic_flow.power_figures("\n".join(f"==== {name}\n{text}" for name, text in found.items()))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vcd         42112\n", "", "no annotation"),
+    ("unannotated     6\n", "", "no annotation"),
+    ("unannotated     6\n", "unannotated     6000\n", "6000 without"),
+    ("vcd         42112\n", "vcd         0\n", "activity on 0 pins"),
+    ("vcd         42112\n", "vcd         42112\nvcd         42112\n", "listed twice"),
+])
+def test_power_without_its_activity_fails(old, new, message):
+    report = power_report()
+    body = section_text(report, "power fast")
+    with pytest.raises(FlowError, match=message):
+        logic_flow.power_figures(replace_section(report, "power fast", body.replace(old, new, 1)))
 
 
 @pytest.mark.parametrize("text", ["cells_um2 100.0\n", "cells_um2 100.0\ncore_um2 50.0\n",

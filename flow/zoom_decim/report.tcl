@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# report.tcl  Corner slack, named checks, area and power of the decimator
+# report.tcl  Corner slack, named checks and area of the decimator
 # ---------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. zoom_ctrl sections.tcl]
 
@@ -47,23 +47,5 @@ set stream [open $report a]
 puts $stream [format "cells_um2 %.1f" $cells]
 puts $stream [format "core_um2 %.1f" [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]]
 close $stream
-
-# ---------------------------------------------------------------------------
-# Power
-# ---------------------------------------------------------------------------
-# Input toggling per clk period, from the modulator model with ideal blocks
-# on a -1.5 dBFS 4 kHz tone, the busiest input in the widest band. rst and
-# rate stay still, and the clock toggles twice a period.
-set_power_activity -input -activity 0.0
-set_power_activity -input_ports [get_ports {k[0]}] -activity 0.10 -clock [get_clocks clk]
-set_power_activity -input_ports [get_ports {k[1]}] -activity 0.05 -clock [get_clocks clk]
-set_power_activity -input_ports [get_ports {k[2]}] -activity 0.03 -clock [get_clocks clk]
-set_power_activity -input_ports [get_ports {k[3]}] -activity 0.012 -clock [get_clocks clk]
-set_power_activity -input_ports [get_ports {k[4]}] -activity 0.004 -clock [get_clocks clk]
-set_power_activity -input_ports [get_ports bs] -activity 0.75 -clock [get_clocks clk]
-foreach scene $::corner_scenes {
-  section $report "power $scene"
-  report_power -scene $scene -digits 4 >> $report
-}
 
 section $report "end"
