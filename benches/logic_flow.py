@@ -64,6 +64,7 @@ class Design:
     name: str
     checks: tuple
     figures: tuple
+    threads: int = 1
 
     @property
     def config(self):
@@ -95,8 +96,12 @@ CONTROL = Design(
              "ready_to_register_ns", "k_to_sel_ns"),
 )
 
+# The decimator's detailed routing takes most of its flow. On two threads it
+# runs about 1.8 times faster and left the same violations at every
+# iteration as on one.
 DECIMATOR = Design(
     name="zoom_decim",
+    threads=2,
     checks=(
         Check("k_bs_crossing setup", ("slow",), "max", ("clk", "rise"), ("clk", "rise"),
               bound=("input external delay", "code_late", 1)),
@@ -491,9 +496,10 @@ def run_flow(design, work):
     work.mkdir(parents=True, exist_ok=True)
 
     # Yosys's abc stalls under a long TMPDIR when TERM is unset
-    env = dict(os.environ, NUM_CORES="1", TMPDIR="/tmp")
+    threads = max(1, min(design.threads, len(os.sched_getaffinity(0))))
+    env = dict(os.environ, NUM_CORES=str(threads), TMPDIR="/tmp")
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={design.config}",
-               f"WORK_HOME={work}"]
+               f"WORK_HOME={work}", f"NUM_CORES={threads}"]
     with open(work / "flow.log", "w") as log:
         result = subprocess.run(command, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:

@@ -27,7 +27,6 @@ export ADDER_MAP_FILE :=
 # ---------------------------------------------------------------------------
 export CORE_UTILIZATION  = 40
 export HOLD_SLACK_MARGIN = 0.1
-export NUM_CORES         = 1
 
 # The SAR register takes clk on its clear, and the late and reset flops
 # rely on that clear for hold at clk falling. The timer follows clear arcs

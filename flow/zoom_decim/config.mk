@@ -29,7 +29,6 @@ export ABC_AREA = 1
 # ---------------------------------------------------------------------------
 export CORE_UTILIZATION  = 50
 export HOLD_SLACK_MARGIN = 0.1
-export NUM_CORES         = 1
 
 export POST_CTS_TCL = $(SHARED_DIR)/cts_names.tcl
 
