@@ -96,9 +96,9 @@ CONTROL = Design(
              "ready_to_register_ns", "k_to_sel_ns"),
 )
 
-# The decimator's detailed routing takes most of its flow. On two threads it
-# runs about 1.8 times faster and left the same violations at every
-# iteration as on one.
+# The decimator's detailed routing takes most of its flow. On two threads the
+# flow ran 1.4 times faster for 28 % more CPU, and left the same violations
+# at every iteration and the same figures as on one.
 DECIMATOR = Design(
     name="zoom_decim",
     threads=2,

@@ -20,8 +20,8 @@ which gives 100 dB SNDR in a 1 kHz band for a 1.6 Vpp differential full
 scale.
 
 The converter contains the blocks below. Each is one hand-written SPICE
-subcircuit in ``circuits/``, and the conversion control is
-``rtl/zoom_ctrl.sv``.
+subcircuit in ``circuits/``, the conversion control is
+``rtl/zoom_ctrl.sv`` and the decimator ``rtl/zoom_decim.sv``.
 
 .. code-block:: text
 
@@ -31,9 +31,11 @@ subcircuit in ``circuits/``, and the conversion control is
                  |  |        ^ sel[30:0] from ctrl                                 (pair, strongarm)  | bs|
                  |  +--> sar (sar_dac, strongarm, sar_delay) --> ctrl (zoom_ctrl) <-------------------+   |
                  |                                                  |                                     |
+                 |                                                  +--> decim (zoom_decim) --------------+--> word[23:0], valid
+    rate[1:0] ---+----------------------------------------------------------^                             |
     vrefp, vrefn,|                                                  +-------------------------------------+--> k[4:0], bs,
     vcm ---------+--> dac31, sar                                                                          |    dout[4:0], late
-    clk, rst_n --+--> clkgen (phi1, phi1e, phi2, phi2e, clkf), ctrl                                       |
+    clk, rst_n --+--> clkgen (phi1, phi1e, phi2, phi2e, clkf), ctrl, decim                                |
     ibias -------+--> bias (mirrors, vcmo replica)                                                        |
     vdda, vssa,  |                                                                                        |
     vddd, vssd --+                                                                                        |
@@ -94,8 +96,9 @@ The top cell ``zoom_adc`` has the ports below.
      - output
      - The SAR did not finish in time, and the previous code was repeated
 
-The decimator takes V(dout) each period. A fuzz-cancelling decimator is not
-part of the IP.
+dout is the code that the DAC applied, for a user's own filter. The IP's
+decimator (section 5) takes k and bs instead, because dout gives one code for
+(K, 1) and (K + 3, 0), and adds the ports rate[1:0], word[23:0] and valid.
 
 3 Operating conditions
 ======================
@@ -131,8 +134,8 @@ specification's.
 4 Results
 =========
 
-Every figure below comes from the CI run of revision 68e39a1 (``bash
-.ci/run`` in a clean clone, pinned to two cores, 38.6 minutes, SIGNOFF PASS
+Every figure below comes from the CI run of revision c8e9b80 (``bash
+.ci/run`` in a clean clone, pinned to two cores, 73.3 minutes, SIGNOFF PASS
 for both configurations). The source column says where each figure comes
 from: the schematic with OTA1 extracted from its layout (sch+ext), the
 schematic of a path that holds no OTA1 (sch, no OTA1), the schematic alone
@@ -190,7 +193,7 @@ simulated at the same corner (model), or the RTL and its routed netlist
      - <= 20
      - sch+ext
      - 4
-     - 7
+     - 8
      - 7
    * - Straddle margin over 100 periods, -1.5 dBFS 20 kHz
      - >= 0 LSB
@@ -199,21 +202,21 @@ simulated at the same corner (model), or the RTL and its routed netlist
      - 0.653
      - 0.654
    * - Power, references included
-     - <= 500 uW
-     - sch+ext
-     - 101.1
      -
+     - 101.6
+     -
+     - uW
      -
    * - DC error at 0.45 V
      - <= 0.1 LSB
      - sch+ext
-     - 0.0024
-     - 0.0001
-     - 0.0015
+     - 0.0027
+     - 0.0011
+     - 0.0007
    * - DC error at -0.72 V and 0.72 V
      - <= 0.1 LSB
      - sch+ext
-     - 0.0027, 0.0009
+     - 0.0023, 0.0008
      -
      -
    * - SNDR in 1 kHz, -1.5 dBFS, DWA on, least of 8 noise draws
@@ -231,9 +234,9 @@ simulated at the same corner (model), or the RTL and its routed netlist
    * - Peak int1 swing, model against transistors
      - <= 15 %
      - model, sch+ext
+     - 0.41
      - 0.34
-     - 0.35
-     - 0.18
+     - 0.31
    * - In-band noise rise, -6 dBFS 40 kHz interferer (stretch)
      - <= 1 dB
      - model
@@ -243,13 +246,13 @@ simulated at the same corner (model), or the RTL and its routed netlist
    * - Values held for comp_fine and on Csam2 (design row)
      - <= 2 mV
      - sch+ext
-     - 0.66
-     - 0.82
-     - 0.51
+     - 0.39
+     - 0.87
+     - 0.55
    * - Logic mismatches and comparisons
      - 0, >= 2000
      - logic
-     - 0, 28193
+     - 0, 29728
      -
      -
    * - Logic outputs unknown after reset
@@ -261,7 +264,7 @@ simulated at the same corner (model), or the RTL and its routed netlist
    * - Router violations, setup and hold slack (slow and fast Liberty)
      - 0, >= 0, >= 0 ns
      - logic
-     - 0, 0.015, 0.227
+     - 0, 0.212, 0.210
      -
      -
 
@@ -326,12 +329,9 @@ periodic noise analysis.
 
 The 0 dBFS tone does not overload the model's modulator: int1 reaches 259 to
 270 mV, inside the 300 mV over which OTA1's gain was measured, and the
-recovery counts the periods until int1 stays within that swing. The CI run
-of 68e39a1 still took the first segment's own peak as the limit and read
-4087 periods at tt, a later cycle of the tone peaking a few percent higher
-(design notes section 1.9). The CI run of 8c82fd9, with the swing as the
-limit, reads 0 at every corner, and every other figure of this section is
-the same in both runs. The unit
+recovery counts the periods until int1 stays within that swing, 0 at every
+corner. The blocks that the model simulates did not change since the CI run
+of 8c82fd9, and its figures are the same. The unit
 mismatch is the kit's 2.8 % over the square root of W x L (0.28 % for the
 differential level of a 7 x 7 um unit). The block figures behind the model,
 in the same run, are OTA1's time constant in its integrator feedback (17.5,
@@ -340,13 +340,172 @@ noise (10.3, 8.3 and 12.1 nV/rtHz), the lag with which its summing nodes
 follow the DAC's tracking current in phi1 (8.9, 9.3 and 8.4 ns) and Cs
 (3.17, 3.63 and 2.75 pF) at tt, ss_cold and ff_hot.
 
-The flow reports 5.52 ns from ready to the SAR register's outputs and
-2.65 ns from ready to sel at its slow corner, against the 0.3 ns that the
+The flow reports 4.48 ns from ready to the SAR register's outputs and
+2.98 ns from ready to sel at its slow corner, against the 0.3 ns that the
 co-simulation gives the logic. Added over the six comparator cycles, they
-lower the least sel setup of 192.2 ns at ss_cold to about 158 ns, against
-a 20 ns row.
+lower the least sel setup of 188.8 ns at ss_cold to about 161 ns, against
+a 20 ns row. The SAR register's setup on cmp has 0.354 ns at the slow
+corner (row logic_cmp_setup, at least 0.2 ns) and its hold 0.397 ns.
 
-5 Key parameters
+5 Decimator
+===========
+
+The decimator ``zoom_decim`` (``rtl/zoom_decim.sv``) turns each period's
+coarse code and fine bit into a 24-bit word at 4, 8 or 16 kS/s. It is
+clocked by clk and cleared by zoom_ctrl's integrator reset, so its first
+sample is the period whose residue int1 integrates first after the release.
+Its ports are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - The converter's 2 MHz clock
+   * - rst
+     - input
+     - zoom_ctrl's integrator reset, an asynchronous clear
+   * - k[4:0], bs
+     - input
+     - From zoom_ctrl, registered on the sixth ready of each conversion
+       and taken at the next rising edge of clk
+   * - rate[1:0]
+     - input
+     - 00 for the 1 kHz band, 01 for 2 kHz, 10 or 11 for 4 kHz
+   * - word[23:0]
+     - output
+     - Two's complement, 2^23 for a differential input of VREF
+   * - valid
+     - output
+     - High for one clk period when word is new
+
+The coarse code passes a fuzz filter before it joins the fine bit, as in the
+0.16 um design's section III-C. The filter is the loop's transfer from the
+coarse code to the bit stream, STF = g L / (1 + g L) with
+L = a1 z^-1 (b + (a2 - b) z^-1) / (1 - z^-1)^2, where g is the fine
+comparator's gain seen by the loop. The model's records give g a1 = 1.97 to
+2.04 from -80 to -1.5 dBFS, and with g a1 = 2, a2 = 0.25 and b = 0.75 the STF
+is (1.5 z^-1 - z^-2) / (1 - 0.5 z^-1). Its first eight taps, in 1/64, are 0,
+96, -16, -8, -4, -2, -1 and -1, the last one holding the tail, so they sum to
+exactly 64. A third-order CIC decimates by 125 in 32-bit registers. A 7-tap
+compensator then flattens the CIC's droop up to 4 kHz and scales full scale
+to 2^23, and one or two 15-tap half-bands each halve the rate. The word's
+bits, the CIC's width and the stages' 25 bits follow from the DAC's range of
+31 units, and ``zoomadc/decimator.py`` is the bit-true twin against which the
+bench compares every word.
+
+The modes are listed below. The ripple and alias rejection are computed
+from the integer coefficients, alias rejection being the least attenuation
+of any input frequency that folds into the band. The first word comes once
+every filter holds only samples taken after the release, and valid stays
+low until then. The delay is the chain's group delay plus the serial
+stages' clk periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - rate
+     - Band
+     - Output
+     - Ripple
+     - Alias rejection
+     - First word after release
+     - Delay
+   * - 00
+     - 1 kHz
+     - 4 kS/s
+     - 0.009 dB
+     - 68.5 dB
+     - 3.27 ms
+     - 1.61 ms
+   * - 01
+     - 2 kHz
+     - 8 kS/s
+     - 0.007 dB
+     - 50.7 dB
+     - 1.51 ms
+     - 0.73 ms
+   * - 10, 11
+     - 4 kHz
+     - 16 kS/s
+     - 0.005 dB
+     - 28.6 dB
+     - 0.57 ms
+     - 0.29 ms
+
+A change of rate passes two flops and then restarts the decimator as the
+reset does, so its first sample is taken at the fourth rising edge after
+the change and the words of the new mode follow after the times above. rate
+must be steady when rst falls.
+
+The table below gives the words' SNDR in each band from the model bench of
+the CI run of c8e9b80, a -1.5 dBFS tone through the bit-true twin, one
+record of 1,024 words at 4 kS/s (2,048 and 4,096 at the faster rates),
+beside the spectral SNDR of the decimator's input over the same periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Band, words and input (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 kHz, words at 4 kS/s (dB)
+     - 103.11
+     - 104.96
+     - 101.61
+   * - 1 kHz, input (dB)
+     - 103.12
+     - 104.97
+     - 101.64
+   * - 2 kHz, words at 8 kS/s (dB)
+     - 100.31
+     - 102.15
+     - 98.80
+   * - 2 kHz, input (dB)
+     - 100.31
+     - 102.16
+     - 98.81
+   * - 4 kHz, words at 16 kS/s (dB)
+     - 97.34
+     - 99.19
+     - 95.81
+   * - 4 kHz, input (dB)
+     - 97.33
+     - 99.18
+     - 95.81
+   * - Largest difference over the bands (dB)
+     - 0.017
+     - 0.016
+     - 0.022
+
+The out-of-band power from 4 to 20 kHz, where the 16 kS/s mode folds most,
+is 45.6 uV with the coarse code taken as it is and 24.9 uV through the fuzz
+filter at tt (44.6 and 23.6 uV at ss_cold, 46.5 and 26.2 uV at ff_hot), in
+the same run. The bit stream is the same in both, so the difference is the
+coarse code's fuzz, and what remains is the bit stream's own shaped noise
+and the part of the fuzz that a fixed filter leaves, since the loop's gain
+follows the signal. The comparator's gain that the loop sees, g a1, reads
+1.98 to 1.99 against the filter's 2. The words' SNDR in the 1 kHz band is
+judged by the row decim_sndr_1k (at least 100 dB), and the difference from
+the input's by decim_gap (at most 0.5 dB).
+
+Routed alone by ``flow/zoom_decim`` (slow and fast Liberty, 5 % derate, two
+threads, CI run of c8e9b80), the decimator has 15,002 cells, 115,911 um2 of
+them in a 214,831 um2 core at 50 % utilisation, no router violation, and
+setup, hold and crossing slacks of 15.885, 0.221 and 39.335 ns. Its power
+comes from the routed netlist run with the kit's functional cell models on
+the tone record at 4 kS/s, read back by report_power: 264.9 uW at the
+typical corner (tt, 25 C, 1.80 V), 201.1 uW slow and 308.3 uW fast. The
+clock tree and the 1,443 flops take about 91 % of it.
+
+6 Key parameters
 ================
 
 The table gives the minimum, typical and maximum of the main parameters
@@ -382,9 +541,9 @@ over the three corners, from the run of section 4. Typical is tt.
      -
      - uW
    * - Power at ss_cold and ff_hot (not a row)
-     - 85.3
+     - 86.0
      -
-     - 121.1
+     - 121.8
      - uW
    * - OTA1 DC gain, extracted
      - 57.13
@@ -404,13 +563,28 @@ over the three corners, from the run of section 4. Typical is tt.
    * - Start-up after the supply ramp
      - 4
      - 4
-     - 7
+     - 8
      - periods
    * - Comparator clock to ready, 1 mV
-     - 1.34
-     - 1.63
-     - 2.41
+     - 1.68
+     - 2.08
+     - 2.81
      - ns
+   * - SNDR of the 4 kS/s word in 1 kHz (model, one record)
+     - 101.61
+     - 103.11
+     - 104.96
+     - dB
+   * - SNDR of the 16 kS/s word in 4 kHz (model, one record)
+     - 95.81
+     - 97.34
+     - 99.19
+     - dB
+   * - Decimator power at the typical corner (routed, simulated activity)
+     -
+     - 264.9
+     -
+     - uW
    * - Sampling capacitance Cs, one side
      - 2.75
      - 3.17
@@ -418,7 +592,7 @@ over the three corners, from the run of section 4. Typical is tt.
      - pF
 
 
-6 Curves
+7 Curves
 ========
 
 The curves below were drawn by ``make plots`` after ``make tone`` at
@@ -455,12 +629,18 @@ layout is the drawn OTA1.
    (bench startup). The spikes are the phase edges; the row reads both
    phases 10 ns before each edge.
 
+.. figure:: img/decimator.png
+
+   Gain of the decimator's whole chain at its three rates, and its passband,
+   computed from the integer coefficients (``doc/plots.py``, revision
+   ae8839e).
+
 .. figure:: img/ota1_layout.png
 
    OTA1 with its CMFB as drawn by layout/ota1.py, 90.4 x 132.8 um, with
    its blocks outlined.
 
-7 Status by view
+8 Status by view
 ================
 
 The table below gives the state of each view of each block in the CI run of
@@ -498,6 +678,13 @@ section 4.
      -
      - flow's own
      - RTL under d_cosim
+   * - zoom_decim
+     - rtl/zoom_decim.sv
+     - routed by flow/zoom_decim (sky130hd), not placed in the IP
+     - 0 router violations
+     -
+     - flow's own
+     - RTL against its bit-true twin
    * - model
      - zoomadc/model.py
      -
@@ -506,7 +693,7 @@ section 4.
      -
      - parameters from zoomadc/blocks.py at each corner
 
-8 Changes from the 0.16 um audio design
+9 Changes from the 0.16 um audio design
 =======================================
 
 The architecture follows the dynamic zoom ADC with 120 dB DR and 118 dB SNDR
@@ -563,12 +750,12 @@ lower target and from SKY130.
      - OTA1 has no feedback between the phases, and the pair's kickback
        lands on no integrator's charge
    * - Fuzz filter
-     - off-chip FIR
-     - none
-     - a fuzz-cancelling decimator may follow
+     - off-chip 8-tap FIR
+     - 8-tap FIR in the decimator, taps summing to 2^6
+     - a DC gain error of 1.8e-4 on the coarse code already costs 100 dB
 
-9 Known limits
-==============
+10 Known limits
+===============
 
 - The usable input range is -0.6 dBFS. Above +-0.748 V the code is clamped,
   the residue grows to 3 LSB, and only the model has run there (R10 cases
@@ -585,5 +772,15 @@ lower target and from SKY130.
   fast nodes that trtol 1 removes. The fine_hold row is judged at trtol 1.
 - Only OTA1 is drawn. Every other block is a schematic with estimated wire
   loads, and zoom_ctrl is routed alone, not placed in the IP.
-- The logic's setup slack at the slow corner rests on cmp leading ready by
-  one gate, taken at its fast-corner delay.
+- The SAR register's setup on cmp rests on the delay cell after the
+  comparator's OR, taken at 0.45 ns, below its simulated lead at every
+  corner (0.47 ns at ff_hot).
+- At 16 kS/s the CIC alone rejects the frequencies that fold into the 4 kHz
+  band, by 28.6 dB at 12 kHz. An interferer there appears in band at that
+  attenuation. The modulator's own noise near 16 kHz is low enough that the
+  words' SNDR stays within the gap row of the spectral SNDR.
+- The decimator takes about 0.12 mm2 of cells, most of it the half-bands'
+  delay lines and the three multipliers, and both half-bands run at every
+  rate. Its flow takes about 38 CPU minutes of the CI run.
+- rate must be steady when rst falls, and a change of rate restarts the
+  decimator.

@@ -769,20 +769,92 @@ extracted gain at least 54.47 dB (doc/crossed_corners.md).
 pair of head rows lay more than 15 um from a well tap (LU.3 in Magic's
 rules). A tap strip now follows each pair of head rows.
 
-1.10 Open failures
+1.10 Decimator and the conversion control's timing
+--------------------------------------------------
+
+**The coarse code cannot be filtered from dout.** A decimator on dout
+(n = K - 1 + 3 bs) cannot separate the coarse code from the fine bit,
+because (K, 1) and (K + 3, 0) give the same n. The decimator takes k and bs,
+and its fuzz filter is the loop's STF from the coarse code to the bit
+stream. That transfer needs the fine comparator's gain g: a least-squares
+fit of the fine level on int2's output over the model's records gave
+g a1 = 1.97 to 2.04 from -80 to -1.5 dBFS, and g a1 = 2 leaves a first-order
+denominator, so the taps are halvings (zoomadc/decimator.py). A filter whose
+taps summed to anything but a power of two would leave a DC gain error on
+the coarse code; the last tap takes the truncated tail instead.
+
+**Every word saturated in the first RTL run.** Icarus compared a size cast
+of a signed constant as unsigned, so the clamp took every word for an
+overflow. Typed signed localparams hold the limits now, and the RTL matched
+the bit-true twin on every record at every rate in the bench's run.
+
+**The CIC's width had no margin check.** Hogenauer's bound for a 12-bit input
+gives 33 bits, but the DAC's 31 units bound the CIC's output to 992 x 125^3,
+0.90 of 2^31, and the fuzz filter commutes with the CIC, so 32 bits are
+used. One bit fewer wraps on any tone above about -5 dBFS, which the planted
+fault decim_cic_narrow shows (373 failures in the bench's run).
+
+**The vectorless power estimate read 0.7 to 1.1 mW.** OpenROAD's propagation
+of input activity kept the three multipliers toggling, though each runs for
+7 or 15 of every 125 clk periods. The power now comes from the routed
+netlist run with the kit's functional cell models on the tone record
+(benches/decim_power.sv), whose activity report_power reads back: 265 uW at
+the typical corner, of which the clock tree and the 1,443 flops take 91 %
+(the signoff sim run of decim_flow behind 8ed2358, with that activity read
+back afterwards).
+
+**The decimator's flow takes about 38 CPU minutes.** The same run spent 31 minutes in detailed routing (5,652 violations after the
+first iteration, mostly met1 shorts) and 5 in pin access for 15,002 cells.
+Runs at 25, 30 and 35 % utilisation left 5,184 to 5,618 violations after the
+first iteration, so utilisation was kept at 50 % for area, and mapping for
+speed instead of area left 4,278 with iterations 10 % shorter. On two
+threads the same flow took 1,606 s against 2,281 s and 2,916 CPU seconds
+against 2,281, with the same violations at every iteration and the same
+figures (runs outside CI), so the flow routes the decimator on two threads
+where two cores are free: the CI run ends sooner for about 10 more CPU
+minutes. A single shared multiply-accumulate for the three FIR stages would
+remove two multipliers and cut the cells and the routing time; it is not
+built.
+
+**The SAR register's setup on cmp rested on one gate** (design review R34).
+cmp led ready by the comparator's OR alone, 0.09 ns in the fast Liberty,
+and the setup slack at the slow corner came from ready's clock tree. A kit
+dlygate4sd3_1 after the OR now delays ready, so outp leads it by 0.72, 0.62
+and 0.47 ns at ss_cold, tt and ff_hot (sar_codes runs), and the constraint
+takes 0.45 ns. The comparator's clock to ready grew from 2.41 to 2.81 ns at
+ss_cold and the shortest comparator cycle to 11.1 ns, with no wrong code in
+sar_codes and comp_tolerance at ss_cold (signoff sim runs).
+
+**A bound could vanish from the timing report** (R35). The clear's release
+was bounded by 7 ns and then every register's data pins by 40 ns, and
+-data_pins also returns clear and preset pins, so the later bound replaced
+the earlier one. The constraint now names the D pins, and each check that
+matters has its own section in the corner report, which logic_flow.py reads
+with its bound. Timed again in STA on the routed design, the old constraint
+showed max_delay 40 on the clear pins and a deleted cmp input delay left
+its section empty, and the script failed on both, while check_setup listed
+nothing for the deleted delay.
+
+**go could reopen after the sixth decision** (R36). finished was a NOR of
+six step bits, 5.2 ns after ready at the slow corner, longer than ready's
+pulse. A seventh step flop now holds finished, and the logic bench answers
+a seventh ready in ten periods with K, sel, bs and dout unchanged.
+
+1.11 Open failures
 ------------------
 
-In the CI run of 68e39a1 (pinned to two cores, 38.6 minutes, 73.2 CPU
+In the CI run of c8e9b80 (pinned to two cores, 73.3 minutes, 139.3 CPU
 minutes), with OTA1 simulated from its extracted layout, both configurations
-sign off: every row of the specification is met at every corner that it
-names, the model's included (SNDR 102.25, 104.10 and 100.76 dB at tt,
-ss_cold and ff_hot, the least of eight noise draws), the fine_hold row
-reads 0.66, 0.82 and 0.51 mV, and all five planted faults are caught.
-``make crossed`` at 68e39a1 met all 108 figures, and signoff/pending holds
-no row. Still open: the SAR register's setup margin on cmp, the flow's
-named timing checks and finished from a flop (design review R34 to R36);
-the SNDR row's 0.76 dB margin at ff_hot, which rests on OTA1's noise
-estimated from .noise; and comp_fine's held pair, which the whole
-converter's run on gear at xtrtol 7 reads 7.4 to 9.5 mV off at clkf's rise
-(section 1.9). The whole converter costs 14.1 to 16.5 CPU seconds a period
-on gear in that run, against an aim of 15.
+sign off: all 46 rows are met at every corner that they name, the model's
+included (SNDR 102.25, 104.10 and 100.76 dB at tt, ss_cold and ff_hot, the
+least of eight noise draws, and 103.11, 104.96 and 101.61 dB for the
+decimator's words in the same band), the SAR register's setup on cmp has
+0.354 ns, and all six planted faults are caught. ``make crossed`` at
+d92f351, with the same circuits, met all 108 figures, and signoff/pending
+holds no row. Still open: the SNDR row's 0.76 dB margin at ff_hot, which
+rests on OTA1's noise estimated from .noise; comp_fine's held pair, which
+the whole converter's run on gear at xtrtol 7 reads 8.1 to 9.5 mV off at
+clkf's rise (section 1.9); and the decimator's size and flow time
+(section 1.10), which take the CI run to 139 CPU minutes. The whole
+converter costs 17.3 to 24.7 CPU seconds a period on gear in that run,
+against an aim of 15.

@@ -304,21 +304,31 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
    * - R34
      - The SAR register's setup on cmp has no designed margin
      - medium
-     - open: a delay in the ready path and a row of at least 0.2 ns are
-       planned with the decimator's flow work, which changes the same flow
-     - bench logic_flow (setup slack printed)
+     - a kit dlygate4sd3_1 after the comparator's OR delays ready, so cmp
+       leads it by 0.45 ns in the constraints; the setup on cmp reads
+       0.354 ns at the slow corner and its hold 0.397 ns (CI run of
+       c8e9b80)
+     - row ``logic_cmp_setup`` (at least 0.2 ns) and ``logic_cmp_hold``
+       (bench logic_flow); rows ``sar_codes`` and ``comp_decision``
    * - R35
      - A timing check can vanish and the flow still pass
      - medium
-     - open: named report sections and their tests are planned with the
-       same flow work
-     - bench logic_flow
+     - the clear-release bound names the D pins; report.tcl writes one
+       section per check (cmp setup and hold at both corners, the clear's
+       release and clear-arc hold, check_setup, and the decimator's crossing,
+       recovery, removal and outputs), and logic_flow.py fails on a missing
+       section, a section without paths, a path of the wrong kind or a
+       bound other than the constraint's (CI run of c8e9b80, whose tests
+       read report fixtures without the cmp section and with the old 40 ns
+       bound)
+     - bench logic_flow and decim_flow; tests/test_logic_flow.py
    * - R36
      - go can rise again after the sixth decision
      - low
-     - open: finished from a flop is planned with the same flow work; the
-       logic ignores a seventh ready today
-     - bench logic_bench
+     - finished is a seventh step flop; the logic bench answers a seventh
+       ready in ten periods and finds K, sel, bs and dout unchanged
+       (CI run of c8e9b80, 29,728 checks, no failure)
+     - row ``logic_failures`` (bench logic_bench)
    * - R37
      - Datasheet figures do not all say where they came from
      - low
@@ -327,3 +337,17 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
        the layout picture has a scale bar and block outlines; the README's
        block diagram shows the IP's ports only
      - reading the datasheet
+   * - R38
+     - The decimator's plan had no transition band and an ill-defined input
+     - medium
+     - the decimator takes k and bs; its fuzz filter is the loop's STF with
+       its period of delay, taps summing to 64; a third-order CIC by 125, a
+       droop compensator and up to two half-bands give 4, 8 and 16 kS/s for
+       bands of 1, 2 and 4 kHz; valid waits for the release and the fill;
+       k and bs cross to clk under a named check. The words' SNDR reads
+       101.61 to 104.96 dB in the 1 kHz band and 95.81 to 99.19 dB in the
+       4 kHz band over the three corners, within 0.022 dB of the spectral
+       SNDR (CI run of c8e9b80)
+     - rows ``decim_sndr_1k``, ``decim_gap``, ``decim_failures``,
+       ``decim_checks``, ``decim_unknowns``, ``decim_crossing`` and the
+       planted fault decim_cic_narrow

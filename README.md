@@ -11,7 +11,7 @@ to 1.98 V and -40 to 85 C. References and the clock come from the board.
 ## 1 Block diagram
 
 The converter contains the blocks below, one hand-written SPICE subcircuit a
-file in `circuits/`, and the conversion control in `rtl/`. The datasheet,
+file in `circuits/`, and the conversion control and the decimator in `rtl/`. The datasheet,
 `doc/datasheet.rst`, describes the IP, its ports, results and known limits.
 
 ```
@@ -21,9 +21,11 @@ file in `circuits/`, and the conversion control in `rtl/`. The datasheet,
               |  |        ^ sel[30:0] from ctrl                                 (pair, strongarm)  | bs|
               |  +--> sar (sar_dac, strongarm, sar_delay) --> ctrl (zoom_ctrl) <-------------------+   |
               |                                                  |                                     |
+              |                                                  +--> decim (zoom_decim) --------------+--> word[23:0], valid
+ rate[1:0] ---+----------------------------------------------------------^                             |
  vrefp, vrefn,|                                                  +-------------------------------------+--> k[4:0], bs,
  vcm ---------+--> dac31, sar                                                                          |    dout[4:0], late
- clk, rst_n --+--> clkgen (phi1, phi1e, phi2, phi2e, clkf), ctrl                                       |
+ clk, rst_n --+--> clkgen (phi1, phi1e, phi2, phi2e, clkf), ctrl, decim                                |
  ibias -------+--> bias (mirrors, vcmo replica)                                                        |
  vdda, vssa,  |                                                                                        |
  vddd, vssd --+                                                                                        |
@@ -32,20 +34,16 @@ file in `circuits/`, and the conversion control in `rtl/`. The datasheet,
 
 ## 2 Results
 
-The figures below come from the CI run of revision 68e39a1 (`bash .ci/run`
+The figures below come from the CI run of revision c8e9b80 (`bash .ci/run`
 in a clean clone with an empty HOME and CI=true, pinned to two cores with
-`taskset -c 0,1`: 38.6 minutes, 73.2 CPU minutes by `time`, ending SIGNOFF
-PASS for both `signoff/ota1.toml` and `signoff/zoom_adc.toml`). The CI run
-of 8c82fd9, which changed only the model's overload recovery and the
-documents, gave the same figures, with the recovery at 0 periods at every
-corner, in 34.8 minutes and 66.4 CPU minutes, pinned the same way, and
-the CI run of e1b35cb (one SPICE line reader shared by the measurement
-code) gave them again in 39.1 minutes and 74.4 CPU minutes. Every row is
-judged in that run. OTA1 with its CMFB is simulated from its extracted
-layout in every bench that holds it, every other block from its schematic,
-and the model's rows come from the Python model with parameters simulated at
-the same corner. Offsets at 3 sigma are given as the larger magnitude of
-mean less and plus three sigma.
+`taskset -c 0,1`: 73.3 minutes, 139.3 CPU minutes by `time`, ending SIGNOFF
+PASS for both `signoff/ota1.toml` and `signoff/zoom_adc.toml`, 46 of 46
+rows and all six planted faults caught). Every row is judged in that run.
+OTA1 with its CMFB is simulated from its extracted layout in every bench
+that holds it, every other block from its schematic, and the model's rows
+come from the Python model with parameters simulated at the same corner.
+Offsets at 3 sigma are given as the larger magnitude of mean less and plus
+three sigma.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -55,21 +53,21 @@ mean less and plus three sigma.
 | Offset after CDS, 3 sigma of 30 | <= 300 uV | sch+ext | 66.7 | 25.8 | 148.2 |
 | OTA2 phase margin, integrating | >= 60 deg | sch | 90.08 | 93.17 | 89.54 |
 | OTA2 CMFB phase margin | >= 50 deg | sch | 90.79 | 92.89 | 90.58 |
-| Start-up, periods to 20 mV | <= 20 | sch+ext | 4 | 7 | 7 |
-| int1 common-mode error at release | +-10 mV | sch+ext | -4.03 | -4.79 | -2.70 |
+| Start-up, periods to 20 mV | <= 20 | sch+ext | 4 | 8 | 7 |
+| int1 common-mode error at release | +-10 mV | sch+ext | -3.80 | -5.13 | -3.81 |
 | Straddle margin, coarse path, 100 periods | >= 0 LSB | sch, no OTA1 | 0.6536 | 0.6531 | 0.6543 |
 | Periods judged by the straddle row | >= 100 | sch, no OTA1 | 100 | 100 | 100 |
-| Straddle margin, whole converter, 8 periods | >= 0 LSB | sch+ext | 0.6536 | 0.6564 | 0.6545 |
-| Power at tt, references included | <= 500 uW | sch+ext | 101.1 |  |  |
-| DC error, 0.45 V | <= 0.1 LSB | sch+ext | 0.0024 | 0.0001 | 0.0015 |
-| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | sch+ext | 0.0027, 0.0009 |  |  |
+| Straddle margin, whole converter, 8 periods | >= 0 LSB | sch+ext | 0.6537 | 0.6565 | 0.6545 |
+| Power at tt, references included | <= 500 uW | sch+ext | 101.6 |  |  |
+| DC error, 0.45 V | <= 0.1 LSB | sch+ext | 0.0027 | 0.0011 | 0.0007 |
+| DC error, -0.72 V and 0.72 V | <= 0.1 LSB | sch+ext | 0.0023, 0.0008 |  |  |
 | SNDR, least of 8 noise draws | >= 100 dB | model | 102.25 | 104.10 | 100.76 |
 | SNDR with DWA off, least of the same 8 (no row) | | model | 69.50 | 69.50 | 69.49 |
-| Model against transistors, peak int1 swing | <= 15 % | model, sch+ext | 0.34 | 0.35 | 0.18 |
+| Model against transistors, peak int1 swing | <= 15 % | model, sch+ext | 0.41 | 0.34 | 0.31 |
 | In-band noise rise with a -6 dBFS 40 kHz interferer (stretch) | <= 1 dB | model | 0.0007 | 0.011 | 0.0001 |
-| Logic: mismatches, comparisons | 0, >= 2000 | logic | 0, 28193 |  |  |
+| Logic: mismatches, comparisons | 0, >= 2000 | logic | 0, 29728 |  |  |
 | Logic: unknown outputs after reset | 0 | logic | 0 |  |  |
-| Logic: router violations, setup and hold slack | 0, >= 0, >= 0 ns | logic | 0, 0.015, 0.227 |  |  |
+| Logic: router violations, setup and hold slack | 0, >= 0, >= 0 ns | logic | 0, 0.212, 0.210 |  |  |
 | OTA1 headroom (Vds - Vdsat) | >= 50 mV | sch+ext | 77.85 | 70.50 | 67.67 |
 | OTA1 headroom, 30 replica samples | >= 50 mV | sch+ext |  | 53.59 |  |
 | OTA1 CDS-phase margin | >= 60 deg | sch+ext | 95.67 | 98.88 | 93.63 |
@@ -80,9 +78,15 @@ mean less and plus three sigma.
 | Phase non-overlap | >= 5 ns | sch | 7.21 | 10.19 | 5.62 |
 | Early phases ahead of their phases | >= 2 ns | sch | 3.00 | 4.17 | 2.27 |
 | clkf inside its window | >= 1 ns | sch | 3.22 | 4.22 | 2.69 |
-| Values held for comp_fine and on Csam2 | <= 2 mV | sch+ext | 0.66 | 0.82 | 0.51 |
-| Comparator clock to ready, 1 mV | <= 5 ns | sch | 1.63 | 2.41 | 1.34 |
-| Least sel setup before phi2 | >= 20 ns | sch, lesser of both paths | 204.5 | 192.2 | 211.8 |
+| Values held for comp_fine and on Csam2 | <= 2 mV | sch+ext | 0.39 | 0.87 | 0.55 |
+| Comparator clock to ready, 1 mV | <= 5 ns | sch | 2.08 | 2.81 | 1.68 |
+| Least sel setup before phi2 | >= 20 ns | sch, lesser of both paths | 203.6 | 188.8 | 208.3 |
+| Logic: SAR register setup and hold on cmp | >= 0.2, >= 0 ns | logic | 0.354, 0.397 |  |  |
+| Decimated word's SNDR, 1 kHz band, 4 kS/s | >= 100 dB | model | 103.11 | 104.96 | 101.61 |
+| Words against spectral SNDR, largest over 1, 2, 4 kHz | <= 0.5 dB | model | 0.017 | 0.016 | 0.022 |
+| Decimator: mismatches, checks | 0, >= 105000 | logic | 0, 110851 |  |  |
+| Decimator: unknown outputs after reset | 0 | logic | 0 |  |  |
+| Decimator: router violations, setup, hold and crossing slack | 0, >= 0, >= 0, >= 0 ns | logic | 0, 15.885, 0.221, 39.335 |  |  |
 
 The sources are the extracted layout alone (ext), the schematic with OTA1
 extracted from its layout (sch+ext), the schematic without OTA1 (sch), the
@@ -104,13 +108,17 @@ flicker noise after the CDS and 0.009 uV from DAC mismatch after DWA, and
 off the same draws read 69.49 dB, with 201.6 uV of DAC mismatch in band. The
 power figure includes the charge drawn from vrefp and vrefn, 7.06 uW at tt.
 In the whole converter's judged periods the model's own comparator took
-every bit as comp_fine did at the three corners. The flow puts 5.52 ns from
-ready to the SAR register's outputs and 2.65 ns from ready to sel at its
+every bit as comp_fine did at the three corners. The flow puts 4.48 ns from
+ready to the SAR register's outputs and 2.98 ns from ready to sel at its
 slow corner, against the 0.3 ns that the co-simulation gives the logic, so
-the SAR's six cycles take up to 31 ns longer and the least sel setup
-shrinks from 192.2 ns to about 158 ns, still above its 20 ns.
-`signoff/pending` holds no row. `make crossed` at 68e39a1 met all 108
-figures at six crossed corners (`doc/crossed_corners.md`).
+the SAR's six cycles take up to 28 ns longer and the least sel setup
+shrinks from 188.8 ns to about 161 ns, still above its 20 ns. The
+decimator's words at 2 and 4 kHz read 100.31 and 97.34 dB at tt (98.80 and
+95.81 dB at ff_hot), and its routed netlist takes 264.9 uW at the typical
+corner from its simulated activity (datasheet section 5).
+`signoff/pending` holds no row. `make crossed` at d92f351, the circuits of
+c8e9b80, met all 108 figures at six crossed corners
+(`doc/crossed_corners.md`).
 
 ## 3 Set-up
 
@@ -214,13 +222,37 @@ The logic's benches are command benches with no corners:
 `benches/logic_bench.sv` around a reference model of the sequencer, clamp,
 DWA, late flag and reset sequence (random answers, stalled comparators,
 rst_n released at 15 points of the period), `benches/logic.py reset` the
-reset test `benches/logic_reset.sv`, and `benches/logic_flow.py` takes
+reset test `benches/logic_reset.sv`, and `benches/logic_flow.py zoom_ctrl` takes
 `rtl/zoom_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd
 (`flow/zoom_ctrl/`, slow and fast Liberty at -40 C and 1.60 V and 1.95 V, a
-5 % derate). The project's own measurement code is in `zoomadc/` and the
-benches' runners, with their tests in `tests/`.
+5 % derate). The corner report holds one named section a check (cmp's setup
+and hold at the SAR register, the clear's release and its hold into late and
+rst, check_setup), and the script fails when a section is missing, lists no
+path or shows a bound other than the constraint's. The comparator's ready
+passes a kit delay cell after its OR gate (`circuits/strongarm.sp`), so cmp
+leads it by at least 0.45 ns.
 
-Five planted faults, each a patch in `tests/faults/` that signoff applies to
+The decimator (`rtl/zoom_decim.sv` with `decim_fuzz.sv`, `decim_cic.sv` and
+`decim_fir.sv`) has a bit-true twin in `zoomadc/decimator.py`.
+`benches/logic.py decim_bench` runs `benches/decim_bench.sv`, which feeds
+the records that `tests/cases/decim/generate.py` writes from the model (a
+tone at every rate, an overload, a full-scale square, a reset within a
+record and changes of rate) and compares every word and strobe with the
+twin's; `benches/logic.py decim_reset` runs its reset test.
+`benches/logic_flow.py zoom_decim` takes it through the same flow
+(`flow/zoom_decim/`), with named sections for the crossing of k and bs from
+zoom_ctrl's ready-clocked registers, rst's recovery and removal and the
+outputs, and then runs the routed netlist with the kit's functional cell
+models on the tone record (`benches/decim_power.sv`), whose switching
+activity report_power reads back at the typical, slow and fast corners. The
+model bench runs a -1.5 dBFS tone through the twin at every rate and prints
+the words' SNDR in each band beside the spectral SNDR of the twin's input,
+the filters' passband ripple and alias rejection, and the out-of-band power
+from 4 to 20 kHz with and without the fuzz filter. The project's own
+measurement code is in `zoomadc/` and the benches' runners, with their tests
+in `tests/`.
+
+Six planted faults, each a patch in `tests/faults/` that signoff applies to
 a copy, are [[fault]] entries: in `signoff/ota1.toml` a circuit slip (the P
 cascodes biased from vcn, followed by the layout) that the gain row catches,
 and a layout slip (two terminals of a CMFB switch chain swapped) that lvs
@@ -228,8 +260,10 @@ catches; in `signoff/zoom_adc.toml` a circuit slip that moves a model figure
 (the DAC units drawn 4 x 4 um, SNDR 95.56 dB at ff_hot in the CI run of
 68e39a1) that the sndr row catches, a wiring slip (comp_fine's comparator
 on int2's outputs past its sampling pair, 28.3 to 42.7 mV in the same run)
-that the fine_hold row catches, and a
-logic slip (the DWA pointer wrapping at 32) that the logic bench catches.
+that the fine_hold row catches, a
+logic slip (the DWA pointer wrapping at 32) that the logic bench catches,
+and a width slip (the decimator's CIC registers one bit narrow) that the
+decimator's bench catches.
 
 Status by view:
 
@@ -238,9 +272,11 @@ Status by view:
 | ota1 with its CMFB | circuits/ota1.sp | layout/ota1.py | clean | match | capacitance | extracted netlist |
 | all other blocks | circuits/*.sp | not drawn | | | | schematic with estimated wire loads |
 | zoom_ctrl | rtl/zoom_ctrl.sv | routed by flow/zoom_ctrl, not placed in the IP | 0 router violations | | the flow's own | RTL under d_cosim |
+| zoom_decim | rtl/zoom_decim.sv | routed by flow/zoom_decim, not placed in the IP | 0 router violations | | the flow's own | RTL against its bit-true twin |
 | model | zoomadc/model.py | | | | | parameters simulated at each corner |
 
-The CPU time of each bench in the CI run named in section 2 is given below.
+The CPU time of each bench in the CI run of 68e39a1, before the decimator,
+is given below.
 zoom_tone's figure comes from the CPU seconds a period that the bench prints
 for its two runs (1.94 to 1.95 s for the coarse path, 14.1 to 16.5 s for
 the whole converter on gear) with its block simulations, and the others
@@ -266,12 +302,21 @@ overstate CPU time. The whole CI run took 73.2 CPU minutes by `time`.
 | faults of zoom_adc.toml | 3 | 3.5 | sndr and fine_hold at three corners with their patches, logic_failures |
 | signoff/ota1.toml | | 1.6 | DRC, LVS, extraction, ota1_dc and its two fault runs |
 
-CI fits two cores within 110 minutes: 38.6 minutes pinned to two cores and
-73.2 CPU minutes (34.8 and 66.4 for 8c82fd9, 39.1 and 74.4 for e1b35cb), against
-87.1 minutes and 170 CPU minutes for the CI run of 9bd2f69. The whole converter costs 14 to 17 CPU seconds a period on gear,
-against 36 to 40 in that run: a signoff sim run at tt with comp_fine's
-sampling pair and the old OTA1 already read 11.4. A machine that spends 1.5
-times the CPU on the same runs would take about 55 to 58 minutes.
+The CI run of c8e9b80 (section 2) adds the decimator and took 73.3 minutes
+pinned to two cores and 139.3 CPU minutes, against 38.6 and 73.2 for
+68e39a1 (34.8 and 66.4 for 8c82fd9, 39.1 and 74.4 for e1b35cb). Its two
+flow runs cost 332 CPU seconds for zoom_ctrl (one thread, 332 s wall) and
+2,577 CPU seconds for the decimator (two threads, 1,438 s wall), its
+activity run and power included; on one thread the decimator's flow took
+2,281 CPU seconds and 38 minutes (a signoff sim run outside CI). The
+decimator's flow started 46 minutes into the run, after the converter's
+transients, and ended it. decim_bench and decim_reset take a few CPU
+seconds each, and the model's decimator case about 3 s a corner. The whole
+converter cost 17.3 to 24.7 CPU seconds a period on gear in that run,
+against 14.1 to 16.5 in that of 68e39a1. CI fits two cores within 110
+minutes, but a machine that spends 1.5 times the CPU on the same runs would
+take about 105 to 110 minutes, so the decimator's flow is the first cost to
+cut (design notes section 1.10).
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`, the failures met during design in
