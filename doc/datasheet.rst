@@ -402,8 +402,13 @@ The modes are listed below. The ripple and alias rejection are computed
 from the integer coefficients, alias rejection being the least attenuation
 of any input frequency that folds into the band. The first word comes once
 every filter holds only samples taken after the release, and valid stays
-low until then. The delay is the chain's group delay plus the serial
-stages' clk periods.
+low until then. The ripple, alias rejection and group delay are computed
+from the integer coefficients in ``zoomadc/decimator.py``. The first word's
+time adds the twin's fill to the RTL's 10, 26 and 42 clk periods from the
+completing input to valid at 16, 8 and 4 kS/s, read in an Icarus run of the
+RTL against the twin outside CI; decim_bench in the CI run of c8e9b80 checks
+that valid never trails its input by more than 64. The delay is the chain's
+group delay plus those clk periods.
 
 .. list-table::
    :header-rows: 1
