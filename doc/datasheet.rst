@@ -201,11 +201,11 @@ simulated at the same corner (model), or the RTL and its routed netlist
      - 0.654
      - 0.653
      - 0.654
-   * - Power, references included
-     -
+   * - Power at tt, references included
+     - <= 500 uW
+     - sch+ext
      - 101.6
      -
-     - uW
      -
    * - DC error at 0.45 V
      - <= 0.1 LSB
@@ -322,19 +322,21 @@ periodic noise analysis.
      - -1.6
      - -1.4
      - -2.3
-   * - 0 dBFS tone, peak int1 output (mV), periods to recover
+   * - 0 dBFS tone (overload), peak int1 output (mV), periods until int1
+       is within 300 mV
      - 264, 0
      - 270, 0
      - 259, 0
 
-The 0 dBFS tone does not overload the model's modulator: int1 reaches 259 to
-270 mV, inside the 300 mV over which OTA1's gain was measured, and the
-recovery counts the periods until int1 stays within that swing, 0 at every
-corner. The blocks that the model simulates did not change since the CI run
-of 8c82fd9, and its figures are the same. The unit
-mismatch is the kit's 2.8 % over the square root of W x L (0.28 % for the
-differential level of a 7 x 7 um unit). The block figures behind the model,
-in the same run, are OTA1's time constant in its integrator feedback (17.5,
+A 0 dBFS tone overloads the modulator: the code is clamped, and int2 reaches
+the end of its modelled swing (+-0.6 V, over which OTA2's gain was
+measured), where the model holds it. int1 peaks at 259 to 270 mV, inside the
+300 mV over which OTA1's gain was measured, and is back within it in 0
+periods after the tone returns to -1.5 dBFS, at every corner. The blocks
+that the model simulates did not change since the CI run of 8c82fd9, and its
+figures are the same. The unit mismatch is the kit's 2.8 % over the square
+root of W x L (0.28 % for the differential level of a 7 x 7 um unit). The
+block figures behind the model, in the same run, are OTA1's time constant in its integrator feedback (17.5,
 17.7 and 17.0 ns) and slew rate (10.8, 9.8 and 11.5 V/us), its white input
 noise (10.3, 8.3 and 12.1 nV/rtHz), the lag with which its summing nodes
 follow the DAC's tracking current in phi1 (8.9, 9.3 and 8.4 ns) and Cs
@@ -542,7 +544,7 @@ over the three corners, from the run of section 4. Typical is tt.
      - dBFS
    * - Power, references included
      -
-     - 101.1
+     - 101.6
      -
      - uW
    * - Power at ss_cold and ff_hot (not a row)
@@ -763,8 +765,8 @@ lower target and from SKY130.
 ===============
 
 - The usable input range is -0.6 dBFS. Above +-0.748 V the code is clamped,
-  the residue grows to 3 LSB, and only the model has run there (R10 cases
-  of section 4).
+  the residue grows to 3 LSB, int2 saturates, and only the model has run
+  there (R10 cases of section 4).
 - The SNDR is the model's, with OTA1's noise estimated from .noise, the
   least of eight noise draws of 2^18 periods. One draw varies by about
   0.55 dB (one sigma).

@@ -351,3 +351,9 @@ CI at tt, ss_cold and ff_hot; a row that is not met or not built yet stands in
      - rows ``decim_sndr_1k``, ``decim_gap``, ``decim_failures``,
        ``decim_checks``, ``decim_unknowns``, ``decim_crossing`` and the
        planted fault decim_cic_narrow
+   * - R39
+     - The datasheet said a 0 dBFS tone does not overload the modulator
+     - low
+     - it states the overload: code clamped, int2 held at its modelled
+       swing; int1's figures stand
+     - reading the datasheet
