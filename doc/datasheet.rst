@@ -336,9 +336,9 @@ periods after the tone returns to -1.5 dBFS, at every corner. The blocks
 that the model simulates did not change since the CI run of 8c82fd9, and its
 figures are the same. The unit mismatch is the kit's 2.8 % over the square
 root of W x L (0.28 % for the differential level of a 7 x 7 um unit). The
-block figures behind the model, in the same run, are OTA1's time constant in its integrator feedback (17.5,
-17.7 and 17.0 ns) and slew rate (10.8, 9.8 and 11.5 V/us), its white input
-noise (10.3, 8.3 and 12.1 nV/rtHz), the lag with which its summing nodes
+block figures behind the model, in the same run, are OTA1's time constant in
+its integrator feedback (17.5, 17.7 and 17.0 ns) and slew rate (10.8, 9.8
+and 11.5 V/us), its white input noise (10.3, 8.3 and 12.1 nV/rtHz), the lag with which its summing nodes
 follow the DAC's tracking current in phi1 (8.9, 9.3 and 8.4 ns) and Cs
 (3.17, 3.63 and 2.75 pF) at tt, ss_cold and ff_hot.
 

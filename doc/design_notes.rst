@@ -422,6 +422,18 @@ pinned to two cores (taskset -c 0,1, clean clone, empty HOME) took 54.2
 minutes and 106 CPU minutes, against 261 CPU minutes for the CI run of
 0416806; its CPU by bench is in the README, section 4.
 
+**CI took 146 minutes pinned to two cores.** The CI run of 1bd5c9d, whose
+circuits, logic and benches are those of c8e9b80, signed off as that run
+did but took 146.0 minutes and 277.5 CPU minutes, against 73.3 and 139.3.
+The machine spent about twice the CPU on the same runs: the whole converter
+40.9 to 46.4 CPU seconds a period against 17.3 to 24.7, and the decimator's
+flow 3,020 s of wall time against 1,438 s, run alone on both cores after the
+last transient. At that speed two cores cannot give 277 CPU minutes in 110
+minutes however the runs are ordered, so the CPU itself must fall, by at
+least 60 CPU minutes there. The decimator's flow is the largest single cost
+(section 1.10); a shared multiply-accumulate for its FIR stages is the
+planned cut. It is not built, and this failure is open.
+
 1.6 Crossed corners
 -------------------
 
@@ -857,4 +869,6 @@ the whole converter's run on gear at xtrtol 7 reads 8.1 to 9.5 mV off at
 clkf's rise (section 1.9); and the decimator's size and flow time
 (section 1.10), which take the CI run to 139 CPU minutes. The whole
 converter costs 17.3 to 24.7 CPU seconds a period on gear in that run,
-against an aim of 15.
+against an aim of 15. On the machine of the CI run of 1bd5c9d, which spent
+twice the CPU on the same runs, CI took 146 minutes pinned to two cores,
+past its 110 (section 1.5).

@@ -313,10 +313,17 @@ decimator's flow started 46 minutes into the run, after the converter's
 transients, and ended it. decim_bench and decim_reset take a few CPU
 seconds each, and the model's decimator case about 3 s a corner. The whole
 converter cost 17.3 to 24.7 CPU seconds a period on gear in that run,
-against 14.1 to 16.5 in that of 68e39a1. CI fits two cores within 110
-minutes, but a machine that spends 1.5 times the CPU on the same runs would
-take about 105 to 110 minutes, so the decimator's flow is the first cost to
-cut (design notes section 1.10).
+against 14.1 to 16.5 in that of 68e39a1.
+
+CI does not fit two cores within 110 minutes on every machine of this kind.
+The CI run of 1bd5c9d, whose circuits, logic and benches are those of
+c8e9b80, took 146.0 minutes pinned to two cores and 277.5 CPU minutes by
+`time`, again ending SIGNOFF PASS for both files with 46 of 46 rows and all
+six planted faults caught. On that machine the same runs cost about twice
+the CPU: the whole converter 40.9 to 46.4 CPU seconds a period, and the
+decimator's flow 3,020 s of wall time, alone on both cores at the end of the
+run. The decimator's flow is the first cost to cut (design notes section
+1.10); the cut is not built.
 
 The design review of the plan and the tests that cover each finding are in
 `doc/design_review.rst`, the failures met during design in
